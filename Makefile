@@ -1,0 +1,56 @@
+# abewake build and checks
+
+LEAVES := abewake_bias abewake_input abewake_output abewake_miller abewake_clamp
+XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+CONFIG := signoff/abewake.toml
+
+.PHONY: all netlist schematics check-schematics wake test blocks devices clean
+
+all: netlist wake
+
+netlist: build/abewake.spice build/abewake_lvs.spice
+
+# netlist each leaf schematic
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlisting $*"
+	@$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q "^\.subckt $* " $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# assemble the cell: leaves first, then the hand-written top level
+build/abewake.spice: $(LEAVES:%=build/xschem/%.spice) netlist/abewake.spice
+	@echo "assembling $@"
+	@{ echo "* abewake, assembled from xschem/ and netlist/abewake.spice by make"; \
+	   cat $(LEAVES:%=build/xschem/%.spice) netlist/abewake.spice; } > $@
+
+# drop the estimated wire loads for LVS
+build/abewake_lvs.spice: build/abewake.spice
+	@grep -v "^Cw" $< > $@
+
+# type the leaf schematics out again from their scripts
+schematics:
+	@for script in xschem/typeout_*.py; do python3 $$script || exit 1; done
+
+check-schematics:
+	@rm -rf build/typeout && mkdir -p build/typeout
+	@for script in xschem/typeout_*.py; do python3 $$script build/typeout >/dev/null || exit 1; done
+	@for sheet in build/typeout/*.sch; do \
+	    cmp -s $$sheet xschem/$$(basename $$sheet) || { echo "xschem/$$(basename $$sheet) differs from its script"; exit 1; }; \
+	done
+	@echo "schematics match their scripts"
+
+wake: build/abewake.spice
+	signoff sim $(CONFIG) wake --corner tt
+
+blocks: netlist
+	@for bench in bias input output; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+devices:
+	@for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) devices --corner $$corner || exit 1; done
+
+test: check-schematics netlist
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+* abewake input stage at balance
+.include $ROOT/build/xschem/abewake_input.spice
+.include $ROOT/build/xschem/abewake_miller.spice
+
+* Feed the supply, and the bias reference into a kit diode
+Vdd vdd 0 {vdd}
+Iref 0 nb 5u
+Rref nb 0 1meg
+Cref nb 0 1p
+Xdiode nb nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+
+* Drive both inputs at 0.9 V through 1 kohm
+Vinp inpsrc 0 0.9 ac 1
+Rinp inpsrc inp 1k
+Vinn innsrc 0 0.9
+Rinn innsrc inn 1k
+
+Xinput vdd 0 inp inn drv mir pg nb abewake_input
+
+* Load DRV with the second-stage gates (F2 and M6), each with one NB sink
+Xf2 vdd drv f2src 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625
+Xf2sink f2src nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+Xm6 vdd drv m6src 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+Xm6sink m6src nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+
+* Hold OUT at 0.9 V on 5 pF behind the Miller network
+Xmiller drv comp out 0 abewake_miller
+Vout outsrc 0 0.9
+Rout outsrc out 1k
+Cload out 0 5p
+
+* Probe MIR with an AC current, off for the gain run
+Imir 0 mir dc 0 ac 0
+
+.control
+set num_threads=1
+
+* Find the operating point
+echo "input: operating point"
+op
+let tail_ua = 1e6 * (@m.xinput.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xinput.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xinput.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xinput.xmt4.msky130_fd_pr__nfet_01v8[id] + @m.xinput.xmt5.msky130_fd_pr__nfet_01v8[id])
+let drv_v = v(drv)
+let mir_v = v(mir)
+let pg_v = v(pg)
+print tail_ua drv_v mir_v pg_v
+
+* Measure the differential gain from INP to DRV at 1 Hz
+echo "input: gain from INP to DRV"
+ac dec 10 1 1g
+let gain_db = db(v(drv)[0] / v(inp)[0])
+print gain_db
+
+* Sweep the impedance seen by a current into MIR
+* The sweep starts at 1 MHz, above the first-stage pole, because below that pole the
+* impedance falls from about 10 to 6.6 kohm at tt and the drop would read as peaking.
+echo "input: impedance at MIR"
+alter @vinp[acmag] = 0
+alter @imir[acmag] = 1
+ac dec 100 1meg 10g
+
+* Find the highest point and the first -3 dB crossing
+let zmir = mag(v(mir))
+let fmir = real(frequency)
+let zcorner = zmir[0] / sqrt(2)
+let peak = 0
+let corner = 0
+let index = 1
+while index < length(zmir)
+  if zmir[index] > zmir[peak]
+    let peak = index
+  end
+  if (corner eq 0) & (zmir[index] lt zcorner)
+    let corner = index
+  end
+  let index = index + 1
+end
+let mirror_peak_db = db(zmir[peak] / zmir[0])
+
+* Report the peak when the F1 loop peaks by more than 1 dB, else the -3 dB point,
+* because the maximum of a flat response has no meaningful frequency
+if mirror_peak_db > 1
+  let mirror_pole_mhz = fmir[peak] / 1e6
+else
+  let above = corner - 1
+  let slope = (zmir[above] - zcorner) / (zmir[above] - zmir[corner])
+  let mirror_pole_mhz = fmir[above] * (fmir[corner] / fmir[above]) ^ slope / 1e6
+end
+print mirror_pole_mhz mirror_peak_db
+.endc
+.end

@@ -4,11 +4,11 @@ LEAVES := abewake_bias abewake_input abewake_output abewake_miller abewake_clamp
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/abewake.toml
 
-.PHONY: all netlist schematics check-schematics wake test blocks devices clean
+.PHONY: all netlist schematics check-schematics wake long-sleep test blocks devices clean
 
 all: netlist wake
 
-netlist: build/abewake.spice build/abewake_lvs.spice
+netlist: build/abewake.spice build/abewake_lvs.spice build/replica_open.spice
 
 # netlist each leaf schematic
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -39,14 +39,27 @@ check-schematics:
 	done
 	@echo "schematics match their scripts"
 
+# open the replica loop at the gate of M7 for its loop-gain bench
+build/replica_open.spice: build/abewake.spice
+	@echo "opening the replica loop in $@"
+	@sed -e 's/^\.subckt abewake_output \(.*\)$$/.subckt abewake_output_open \1 LOOPG/' \
+	     -e '/^XM7 /s/ LOOP / LOOPG /' \
+	     -e 's/^\.subckt abewake \(.*\)$$/.subckt abewake_replica_open \1 LOOP LOOPG/' \
+	     -e 's/^\(xoutput .*\) abewake_output$$/\1 LOOPG abewake_output_open/' $< > $@
+	@test $$(grep -c "LOOPG" $@) -eq 4 || { echo "replica loop not opened in $@"; rm -f $@; exit 1; }
+
 wake: build/abewake.spice
 	signoff sim $(CONFIG) wake --corner tt
+
+# wake up after a 5 ms power-down at ff_hot, where the held charge leaks most
+long-sleep: netlist
+	signoff sim $(CONFIG) wake --corner ff_hot --at tsleep=5m
 
 blocks: netlist
 	@for bench in bias input output; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 devices:
-	@for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) devices --corner $$corner || exit 1; done
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do signoff sim $(CONFIG) devices --corner $$corner || exit 1; done
 
 test: check-schematics netlist
 	@status=0; signoff run $(CONFIG) || status=$$?; \

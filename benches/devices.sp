@@ -23,9 +23,11 @@ Iunit vdd nb 4.3u
 Xinverter inv inv vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 Iinverter inv 0 2u
 
-* degeneration resistor and Miller capacitor
-Xdeg rtop 0 0 sky130_fd_pr__res_high_po W=0.35 L=4.5
+* degeneration and nulling resistors, Miller capacitor
+Xdeg rtop 0 0 sky130_fd_pr__res_high_po W=1.41 L=18
 Vres rtop 0 1
+Xnull ztop 0 0 sky130_fd_pr__res_high_po W=0.35 L=5
+Vnull ztop 0 1
 Xmiller ctop 0 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1
 Vcap ctop 0 0 ac 1
 
@@ -38,7 +40,8 @@ let pair_vgs_v = v(pgate) - v(psrc)
 let unit_vgs_v = v(nb)
 let inverter_vsg_v = v(vdd) - v(inv)
 let rdeg_kohm = -1/i(vres)/1000
-print load_vsg_v follower_vgs_v pair_vgs_v unit_vgs_v inverter_vsg_v rdeg_kohm
+let rz_kohm = -1/i(vnull)/1000
+print load_vsg_v follower_vgs_v pair_vgs_v unit_vgs_v inverter_vsg_v rdeg_kohm rz_kohm
 ac lin 1 1meg 1meg
 let cc_pf = abs(i(vcap))/(2*pi*1e6)*1e12
 print cc_pf

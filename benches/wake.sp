@@ -1,9 +1,11 @@
 * abewake wake-up from power-down, unity-gain follower
 .param vin=1.0
+.param tsleep=5u
+.param trelease={5u + tsleep}
 
 * supply and bench reference, gated with PD as on the chip
 Vdd vdd 0 {vdd}
-Iref 0 ibsrc pwl(0 5u 5u 5u 5.002u 0 10u 0 10.002u 5u)
+Iref 0 ibsrc pwl(0 5u 5u 5u 5.002u 0 {trelease} 0 {trelease + 2n} 5u)
 Rref ibsrc 0 1meg
 Cref ibsrc 0 1p
 Vibias ibsrc ib 0
@@ -11,7 +13,7 @@ Vibias ibsrc ib 0
 * input and power-down control through their source impedance
 Vin vin 0 {vin}
 Rin vin inp 1k
-Vpd pdsrc 0 pwl(0 0 5u 0 5.002u {vdd} 10u {vdd} 10.002u 0)
+Vpd pdsrc 0 pwl(0 0 5u 0 5.002u {vdd} {trelease} {vdd} {trelease + 2n} 0)
 Rpd pdsrc pd 1k
 
 xdut vdd 0 inp out out ib pd abewake
@@ -21,17 +23,23 @@ Cload out 0 5p
 Vdis dis 0 pwl(0 0 6u 0 6.002u {vdd} 7u {vdd} 7.002u 0)
 Xdis out dis 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2
 
+* power-down length, read back in the control block
+Vsleep sleep 0 {tsleep}
+
+.tran 1n {trelease + 10u}
+
 .control
 set num_threads=1
 option method=gear
-save v(out) v(vin) v(vdd) i(vdd) i(vibias) v(xdut.comp) v(xdut.drv)
-tran 1n 20u
+save v(out) v(vin) v(vdd) i(vdd) i(vibias) v(sleep)
+run
 
-* settling after release at 10 us
+* settling after release
+let trel = 5u + v(sleep)[0] + 1n
 let vfinal = v(out)[length(v(out))-1]
 let err = abs(v(out) - vfinal)
-meas tran tlast when err=1m fall=last from=10u
-let settle_us = (tlast - 10.001e-6) * 1e6
+meas tran tlast when err=1m fall=last from=trel
+let settle_us = (tlast - trel) * 1e6
 print settle_us
 
 let track_error_mv = abs(vfinal - v(vin)[length(v(vin))-1]) * 1000
@@ -40,12 +48,16 @@ print track_error_mv
 * supply current includes the bench reference drawn through IBIAS
 let isup = -i(vdd) + i(vibias)
 let psup = v(vdd) * isup
+let tpdstart = trel - 0.5u
+let tpdend = trel - 0.05u
 meas tran iactive avg isup from=4u to=4.9u
 meas tran pactive avg psup from=4u to=4.9u
-meas tran ipd avg isup from=9.5u to=9.95u
+meas tran ipd avg isup from=tpdstart to=tpdend
+meas tran ipdbias avg i(vibias) from=tpdstart to=tpdend
 let power_uw = pactive * 1e6
 let idd_active_ua = iactive * 1e6
 let pd_current_na = ipd * 1e9
-print power_uw idd_active_ua pd_current_na
+let pd_bias_na = abs(ipdbias) * 1e9
+print power_uw idd_active_ua pd_current_na pd_bias_na
 .endc
 .end

@@ -145,16 +145,16 @@ N 380 -390 380 -500 {lab=SA}
 N 380 -330 380 -220 {lab=TAIL}
 N 360 -360 340 -360 {lab=VSS}
 C {devices/lab_pin.sym} 340 -360 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {degeneration, 1.41/18, 5.4 kohm:
-50 mV at balance; 0.35 um wide
+T {degeneration, 1.41/18, 4.4 kohm:
+45 mV at balance; 0.35 um wide
 strips set most of the offset} 80 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 -360 0 0 {name=RDB W=1.41 L=18 model=res_high_po spiceprefix=X mult=1}
 N 1440 -390 1440 -500 {lab=SB}
 N 1440 -330 1440 -220 {lab=TAIL}
 N 1420 -360 1400 -360 {lab=VSS}
 C {devices/lab_pin.sym} 1400 -360 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {degeneration, 1.41/18, 5.4 kohm:
-50 mV at balance; 0.35 um wide
+T {degeneration, 1.41/18, 4.4 kohm:
+45 mV at balance; 0.35 um wide
 strips set most of the offset} 1140 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -160 0 0 {name=MT1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 520 -160 620 -160 {lab=VSS}

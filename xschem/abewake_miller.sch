@@ -26,6 +26,6 @@ N 300 -280 300 -340 {lab=COMP}
 N 400 -280 400 -230 {lab=COMP}
 N 400 -170 400 -120 {lab=OUT}
 N 400 -120 560 -120 {lab=OUT}
-T {about 1.46 pF: fu 8.9 to 13.7 MHz
+T {about 1.46 pF: fu 10 to 16 MHz
 over the corners
 bottom plate on OUT} 360 -60 0 0 0.2 0.2 {}

@@ -164,4 +164,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 -220 0 0 {name=CLOOP model=cap_mim_m3_1 W
 N 2040 -190 2040 -140 {lab=VSS}
 C {devices/lab_pin.sym} 2040 -140 0 1 {name=l51 sig_type=std_logic lab=VSS}
 T {0.13 pF: replica loop phase
-margin 69 to 80 deg} 2070 -125 0 0 0.2 0.2 {}
+margin 74 to 76 deg} 2070 -125 0 0 0.2 0.2 {}

@@ -121,7 +121,7 @@ def input_stage(path):
         s.wire(x, y_res + 30, x, -220, "TAIL")
         s.wire(x - 20, y_res, x - 40, y_res, "VSS")
         s.label(x - 40, y_res, "VSS")
-        s.text("degeneration, 1.41/18, 5.4 kohm:\n50 mV at balance; 0.35 um wide\nstrips set most of the offset",
+        s.text("degeneration, 1.41/18, 4.4 kohm:\n45 mV at balance; 0.35 um wide\nstrips set most of the offset",
                x - 300, y_res - 80)
 
     # tail
@@ -187,7 +187,7 @@ def miller(path):
     s.wire(400, -280, 400, -230, "COMP")
     s.wire(400, -170, 400, -120, "OUT")
     s.wire(400, -120, 560, -120, "OUT")
-    s.text("about 1.46 pF: fu 8.9 to 13.7 MHz\nover the corners\nbottom plate on OUT", 360, -60)
+    s.text("about 1.46 pF: fu 10 to 16 MHz\nover the corners\nbottom plate on OUT", 360, -60)
     s.write(path)
 
 

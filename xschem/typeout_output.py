@@ -164,7 +164,7 @@ def main():
                '{name=CLOOP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}')
     wire(2040, -190, 2040, -140, 'VSS')
     lab(2040, -140, 'VSS')
-    text('0.13 pF: replica loop phase\nmargin 69 to 80 deg', 2070, -125)
+    text('0.13 pF: replica loop phase\nmargin 74 to 76 deg', 2070, -125)
 
     return '\n'.join(out) + '\n'
 

@@ -58,33 +58,12 @@ alter @vinp[acmag] = 0
 alter @imir[acmag] = 1
 ac dec 100 1meg 10g
 
-* Find the highest point and the first -3 dB crossing
+* Read the peaking and the first -3 dB crossing
 let zmir = mag(v(mir))
-let fmir = real(frequency)
 let zcorner = zmir[0] / sqrt(2)
-let peak = 0
-let corner = 0
-let index = 1
-while index < length(zmir)
-  if zmir[index] > zmir[peak]
-    let peak = index
-  end
-  if (corner eq 0) & (zmir[index] lt zcorner)
-    let corner = index
-  end
-  let index = index + 1
-end
-let mirror_peak_db = db(zmir[peak] / zmir[0])
-
-* Report the peak when the F1 loop peaks by more than 1 dB, else the -3 dB point,
-* because the maximum of a flat response has no meaningful frequency
-if mirror_peak_db > 1
-  let mirror_pole_mhz = fmir[peak] / 1e6
-else
-  let above = corner - 1
-  let slope = (zmir[above] - zcorner) / (zmir[above] - zmir[corner])
-  let mirror_pole_mhz = fmir[above] * (fmir[corner] / fmir[above]) ^ slope / 1e6
-end
+let mirror_peak_db = db(vecmax(zmir) / zmir[0])
+meas ac fcorner when zmir=zcorner fall=1
+let mirror_pole_mhz = fcorner / 1e6
 print mirror_pole_mhz mirror_peak_db
 .endc
 .end

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The design review of abewake read the plan before any design work and worked
+concrete cases through it at the worst corner. Findings 1 to 9 come from that review.
+Finding 10 comes from a second reading of the plan and the specification. Each
+finding is a case that failed in the plan, with the fix that the design now
+carries and the testbench or row that covers it.
+
+The results are from ``make test`` (``signoff run signoff/abewake.toml``) on
+the schematic with estimated wire loads, at the five corners tt, ss_cold,
+ss_hot, ff_cold and ff_hot, unless the row names another run. No layout
+exists yet, so no extracted figure is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 16 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - 1
+     - pfet_01v8 needs 1.0 to 1.4 V of VSG at ss and 0 C, so a plain diode
+       load leaves MIR near 0.4 V at 1.62 V and the pair leaves saturation
+       at 1.1 V input.
+     - blocks the function at ss
+     - Level-shifted load: the lvt follower F1 closes the diode loop and the
+       matched F2 drives the gate of M3. The load needs 1.225 V at ss_cold
+       (doc/devices.rst), and MIR sits at 1.04 V there (input testbench, inputs at 0.9 V).
+     - rows function at VIN 1.1 V at ss_cold and ss_hot, gain_error at
+       ss_cold
+     - met: 0.147 mV (ss_cold) and 0.127 mV (ss_hot) at VIN 1.1 V, gain
+       error 0.89 % at ss_cold
+   * - 2
+     - In power-down DRV, MIR and INV went to VDD while the M7 gate went to
+       VSS, so the INV pull-up, M6, M6r and the M7-gate pull-down conducted
+       in series.
+     - blocks power-down
+     - Power-down levels of the architecture, with every path from VDD to VSS
+       through an ordinary-threshold device whose gate is at its own rail. The
+       PD inverter is 0.5 um long to keep its own leakage low.
+     - row powerdown_current at ff_hot, pd_current_na printed by the wake
+       testbench at every corner
+     - met: 0.164 nA at ff_hot
+   * - 3
+     - A plain flipped follower holds the drain of M6r at VGS(M7), so M6r
+       leaves saturation at ff and the quiescent current is no longer set by
+       ratios.
+     - misses rows at ff
+     - Folded flipped follower: a PMOS common-gate device biased from VC
+       holds the drain of M6r near VDD - 0.3 V and drives M7.
+     - rows function at ff_cold and ff_hot, active_power, idd_active_ua
+       printed by the wake testbench at every corner
+     - met: function 0.165 mV at worst (ff_hot, VIN 0.8 V), active power
+       168.1 uW at tt
+   * - 4
+     - The plan's tail and degeneration gave too little bandwidth at ss_hot
+       for the slew rows, and the tail left saturation with the whole tail in
+       one side at 0.81 V.
+     - misses slew rows at ss
+     - Tail of 20 uA, degeneration of 4.4 kohm (45 mV at balance), Cc of
+       1.47 pF at tt, fu 10 to 16 MHz over the corners.
+     - rows slew_rise and slew_fall at ss_hot and ss_cold
+     - met: 7.68 and 6.80 V/us at ss_hot, 7.94 and 7.23 V/us at ss_cold
+   * - 5
+     - A transmission gate in series with Rz was near cut-off at ss_cold, so
+       Cc stopped compensating above about 1 MHz, and its PMOS half leaked
+       the held node in power-down.
+     - misses phase_margin at ss_cold, loses the hold
+     - No switch in the Miller branch. The clamp turns M3 off at PGO, which
+       F2 separates from DRV, and DRV floats with Cc.
+     - row phase_margin at every corner, and the 5 ms power-down run at
+       ff_hot (``make long-sleep``)
+     - met: 76.3 deg at ss_cold, 65.9 deg at worst (ff_cold). Long
+       power-down: see finding 9
+   * - 6
+     - M3's gate on DRV loaded the high-impedance node, so the output pole
+       fell and the phase margin came to about 42 deg.
+     - misses phase_margin
+     - M3's gate is on PGO behind F2. CMIR (20 x 20 um) damps the F1 loop,
+       CLOOP (8 x 8 um) the replica loop.
+     - rows phase_margin, replica_phase_margin and f1_loop_peaking at every
+       corner
+     - met: 65.9 deg at worst (ff_cold), replica loop 73.8 deg and F1 loop
+       peaking 0.14 dB at worst (ff_cold)
+   * - 7
+     - The degenerated pair refers the load's mismatch to the input by about
+       3.4 with weak-inversion loads, so the offset needed very large loads.
+     - misses offset, or costs phase margin
+     - Loads in strong inversion (12/2, 24 um2 per device, two per side),
+       degeneration resistors 1.41 um wide.
+     - row offset, 30 samples at tt
+     - met: 5.92 mV as abs(mean) + 3 sigma
+   * - 8
+     - The bias node took about 0.3 us to recover through 1 Mohm and 2 pF,
+       and the 1 Mohm shunt ran every branch 12 to 14 % low.
+     - costs margin on the stretch row
+     - Branches are sized for the current that reaches the diode (4.3 uA at
+       tt). The plan's fix of a diode that keeps conducting in power-down was
+       replaced by finding 10, and the NB line restarts in 0.21 us at tt
+       (bias testbench, ``make blocks``).
+     - rows wake_settle_fast, startup, model_wake
+     - wake_settle_fast met, 0.365 us at worst (ss_cold); startup met,
+       0.395 us at worst (ss_hot); model_wake open, the model is not built
+       (signoff/pending)
+   * - 9
+     - The held charge moves with leakage over a long power-down at ff_hot.
+     - costs wake margin
+     - No PMOS device leaks into the held node, and the wake-up is recorded
+       after a 5 ms power-down at ff_hot.
+     - ``make long-sleep`` (outside CI)
+     - recorded: wake-up 0.322 us after 5 ms, against 0.311 us after 5 us
+       at ff_hot (wake row), follower error 0.159 mV
+   * - 10
+     - With the bias diode kept conducting in power-down, the reference
+       current of about 4.5 uA flows through the amplifier to VSS for the
+       whole sleep, and a row that reads only the VDD pin misses it. With a
+       1 ms sample period this current, not the active phase, sets the
+       channel's power.
+     - defeats the duty cycling
+     - The bias reference is switched off with PD, as the chip's reference
+       generator is, and the wake and startup testbenches include its
+       restart. pd_current_na and power_uw count the VDD current plus the
+       current into IBIAS.
+     - rows powerdown_current at ff_hot and powerdown_bias_current at every
+       corner
+     - met: 0.164 nA in all at ff_hot, of which 0.068 nA enters IBIAS; at
+       most 0.088 nA into IBIAS (ss_cold)

@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each failure below was met while the first cut was built, on the schematic in
+ngspice. The sizes it names are those of the failing version, and the fix gives
+the sizes now in the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The first whole-amplifier run oscillated rail to rail at tt.
+     - The F1 diode loop was underdamped with a single NB unit in F1 and no
+       capacitor on MIR, and the replica loop had no compensation of its own.
+     - F1 and F2 run at two NB units, MIR carries a MIM capacitor (CMIR) and
+       the M7 gate a MIM capacitor (CLOOP).
+   * - A failed operating point hid the oscillation in the first runs.
+     - ngspice fell back to a transient operating point and went on with the
+       AC analysis from an arbitrary state.
+     - Both loops were compensated (row above) and the replica loop got a
+       loop-gain bench of its own. Note that the loop benches still do not
+       stop by themselves on a transient operating point, so an oscillation
+       shows first as a wake bench that never settles.
+   * - The quiescent output current came to 81 uA with too little source
+       drive.
+     - M3 was a scaled copy of the 2 um long load, so it was large, slow and
+       sensitive to the load's length.
+     - M3 is a short pfet (10/0.5, nf 2) on PGO, and the loads grew to 12/2
+       for matching. M3 is no longer a scaled copy of the load, so its
+       quiescent current (about 31 uA at balance) follows from the device
+       figures and not from a ratio.
+   * - slew_fall came to 4.54 V/us at ss_hot.
+     - Cc of 1.9 pF set fu too low at the slow corner.
+     - Cc is a 27 x 27 um MIM capacitor (1.47 pF at tt).
+   * - The wake-up never settled at ff_cold.
+     - A 3 x 3 um capacitor on MIR left the F1 loop underdamped at the fast
+       corner, and a 10 x 10 um one still peaked by 7 dB.
+     - CMIR is 20 x 20 um (0.8 pF).
+   * - The replica loop showed a negative phase margin.
+     - A 1 x 1 um capacitor on the M7 gate was too small to make it dominant.
+     - CLOOP is 8 x 8 um. The replica bench prints a margin of 74 to 76 deg at
+       every corner.
+   * - Every bench stopped on a singular matrix at the operating point.
+     - The body terminal of the nulling resistor had no connection, because
+       the Miller block had no VSS port.
+     - abewake_miller has a VSS port, which ties the body of Rz.
+   * - Power-down current came to 57 nA at ff_hot.
+     - The PD inverter used minimum-length devices, which leak at 85 C.
+     - The inverter devices are 0.5 um long.
+   * - Offset sigma came to 2.58 mV at tt.
+     - The degeneration resistors were 0.35 um wide, so their mismatch set
+       most of the offset.
+     - Rdeg is 1.41 um wide and 18 um long (4.4 kohm, 45 mV at balance),
+       which brought sigma to 1.77 mV.

@@ -23,19 +23,18 @@ Cload out 0 5p
 Vdis dis 0 pwl(0 0 6u 0 6.002u {vdd} 7u {vdd} 7.002u 0)
 Xdis out dis 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2
 
-* power-down length, read back in the control block
-Vsleep sleep 0 {tsleep}
+* release time, for the control block
+.csparam trel={trelease + 1n}
 
 .tran 1n {trelease + 10u}
 
 .control
 set num_threads=1
 option method=gear
-save v(out) v(vin) v(vdd) i(vdd) i(vibias) v(sleep)
+save v(out) v(vin) v(vdd) i(vdd) i(vibias)
 run
 
 * settling after release
-let trel = 5u + v(sleep)[0] + 1n
 let vfinal = v(out)[length(v(out))-1]
 let err = abs(v(out) - vfinal)
 meas tran tlast when err=1m fall=last from=trel
@@ -45,8 +44,11 @@ print settle_us
 let track_error_mv = abs(vfinal - v(vin)[length(v(vin))-1]) * 1000
 print track_error_mv
 
-* supply current includes the bench reference drawn through IBIAS
-let isup = -i(vdd) + i(vibias)
+* supply current: VDD plus the reference current drawn into IBIAS
+* Late in power-down the pin's own charge flows out into the bench reference, and
+* that current came from VDD already, so only current into the pin is added.
+let ibias_in = (i(vibias) + abs(i(vibias))) / 2
+let isup = -i(vdd) + ibias_in
 let psup = v(vdd) * isup
 let tpdstart = trel - 0.5u
 let tpdend = trel - 0.05u

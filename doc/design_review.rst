@@ -44,7 +44,7 @@ exists yet, so no extracted figure is given.
        PD inverter is 0.5 um long to keep its own leakage low.
      - row powerdown_current at ff_hot, pd_current_na printed by the wake
        testbench at every corner
-     - met: 0.164 nA at ff_hot
+     - met: 0.232 nA at ff_hot
    * - 3
      - A plain flipped follower holds the drain of M6r at VGS(M7), so M6r
        leaves saturation at ff and the quiescent current is no longer set by
@@ -124,8 +124,8 @@ exists yet, so no extracted figure is given.
      - The bias reference is switched off with PD, as the chip's reference
        generator is, and the wake and startup testbenches include its
        restart. pd_current_na and power_uw count the VDD current plus the
-       current into IBIAS.
+       current drawn into IBIAS.
      - rows powerdown_current at ff_hot and powerdown_bias_current at every
        corner
-     - met: 0.164 nA in all at ff_hot, of which 0.068 nA enters IBIAS; at
-       most 0.088 nA into IBIAS (ss_cold)
+     - met: 0.232 nA at ff_hot. Late in power-down 0.068 to 0.088 nA flows
+       out of IBIAS into the switched-off reference

@@ -55,3 +55,11 @@ the sizes now in the schematics.
        most of the offset.
      - Rdeg is 1.41 um wide and 18 um long (4.4 kohm, 45 mV at balance),
        which brought sigma to 1.77 mV.
+   * - The power-down current read 0.164 nA at ff_hot, lower than the VDD
+       current alone.
+     - Late in power-down the charge of the IBIAS node flows out of the pin
+       into the switched-off reference, and the testbench added the IBIAS
+       current with its sign, so that outflow was subtracted from the VDD
+       current.
+     - The wake testbench adds only current drawn into IBIAS. The figure is
+       now 0.232 nA at ff_hot.

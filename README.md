@@ -46,20 +46,20 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | gain_error | under 2 % | 1.11 % | ss_hot | met |
 | offset, abs(mean) + 3 sigma | at most 10 mV | 5.92 mV | tt, 30 samples | met |
 | active_power | at most 200 uW | 168.1 uW | tt | met |
-| powerdown_current (stretch), VDD and IBIAS | at most 100 nA | 0.164 nA | ff_hot | met |
+| powerdown_current (stretch), VDD and IBIAS | at most 100 nA | 0.232 nA | ff_hot | met |
 | model_wake, model against transistors | within 15 % | no figure | | open, the model is not built |
 
 The project adds rows of its own to the same configuration:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| powerdown_bias_current, current into IBIAS late in power-down | at most 10 nA | 0.088 nA | ss_cold | met |
+| powerdown_bias_current, current at IBIAS late in power-down, either way | at most 10 nA | 0.088 nA | ss_cold | met |
 | replica_phase_margin, replica loop broken at the gate of M7 | at least 55 deg | 73.8 deg | ff_cold | met |
 | f1_loop_peaking, impedance at MIR above its 1 MHz value | at most 1 dB | 0.14 dB | ff_cold | met |
 
 Figures at 1.8 V and 27 C from the same run: settled supply current 93.4 uA (VDD and IBIAS), wake-up 0.341 us, unity-gain bandwidth 12.9 MHz and phase margin 71.7 deg.
 
-After a 5 ms power-down at ff_hot (`make long-sleep`, outside CI) the wake-up takes 0.322 us, against 0.311 us after the 5 us power-down of the wake testbench at the same corner, so the long power-down costs 11 ns. The follower error is then 0.159 mV and the power-down current 0.170 nA late in the 5 ms.
+After a 5 ms power-down at ff_hot (`make long-sleep`, outside CI) the wake-up takes 0.322 us, against 0.311 us after the 5 us power-down of the wake testbench at the same corner, so the long power-down costs 11 ns. The follower error is then 0.159 mV.
 
 Note that the active power at ff_hot comes to 199.4 uW at VIN 1.0 V and 200.1 uW at VIN 1.1 V in the same run. The specification's power row holds at typical only, where it is 168.1 uW.
 
@@ -75,7 +75,7 @@ Note that the active power at ff_hot comes to 199.4 uW at VIN 1.0 V and 200.1 uW
 | IBIAS | signal | input | 5 uA | bias current into the pin, from a source with 1 Mohm and 1 pF; must be switched off with PD |
 | PD | digital | input | 1.8 V CMOS | high for power-down |
 
-The bias reference that feeds IBIAS must be switched off together with PD, as the chip's reference generator is. A reference left on in power-down would draw its whole current through the bias diode, about 4.5 uA, which is 45 times the power-down limit. The testbenches gate the bench current with PD and count the current into IBIAS in both the active power and the power-down current.
+The bias reference that feeds IBIAS must be switched off together with PD, as the chip's reference generator is. A reference left on in power-down would draw its whole current through the bias diode, about 4.5 uA, which is 45 times the power-down limit. The testbenches gate the bench current with PD and add the current drawn into IBIAS to the VDD current, in both the active power and the power-down current.
 
 ## Building and testing
 

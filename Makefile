@@ -4,7 +4,7 @@ LEAVES := abewake_bias abewake_input abewake_output abewake_miller abewake_clamp
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/abewake.toml
 
-.PHONY: all netlist schematics check-schematics wake long-sleep test blocks devices clean
+.PHONY: all netlist schematics check-schematics wake long-sleep crossings test blocks devices clean
 
 all: netlist wake
 
@@ -54,6 +54,15 @@ wake: build/abewake.spice
 # wake up after a 5 ms power-down at ff_hot, where the held charge leaks most
 long-sleep: netlist
 	signoff sim $(CONFIG) wake --corner ff_hot --at tsleep=5m
+
+# block benches, the loops and the wake-up at the corner crossings
+CROSSINGS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high
+crossings: netlist
+	@for corner in $(CROSSINGS); do \
+	    for bench in bias input output replica loop steps wake; do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
+	    done; \
+	done
 
 blocks: netlist
 	@for bench in bias input output; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done

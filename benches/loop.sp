@@ -22,6 +22,10 @@ Ix 0 out dc 0 ac {iinject}
 set num_threads=1
 op
 
+* operating point error, OUT against the input
+let op_error_mv = (v(out) - v(inp)) * 1000
+print op_error_mv
+
 * voltage injection
 ac dec 40 100 1g
 let tv = -v(out)/v(inn)

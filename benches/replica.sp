@@ -23,6 +23,12 @@ Ix 0 loop dc 0 ac {iinject}
 set num_threads=1
 op
 
+* operating point: follower error, and the M7 gate and M6r drain inside their range
+let op_error_mv = (v(out) - v(inp)) * 1000
+let replica_loop_v = v(loop)
+let replica_drain_mv = (v(vdd) - v(xopen.xoutput.x)) * 1000
+print op_error_mv replica_loop_v replica_drain_mv
+
 * voltage injection
 ac dec 40 1k 3g
 let tv = -v(loop)/v(gate)

@@ -1,7 +1,7 @@
 * abewake wake-up from power-down, unity-gain follower
 .param vin=1.0
 .param tsleep=5u
-.param trelease={5u + tsleep}
+.param trelease={tsleep + 5u}
 
 * supply and bench reference, gated with PD as on the chip
 Vdd vdd 0 {vdd}

@@ -1,10 +1,11 @@
 # abewake build and checks
 
 LEAVES := abewake_bias abewake_input abewake_output abewake_miller abewake_clamp
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/abewake.toml
 
-.PHONY: all netlist schematics check-schematics wake long-sleep crossings test blocks devices clean
+.PHONY: all netlist layout layout-plot schematics check-schematics wake long-sleep crossings test blocks devices clean
 
 all: netlist wake
 
@@ -27,6 +28,22 @@ build/abewake.spice: $(LEAVES:%=build/xschem/%.spice) netlist/abewake.spice
 build/abewake_lvs.spice: build/abewake.spice
 	@grep -v "^Cw" $< > $@
 
+# draw each leaf, then the top cell that places and wires them
+layout: build/layout/abewake.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "drawing $*"
+	@rm -f $@
+	@$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no GDS for $*, see build/layout/$*.log"; exit 1; }
+
+build/layout/abewake.gds: $(LEAVES:%=build/layout/%.gds)
+
+# plot the drawn cell for the README
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/abewake.gds doc/abewake_layout.png
+
 # type the leaf schematics out again from their scripts
 schematics:
 	@for script in xschem/typeout_*.py; do python3 $$script || exit 1; done
@@ -48,19 +65,19 @@ build/replica_open.spice: build/abewake.spice
 	     -e 's/^\(xoutput .*\) abewake_output$$/\1 LOOPG abewake_output_open/' $< > $@
 	@test $$(grep -c "LOOPG" $@) -eq 4 || { echo "replica loop not opened in $@"; rm -f $@; exit 1; }
 
-wake: build/abewake.spice
+wake: netlist layout
 	signoff sim $(CONFIG) wake --corner tt
 
 # wake up after a 5 ms power-down at ff_hot, where the held charge leaks most
-long-sleep: netlist
+long-sleep: netlist layout
 	signoff sim $(CONFIG) wake --corner ff_hot --at tsleep=5m
 
 # block benches, the loops and the wake-up at the corner crossings
 CROSSINGS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high
-crossings: netlist
+crossings: netlist layout
 	@for corner in $(CROSSINGS); do \
 	    for bench in bias input output replica loop steps wake; do \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner $(SIMFLAGS) || exit 1; \
 	    done; \
 	done
 
@@ -70,8 +87,12 @@ blocks: netlist
 devices:
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do signoff sim $(CONFIG) devices --corner $$corner || exit 1; done
 
-test: check-schematics netlist
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# sign off every configuration in signoff/
+test: check-schematics netlist layout
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

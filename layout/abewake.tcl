@@ -1,0 +1,120 @@
+# abewake top cell
+
+set cell abewake
+
+# Start from a clean build folder
+file mkdir build/layout
+file delete -force build/layout/$cell.mag build/layout/$cell.gds
+cd build/layout
+addpath .
+load $cell
+units microns
+snap internal
+drc off
+
+proc um {value} {
+    return "[format %.3f $value]um"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Join met3 and met4 with one via3 centred on (x, y)
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Leaf cells in one row, bottoms on y = 0
+# The NB mirror units of input, bias and output sit in one row along the bottom edge,
+# so input, bias and output abut in that order, and F1 and F2 face each other across the bias cell.
+# Each entry: cell, x of its left edge, height, pins as {net x-centre} on its top edge
+set gap 1.0
+set leaves {
+    abewake_miller   0.0 31.0 {DRV 19.5 OUT 1.5 VSS 9.0}
+    abewake_input   32.0 39.5 {VDD 5.05 VSS 13.05 INP 1.0 INN 20.55 DRV 9.05 MIR 17.05 PG 29.05 NB 24.05}
+    abewake_bias    83.0 20.5 {VDD 12.105 VSS 22.72 IBIAS 15.62 PD 8.6 PDB 5.595 NB 19.22 PB 2.445 VC 28.795}
+    abewake_output 115.3 27.0 {VDD 8.7 VSS 42.5 DRV 1.48 MIR 5.2 OUT 30.0 PGO 33.0 INV 21.6 GN 27.0 LOOP 36.0 NB 39.0 PB 12.2 VC 15.4}
+    abewake_clamp  160.3  5.5 {VDD 2.0 VSS 27.0 PG 8.5 PGO 11.5 INV 14.5 GN 17.5 LOOP 20.5 PD 23.5 PDB 5.5}
+}
+
+set top_height 0.0
+foreach {leaf x height pins} $leaves {
+    box values [um $x] 0 [um $x] 0
+    getcell $leaf
+    if {$height > $top_height} {set top_height $height}
+}
+
+# Routing channel above the row: one met3 track per net, met4 drops to the pins
+# Tracks nearest the cells carry the supplies, DRV sits between VSS and VDD to keep OUT away from it.
+set tracks {
+    VSS 1.4 DRV 0.6 VDD 1.4 MIR 0.6 NB 0.6 PB 0.6 VC 0.6 PG 0.6 PGO 0.6 INV 0.6
+    GN 0.6 LOOP 0.6 PDB 0.6 PD 0.6 IBIAS 0.6 INP 0.6 INN 0.6 OUT 1.0
+}
+set spacing 1.0
+set y [expr {$top_height + 2.0}]
+array set track_y {}
+array set track_width {}
+foreach {net width} $tracks {
+    set y [expr {$y + $width / 2.0}]
+    set track_y($net) $y
+    set track_width($net) $width
+    set y [expr {$y + $width / 2.0 + $spacing}]
+}
+set channel_top $y
+
+# Drop from each pin to its track
+array set track_left {}
+array set track_right {}
+foreach {leaf x height pins} $leaves {
+    foreach {net pin_x} $pins {
+        set xc [expr {$x + $pin_x}]
+        set pin_y [expr {$height - 0.5}]
+        via3 $xc $pin_y
+        rect metal4 [expr {$xc - 0.3}] $pin_y [expr {$xc + 0.3}] $track_y($net)
+        via3 $xc $track_y($net)
+        if {![info exists track_left($net)] || $xc < $track_left($net)} {set track_left($net) $xc}
+        if {![info exists track_right($net)] || $xc > $track_right($net)} {set track_right($net) $xc}
+    }
+}
+
+# Draw each track, out to the left edge for the ports of the cell
+set ports {VDD VSS INP INN OUT IBIAS PD}
+set left_edge -4.0
+foreach {net width} $tracks {
+    set half [expr {$width / 2.0}]
+    set x1 [expr {$track_left($net) - 0.3}]
+    if {$net in $ports} {set x1 $left_edge}
+    rect metal3 $x1 [expr {$track_y($net) - $half}] [expr {$track_right($net) + 0.3}] [expr {$track_y($net) + $half}]
+}
+
+# Label the inner nets on their tracks, so testbenches can probe them on the extraction
+foreach {net width} $tracks {
+    if {$net in $ports} continue
+    set x [expr {$track_left($net)}]
+    box values [um [expr {$x - 0.3}]] [um [expr {$track_y($net) - 0.3}]] [um [expr {$x + 0.3}]] [um [expr {$track_y($net) + 0.3}]]
+    label $net c metal3
+}
+
+# Label COMP on the Miller cell's pin, the one inner net that needs no track
+rect metal3 12.0 30.0 13.0 31.0
+box values [um 12.0] [um 30.0] [um 13.0] [um 31.0]
+label COMP c metal3
+
+# Label the ports at the left end of their tracks, in the netlist's order
+foreach net $ports {
+    set half [expr {$track_width($net) / 2.0}]
+    box values [um $left_edge] [um [expr {$track_y($net) - $half}]] [um [expr {$left_edge + 1.0}]] [um [expr {$track_y($net) + $half}]]
+    label $net c metal3
+    port make
+}
+
+# Write the cell and its GDS
+select top cell
+writeall force
+gds write $cell
+puts "abewake: top cell written, channel top at [format %.2f $channel_top] um"
+quit -noprompt

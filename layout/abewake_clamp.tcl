@@ -1,0 +1,148 @@
+# abewake power-down clamp
+
+set cell abewake_clamp
+
+# Start from a clean build folder
+# Delete the old cell first, because load would read a stale .mag and the GDS write then fails.
+file mkdir build/layout
+file delete -force build/layout/$cell.mag build/layout/$cell.gds
+cd build/layout
+load $cell
+units microns
+snap internal
+
+# Format a length in um on the 0.005 um grid
+proc um {value} {
+    return "[format %.3f $value]um"
+}
+
+# Paint one rectangle in um
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Paint a wire of a given width along x or y
+proc hwire {layer y x1 x2 width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# Drop contacts centred on a point
+proc mcon {x y} {
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Place a kit device with its origin on (x, y)
+# The generators draw every device centred on its origin, so the centre of its box is the origin.
+proc device {type name x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    select cell $name
+    lassign [box values] llx lly urx ury
+    set dx [expr {$x - ($llx + $urx) / 2.0}]
+    set dy [expr {$y - ($lly + $ury) / 2.0}]
+    move to [um [expr {$llx + $dx}]] [um [expr {$lly + $dy}]]
+    select clear
+}
+
+# Draw a pin on the top edge with its met2 drop
+proc pin {name x width top bottom} {
+    rect metal3 [expr {$x - $width / 2.0}] [expr {$top - 1.0}] [expr {$x + $width / 2.0}] $top
+    via2 $x [expr {$top - 0.5}]
+    vwire metal2 $x $bottom [expr {$top - 0.5}] 0.14
+    box values [um [expr {$x - $width / 2.0}]] [um [expr {$top - 1.0}]] [um [expr {$x + $width / 2.0}]] [um $top]
+    label $name c metal3
+    port make
+}
+
+# Set the outline and the row height
+set width 29.0
+set top 5.5
+set row 2.0
+
+# Place the pull-ups
+# The bottom gate contact is left off so each source can run straight down to its rail.
+set pfets {XSPG 8.28 XSPGO 11.28 XSINV 14.28}
+device sky130_fd_pr__pfet_01v8 XSPG 8.28 $row w 1 l 0.15 nf 1 botc 0    ;# PG to VDD in power-down, load off, minimum size since it only holds a gate
+device sky130_fd_pr__pfet_01v8 XSPGO 11.28 $row w 1 l 0.15 nf 1 botc 0  ;# PGO to VDD in power-down, M3 off, minimum size
+device sky130_fd_pr__pfet_01v8 XSINV 14.28 $row w 1 l 0.15 nf 1 botc 0  ;# INV to VDD in power-down, M5 and M4 off, minimum size
+
+# Place the pull-downs
+set nfets {XSGN 17.28 XSLOOP 20.28}
+device sky130_fd_pr__nfet_01v8 XSGN 17.28 $row w 1 l 0.15 nf 1 botc 0    ;# GN to VSS in power-down, M1 and M2 off, minimum size
+device sky130_fd_pr__nfet_01v8 XSLOOP 20.28 $row w 1 l 0.15 nf 1 botc 0  ;# LOOP to VSS in power-down, M7 off, minimum size
+puts "$cell: devices placed"
+
+# Join the pull-up wells
+rect nwell [expr {8.28 - 1.055}] [expr {$row - 1.42}] [expr {14.28 + 1.055}] [expr {$row + 1.42}]
+
+# Lay the supply rails
+rect metal1 0.3 0 15.6 0.5
+rect metal1 16.2 0 28.7 0.5
+
+# Tie sources and guard rings to the rails
+foreach {name x} $pfets {
+    vwire metal1 [expr {$x - 0.22}] 0.2 [expr {$row - 0.6}] 0.23
+    mcon [expr {$x - 0.22}] [expr {$row - 1.155}]
+}
+foreach {name x} $nfets {
+    vwire metal1 [expr {$x - 0.22}] 0.2 [expr {$row - 0.6}] 0.23
+    mcon [expr {$x - 0.22}] [expr {$row - 1.13}]
+}
+
+# Join the gates with bars
+rect metal1 5.34 [expr {$row + 0.525}] 14.425 [expr {$row + 0.755}]
+via1 5.5 [expr {$row + 0.64}]
+rect metal1 17.135 [expr {$row + 0.505}] 23.66 [expr {$row + 0.735}]
+via1 23.5 [expr {$row + 0.62}]
+
+# Lift the drains to met2
+foreach {name x} [concat $pfets $nfets] {
+    via1 [expr {$x + 0.22}] $row
+}
+
+# Lift the rails to met2
+via1 2.0 0.25
+via1 27.0 0.25
+
+# Make the pins in port order
+pin VDD 2.0 2.0 $top 0.25
+pin VSS 27.0 2.0 $top 0.25
+pin PG 8.5 1.0 $top $row
+pin PGO 11.5 1.0 $top $row
+pin INV 14.5 1.0 $top $row
+pin GN 17.5 1.0 $top $row
+pin LOOP 20.5 1.0 $top $row
+pin PD 23.5 1.0 $top [expr {$row + 0.62}]
+pin PDB 5.5 1.0 $top [expr {$row + 0.64}]
+
+# Fix the outline
+# Every shape stays 0.3 um and every pin 1 um inside the sides, so abutted cells keep their pins 2 um apart.
+property FIXED_BBOX "0 0 [um $width] [um $top]"
+
+# Check and write the cell, its devices and the GDS
+select top cell
+drc check
+drc catchup
+puts "$cell: [drc list count total] Magic DRC errors"
+foreach {why boxes} [drc listall why] {
+    puts "$cell: $why at $boxes"
+}
+writeall force
+gds write $cell.gds
+puts "$cell: wrote build/layout/$cell.mag and $cell.gds"
+quit -noprompt

@@ -1,0 +1,145 @@
+# abewake Miller compensation
+
+set cell abewake_miller
+
+# Start from a clean build folder
+# Delete the old cell first, because load would read a stale .mag and the GDS write then fails.
+file mkdir build/layout
+file delete -force build/layout/$cell.mag build/layout/$cell.gds
+cd build/layout
+load $cell
+units microns
+snap internal
+
+# Format a length in um on the 0.005 um grid
+proc um {value} {
+    return "[format %.3f $value]um"
+}
+
+# Paint one rectangle in um
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Paint a wire of a given width along x or y
+proc hwire {layer y x1 x2 width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# Drop contacts centred on a point
+proc mcon {x y} {
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Place a kit device with its origin on (x, y), turned by angle degrees
+# The generators draw every device centred on its origin, so the centre of its box is the origin.
+proc device {type name x y angle args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    select cell $name
+    if {$angle != 0} {
+        rotate $angle
+        select cell $name
+    }
+    lassign [box values] llx lly urx ury
+    set dx [expr {$x - ($llx + $urx) / 2.0}]
+    set dy [expr {$y - ($lly + $ury) / 2.0}]
+    move to [um [expr {$llx + $dx}]] [um [expr {$lly + $dy}]]
+    select clear
+}
+
+# Draw a pin on the top edge with its met2 drop
+proc pin {name x width top bottom} {
+    rect metal3 [expr {$x - $width / 2.0}] [expr {$top - 1.0}] [expr {$x + $width / 2.0}] $top
+    via2 $x [expr {$top - 0.5}]
+    vwire metal2 $x $bottom [expr {$top - 0.5}] 0.14
+    box values [um [expr {$x - $width / 2.0}]] [um [expr {$top - 1.0}]] [um [expr {$x + $width / 2.0}]] [um $top]
+    label $name c metal3
+    port make
+}
+
+# Set the outline
+set width 31.0
+set top 31.0
+
+# Place the compensation capacitor
+# Its top edge stays 3.3 um below the cell top, clear of the met4 drops of the top cell.
+# The generator also puts a met4 strip on the bottom plate contact at its right side, and nothing else touches it.
+set capx 16.23
+set capy 14.2
+device sky130_fd_pr__cap_mim_m3_1 XCC $capx $capy 0 w 27 l 27  ;# about 1.46 pF: fu 10 to 16 MHz over the corners, bottom plate on OUT
+
+# Place the nulling resistor
+# It is turned to lie in the band above the capacitor, right under the COMP and DRV pins, to keep both nodes short.
+set resx 16.0
+set resy 29.0
+device sky130_fd_pr__res_high_po_0p35 XRZ $resx $resy 90 w 0.35 l 5  ;# about 6 kohm: zero into the left half plane near the output pole
+puts "$cell: devices placed"
+
+# Tap the bottom plate for OUT
+# The plate leaves too little room beside the capacitor for via2, so a tab widens it on the left.
+rect metal3 1.0 20.0 2.0 27.0
+foreach y {20.5 21.5 22.5 23.5 24.5 25.5 26.5} {
+    via2 1.5 $y
+}
+vwire metal2 1.5 20.3 [expr {$top - 0.5}] 0.5
+
+# Lift the resistor ends to met2
+via1 [expr {$resx - 3.5}] $resy
+via1 [expr {$resx + 3.5}] $resy
+
+# Tie the guard ring to VSS
+# The ring is the substrate tap under the whole cell.
+mcon [expr {$resx - 5.145}] $resy
+hwire metal1 $resy 9.0 [expr {$resx - 5.145}] 0.29
+via1 9.0 $resy
+
+# Make the pins in port order
+pin DRV [expr {$resx + 3.5}] 1.0 $top $resy
+pin COMP [expr {$resx - 3.5}] 1.0 $top $resy
+pin OUT 1.5 1.0 $top 20.3
+pin VSS 9.0 2.0 $top $resy
+
+# Strap the top plate to the COMP pin
+# COMP rises on met4 and lands on the pin through via3, so met3 stays on the pins and the bottom plate.
+# The via3 sits beside the via2 of the pin, because a stacked pair cuts the pin label short.
+rect metal4 [expr {$resx - 4.0}] 27.0 [expr {$resx - 3.0}] $top
+via3 [expr {$resx - 3.18}] [expr {$top - 0.5}]
+
+# Fix the outline
+# Every shape stays 0.3 um and every pin 1 um inside the sides, so abutted cells keep their pins 2 um apart.
+property FIXED_BBOX "0 0 [um $width] [um $top]"
+
+# Check and write the cell, its devices and the GDS
+select top cell
+drc check
+drc catchup
+puts "$cell: [drc list count total] Magic DRC errors"
+foreach {why boxes} [drc listall why] {
+    puts "$cell: $why at $boxes"
+}
+writeall force
+gds write $cell.gds
+puts "$cell: wrote build/layout/$cell.mag and $cell.gds"
+quit -noprompt

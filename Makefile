@@ -29,16 +29,17 @@ build/abewake_lvs.spice: build/abewake.spice
 	@grep -v "^Cw" $< > $@
 
 # draw each leaf, then the top cell that places and wires them
+# Every cell is drawn again from an empty folder, because a leaf redrawn alone
+# rewrites shared device cells and the top cell then reads some of them off grid.
 layout: build/layout/abewake.gds
 
-build/layout/%.gds: layout/%.tcl
-	@mkdir -p build/layout
-	@echo "drawing $*"
-	@rm -f $@
-	@$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
-	@test -s $@ || { echo "no GDS for $*, see build/layout/$*.log"; exit 1; }
-
-build/layout/abewake.gds: $(LEAVES:%=build/layout/%.gds)
+build/layout/abewake.gds: $(wildcard layout/*.tcl)
+	@rm -rf build/layout && mkdir -p build/layout
+	@for cell in $(LEAVES) abewake; do \
+	    echo "drawing $$cell"; \
+	    $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 < /dev/null; \
+	    test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/$$cell.log"; exit 1; }; \
+	done
 
 # plot the drawn cell for the README
 layout-plot: layout
@@ -72,14 +73,18 @@ wake: netlist layout
 long-sleep: netlist layout
 	signoff sim $(CONFIG) wake --corner ff_hot --at tsleep=5m
 
-# block benches, the loops and the wake-up at the corner crossings
+# block benches, the loops and the wake-up at the corner crossings, on the
+# extraction (SIMFLAGS=--schematic for the schematic); a missed row is listed at the end
 CROSSINGS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high
 crossings: netlist layout
-	@for corner in $(CROSSINGS); do \
+	@missed=""; \
+	for corner in $(CROSSINGS); do \
 	    for bench in bias input output replica loop steps wake; do \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner $(SIMFLAGS) || exit 1; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner $(SIMFLAGS) || missed="$$missed $$bench@$$corner"; \
 	    done; \
-	done
+	done; \
+	if [ -n "$$missed" ]; then echo "crossings: missed or failed in$$missed"; exit 1; fi; \
+	echo "crossings: every row met"
 
 blocks: netlist
 	@for bench in bias input output; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done

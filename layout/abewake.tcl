@@ -28,36 +28,45 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# Leaf cells in one row, bottoms on y = 0
+# Leaf cells in one row
 # The NB mirror units of input, bias and output sit in one row along the bottom edge,
 # so input, bias and output abut in that order, and F1 and F2 face each other across the bias cell.
-# Each entry: cell, x of its left edge, height, pins as {net x-centre} on its top edge
-set gap 1.0
+# The clamp is raised to the output's top edge, so its gates on INV, GN, PGO and LOOP are reached short.
+# Each entry: cell, lower-left corner, height, pins as {net x-centre} on its top edge
 set leaves {
-    abewake_miller   0.0 31.0 {DRV 19.5 OUT 1.5 VSS 9.0}
-    abewake_input   32.0 39.5 {VDD 5.05 VSS 13.05 INP 1.0 INN 20.55 DRV 9.05 MIR 17.05 PG 29.05 NB 24.05}
-    abewake_bias    83.0 20.5 {VDD 12.105 VSS 22.72 IBIAS 15.62 PD 8.6 PDB 5.595 NB 19.22 PB 2.445 VC 28.795}
-    abewake_output 115.3 27.0 {VDD 8.7 VSS 42.5 DRV 1.48 MIR 5.2 OUT 30.0 PGO 33.0 INV 21.6 GN 27.0 LOOP 36.0 NB 39.0 PB 12.2 VC 15.4}
-    abewake_clamp  160.3  5.5 {VDD 2.0 VSS 27.0 PG 8.5 PGO 11.5 INV 14.5 GN 17.5 LOOP 20.5 PD 23.5 PDB 5.5}
+    abewake_miller   0.0  0.0 31.0 {DRV 19.5 OUT 1.5 VSS 9.0}
+    abewake_input   33.0  0.0 39.5 {VDD 5.05 VSS 13.05 INP 1.0 INN 20.55 DRV 9.05 MIR 17.05 PG 29.05 NB 24.05}
+    abewake_bias    84.0  0.0 20.5 {VDD 12.105 VSS 22.72 IBIAS 15.62 PD 8.6 PDB 5.595 NB 19.22 PB 2.445 VC 28.795}
+    abewake_output 116.3  0.0 27.0 {VDD 8.7 VSS 42.5 DRV 1.48 MIR 5.2 OUT 30.0 PGO 33.0 INV 21.6 GN 27.0 LOOP 36.0 NB 39.0 PB 12.2 VC 15.4}
+    abewake_clamp  161.3 21.5  5.5 {VDD 2.0 VSS 27.0 PG 8.5 PGO 11.5 INV 14.5 GN 17.5 LOOP 20.5 PD 23.5 PDB 5.5}
 }
 
 set top_height 0.0
-foreach {leaf x height pins} $leaves {
-    box values [um $x] 0 [um $x] 0
+foreach {leaf x y height pins} $leaves {
+    box values [um $x] [um $y] [um $x] [um $y]
     getcell $leaf
-    if {$height > $top_height} {set top_height $height}
+    set top [expr {$y + $height}]
+    if {$top > $top_height} {set top_height $top}
+}
+
+# Local tracks between the output and the clamp, just above both
+# INV and GN carry the poles of the sinking path, and every 20 fF on either costs about 2 deg of margin.
+array set track_y {}
+array set track_width {}
+set local_tracks {PGO 28.3 INV 29.6 GN 30.9 LOOP 32.2}
+foreach {net y} $local_tracks {
+    set track_y($net) $y
+    set track_width($net) 0.6
 }
 
 # Routing channel above the row: one met3 track per net, met4 drops to the pins
 # Tracks nearest the cells carry the supplies, DRV sits between VSS and VDD to keep OUT away from it.
 set tracks {
-    VSS 1.4 DRV 0.6 VDD 1.4 MIR 0.6 NB 0.6 PB 0.6 VC 0.6 PG 0.6 PGO 0.6 INV 0.6
-    GN 0.6 LOOP 0.6 PDB 0.6 PD 0.6 IBIAS 0.6 INP 0.6 INN 0.6 OUT 1.0
+    VSS 1.4 DRV 0.6 VDD 1.4 MIR 0.6 NB 0.6 PB 0.6 VC 0.6 PG 0.6
+    PDB 0.6 PD 0.6 IBIAS 0.6 INP 0.6 INN 0.6 OUT 1.0
 }
 set spacing 1.0
 set y [expr {$top_height + 2.0}]
-array set track_y {}
-array set track_width {}
 foreach {net width} $tracks {
     set y [expr {$y + $width / 2.0}]
     set track_y($net) $y
@@ -69,10 +78,10 @@ set channel_top $y
 # Drop from each pin to its track
 array set track_left {}
 array set track_right {}
-foreach {leaf x height pins} $leaves {
+foreach {leaf x y height pins} $leaves {
     foreach {net pin_x} $pins {
         set xc [expr {$x + $pin_x}]
-        set pin_y [expr {$height - 0.5}]
+        set pin_y [expr {$y + $height - 0.5}]
         via3 $xc $pin_y
         rect metal4 [expr {$xc - 0.3}] $pin_y [expr {$xc + 0.3}] $track_y($net)
         via3 $xc $track_y($net)
@@ -84,15 +93,15 @@ foreach {leaf x height pins} $leaves {
 # Draw each track, out to the left edge for the ports of the cell
 set ports {VDD VSS INP INN OUT IBIAS PD}
 set left_edge -4.0
-foreach {net width} $tracks {
-    set half [expr {$width / 2.0}]
+foreach net [array names track_y] {
+    set half [expr {$track_width($net) / 2.0}]
     set x1 [expr {$track_left($net) - 0.3}]
     if {$net in $ports} {set x1 $left_edge}
     rect metal3 $x1 [expr {$track_y($net) - $half}] [expr {$track_right($net) + 0.3}] [expr {$track_y($net) + $half}]
 }
 
 # Label the inner nets on their tracks, so testbenches can probe them on the extraction
-foreach {net width} $tracks {
+foreach net [array names track_y] {
     if {$net in $ports} continue
     set x [expr {$track_left($net)}]
     box values [um [expr {$x - 0.3}]] [um [expr {$track_y($net) - 0.3}]] [um [expr {$x + 0.3}]] [um [expr {$track_y($net) + 0.3}]]

@@ -18,7 +18,7 @@ N 180 -200 100 -200 {lab=VSS}
 T {about 6 kohm: zero into
 the left half plane near
 the output pole} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=CC model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 N 200 -230 200 -280 {lab=COMP}
 N 200 -280 300 -280 {lab=COMP}
 N 300 -280 400 -280 {lab=COMP}
@@ -26,6 +26,6 @@ N 300 -280 300 -340 {lab=COMP}
 N 400 -280 400 -230 {lab=COMP}
 N 400 -170 400 -120 {lab=OUT}
 N 400 -120 560 -120 {lab=OUT}
-T {about 1.46 pF: fu 10 to 16 MHz
-over the corners
+T {about 1.59 pF: margin kept with
+the drawn wiring on INV and GN
 bottom plate on OUT} 360 -60 0 0 0.2 0.2 {}

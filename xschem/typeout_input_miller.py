@@ -179,7 +179,7 @@ def miller(path):
     s.text("about 6 kohm: zero into\nthe left half plane near\nthe output pole", 40, -60)
 
     # Cc from COMP down to OUT, bottom plate on OUT
-    s.cap("CC", 400, -200, 27, 27)
+    s.cap("CC", 400, -200, 28, 28)
     s.wire(200, -230, 200, -280, "COMP")
     s.wire(200, -280, 300, -280, "COMP")
     s.wire(300, -280, 400, -280, "COMP")
@@ -187,7 +187,7 @@ def miller(path):
     s.wire(400, -280, 400, -230, "COMP")
     s.wire(400, -170, 400, -120, "OUT")
     s.wire(400, -120, 560, -120, "OUT")
-    s.text("about 1.46 pF: fu 10 to 16 MHz\nover the corners\nbottom plate on OUT", 360, -60)
+    s.text("about 1.59 pF: margin kept with\nthe drawn wiring on INV and GN\nbottom plate on OUT", 360, -60)
     s.write(path)
 
 

@@ -28,7 +28,7 @@ Xdeg rtop 0 0 sky130_fd_pr__res_high_po W=1.41 L=18
 Vres rtop 0 1
 Xnull ztop 0 0 sky130_fd_pr__res_high_po W=0.35 L=5
 Vnull ztop 0 1
-Xmiller ctop 0 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1
+Xmiller ctop 0 sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1
 Vcap ctop 0 0 ac 1
 
 .control

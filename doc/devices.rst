@@ -76,13 +76,13 @@ operating current in the amplifier.
      - 5.19 kohm
      - 5.40 kohm
    * - Miller capacitor Cc (cap_mim_m3_1)
-     - 27/27
+     - 28/28
      - 1 MHz
-     - 1.47 pF
-     - 1.66 pF
-     - 1.66 pF
-     - 1.30 pF
-     - 1.30 pF
+     - 1.58 pF
+     - 1.78 pF
+     - 1.78 pF
+     - 1.40 pF
+     - 1.40 pF
 
 The load needs 1.23 V of VSG at ss_cold, so the plain diode load of the first
 plan would leave MIR near 0.4 V at 1.62 V. With F1 in the diode loop, MIR sits

@@ -88,7 +88,7 @@ set top 31.0
 # The generator also puts a met4 strip on the bottom plate contact at its right side, and nothing else touches it.
 set capx 16.73
 set capy 14.45
-device sky130_fd_pr__cap_mim_m3_1 XCC $capx $capy 0 w 28 l 28  ;# about 1.59 pF: keeps 55 deg with the drawn wiring on INV and GN, bottom plate on OUT
+device sky130_fd_pr__cap_mim_m3_1 XCC $capx $capy 0 w 28 l 28  ;# about 1.58 pF: keeps 55 deg with the drawn wiring on INV and GN, bottom plate on OUT
 
 # Place the nulling resistor
 # It is turned to lie in the band above the capacitor, right under the COMP and DRV pins, to keep both nodes short.

@@ -26,6 +26,6 @@ N 300 -280 300 -340 {lab=COMP}
 N 400 -280 400 -230 {lab=COMP}
 N 400 -170 400 -120 {lab=OUT}
 N 400 -120 560 -120 {lab=OUT}
-T {about 1.59 pF: margin kept with
+T {about 1.58 pF: margin kept with
 the drawn wiring on INV and GN
 bottom plate on OUT} 360 -60 0 0 0.2 0.2 {}

@@ -187,7 +187,7 @@ def miller(path):
     s.wire(400, -280, 400, -230, "COMP")
     s.wire(400, -170, 400, -120, "OUT")
     s.wire(400, -120, 560, -120, "OUT")
-    s.text("about 1.59 pF: margin kept with\nthe drawn wiring on INV and GN\nbottom plate on OUT", 360, -60)
+    s.text("about 1.58 pF: margin kept with\nthe drawn wiring on INV and GN\nbottom plate on OUT", 360, -60)
     s.write(path)
 
 

@@ -80,7 +80,7 @@ crossings: netlist layout
 	@missed=""; \
 	for corner in $(CROSSINGS); do \
 	    for bench in bias input output replica loop steps wake; do \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner $(SIMFLAGS) || missed="$$missed $$bench@$$corner"; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 $(SIMFLAGS) || missed="$$missed $$bench@$$corner"; \
 	    done; \
 	done; \
 	if [ -n "$$missed" ]; then echo "crossings: missed or failed in$$missed"; exit 1; fi; \

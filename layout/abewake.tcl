@@ -1,5 +1,7 @@
 # abewake top cell
 
+source layout/paint.tcl
+
 set cell abewake
 
 # Start from a clean build folder
@@ -11,22 +13,6 @@ load $cell
 units microns
 snap internal
 drc off
-
-proc um {value} {
-    return "[format %.3f $value]um"
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Join met3 and met4 with one via3 centred on (x, y)
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
 
 # Leaf cells in one row
 # The NB mirror units of input, bias and output sit in one row along the bottom edge,

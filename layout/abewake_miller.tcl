@@ -2,6 +2,8 @@
 
 set cell abewake_miller
 
+source layout/paint.tcl
+
 # Start from a clean build folder
 # Delete the old cell first, because load would read a stale .mag and the GDS write then fails.
 file mkdir build/layout
@@ -10,74 +12,6 @@ cd build/layout
 load $cell
 units microns
 snap internal
-
-# Format a length in um on the 0.005 um grid
-proc um {value} {
-    return "[format %.3f $value]um"
-}
-
-# Paint one rectangle in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Paint a wire of a given width along x or y
-proc hwire {layer y x1 x2 width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-proc vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-# Drop contacts centred on a point
-proc mcon {x y} {
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# Place a kit device with its origin on (x, y), turned by angle degrees
-# The generators draw every device centred on its origin, so the centre of its box is the origin.
-proc device {type name x y angle args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args
-    select cell $name
-    if {$angle != 0} {
-        rotate $angle
-        select cell $name
-    }
-    lassign [box values] llx lly urx ury
-    set dx [expr {$x - ($llx + $urx) / 2.0}]
-    set dy [expr {$y - ($lly + $ury) / 2.0}]
-    move to [um [expr {$llx + $dx}]] [um [expr {$lly + $dy}]]
-    select clear
-}
-
-# Draw a pin on the top edge with its met2 drop
-proc pin {name x width top bottom} {
-    rect metal3 [expr {$x - $width / 2.0}] [expr {$top - 1.0}] [expr {$x + $width / 2.0}] $top
-    via2 $x [expr {$top - 0.5}]
-    vwire metal2 $x $bottom [expr {$top - 0.5}] 0.14
-    box values [um [expr {$x - $width / 2.0}]] [um [expr {$top - 1.0}]] [um [expr {$x + $width / 2.0}]] [um $top]
-    label $name c metal3
-    port make
-}
 
 # Set the outline
 set width 32.0
@@ -88,13 +22,13 @@ set top 31.0
 # The generator also puts a met4 strip on the bottom plate contact at its right side, and nothing else touches it.
 set capx 16.73
 set capy 14.45
-device sky130_fd_pr__cap_mim_m3_1 XCC $capx $capy 0 w 28 l 28  ;# about 1.58 pF: keeps 55 deg with the drawn wiring on INV and GN, bottom plate on OUT
+device sky130_fd_pr__cap_mim_m3_1 XCC $capx $capy w 28 l 28  ;# about 1.58 pF: keeps 55 deg with the drawn wiring on INV and GN, bottom plate on OUT
 
 # Place the nulling resistor
 # It is turned to lie in the band above the capacitor, right under the COMP and DRV pins, to keep both nodes short.
 set resx 16.0
 set resy 29.0
-device sky130_fd_pr__res_high_po_0p35 XRZ $resx $resy 90 w 0.35 l 5  ;# about 6 kohm: zero into the left half plane near the output pole
+device_turned sky130_fd_pr__res_high_po_0p35 XRZ $resx $resy 90 w 0.35 l 5  ;# about 6 kohm: zero into the left half plane near the output pole
 puts "$cell: devices placed"
 
 # Tap the bottom plate for OUT

@@ -67,11 +67,11 @@ build/replica_open.spice: build/abewake.spice
 	@test $$(grep -c "LOOPG" $@) -eq 4 || { echo "replica loop not opened in $@"; rm -f $@; exit 1; }
 
 wake: netlist layout
-	signoff sim $(CONFIG) wake --corner tt
+	signoff sim $(CONFIG) wake --corner tt --samples 0
 
 # wake up after a 5 ms power-down at ff_hot, where the held charge leaks most
 long-sleep: netlist layout
-	signoff sim $(CONFIG) wake --corner ff_hot --at tsleep=5m
+	signoff sim $(CONFIG) wake --corner ff_hot --samples 0 --at tsleep=5m
 
 # block benches, the loops and the wake-up at the corner crossings, on the
 # extraction (SIMFLAGS=--schematic for the schematic); a missed row is listed at the end

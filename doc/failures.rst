@@ -64,16 +64,16 @@ the sizes now in the schematics.
      - The wake testbench adds only current drawn into IBIAS. The figure is
        now 0.232 nA at ff_hot.
    * - On the first extraction the follower's phase margin fell from
-       65.9 deg (schematic) to 58.6 deg at ff_cold, and to 54.8 deg at the
-       crossing of slow devices with low passives (ss, 1.62 V, 85 C).
+       65.9 deg (schematic) to 58.6 deg at ff_cold, and to 56.2 deg at the
+       crossing of fast devices with the low supply (ff, 1.62 V, 85 C).
      - INV and GN, the two poles of the sinking path, reached the clamp at
        the far end of the row through the routing channel, about 100 um
        each, which added 17 to 22 fF to each node. Adding the extracted
        loads one at a time to the schematic gave about 2.2 deg for each of
        INV and GN and about 1 deg each for DRV and MIR.
      - The clamp is raised to the top edge of the output cell and joined to
-       it by four short local tracks (61.3 deg at ff_cold, still 54.8 deg at
-       the crossing). Cc then grew from 27 x 27 to 28 x 28 um (1.58 pF at
+       it by four short local tracks (61.3 deg at ff_cold, but 54.8 deg at
+       the crossing of slow devices with low passives). Cc then grew from 27 x 27 to 28 x 28 um (1.58 pF at
        tt), which brought the crossing to 59.2 deg. A longer Rz was tried
        on the schematic with the extracted loads and lowered the margin.
    * - After one leaf script was run again on its own, the top cell failed

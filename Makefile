@@ -86,10 +86,10 @@ crossings: netlist layout
 	if [ -n "$$missed" ]; then echo "crossings: missed or failed in$$missed"; exit 1; fi; \
 	echo "crossings: every row met"
 
-blocks: netlist
+blocks: netlist layout
 	@for bench in bias input output; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-devices:
+devices: netlist layout
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do signoff sim $(CONFIG) devices --corner $$corner || exit 1; done
 
 # sign off every configuration in signoff/

@@ -4,7 +4,7 @@ abewake is a duty-cycled class-AB buffer for SKY130 that drives the ADC of a wea
 
 The amplifier is a two-stage Miller design with a push-pull common-source output of the ICL7610 kind (Integrated circuits, chapter IS: output stages and the analysis of a bipolar operational amplifier, section IS.3.3.2). The first stage is an nfet_01v8_lvt pair with a level-shifted PMOS mirror load. The second stage drives the PMOS output device M3 through a matched follower and the NMOS output device M2 through an inverter and two mirrors, so both devices source or sink many times their quiescent current. A replica loop sets the quiescent current by device ratios. In power-down the clamp turns both output devices off at their own gates and leaves the compensation node floating on the Miller capacitor, which keeps the charge of the last active phase. On release the second stage therefore starts from its own operating point instead of recharging the compensation network.
 
-Every block is built from transistors, resistors and capacitors of the sky130A PDK. The leaf blocks are xschem schematics, the top level is hand-written SPICE, and every testbench is a plain ngspice deck.
+Every block is built from transistors, resistors and capacitors of the sky130A PDK. The leaf blocks are xschem schematics, the top level is hand-written SPICE, and every testbench is a plain ngspice deck. The whole amplifier and its capacitors are drawn in Magic Tcl, checked (DRC, LVS) and extracted, and every row of the specification is judged on the extracted cell.
 
 ## Block diagram
 
@@ -28,40 +28,81 @@ Every block is built from transistors, resistors and capacitors of the sky130A P
                   +--------+
 ```
 
+## Layout
+
+![abewake layout](doc/abewake_layout.png)
+
+The picture is generated from the GDS by layout/plot_layout.py (`make layout-plot`). Each leaf is drawn by its own script under layout/ with the kit's device generators, and layout/abewake.tcl places the five cells in one row and wires them by explicit coordinates. Every leaf has its pins on met3 along its top edge. A channel above the row carries one met3 track per net, and met4 drops join each pin to its track. The clamp is raised to the top of the output cell and joined to it by four short local tracks, because INV and GN carry the poles of the sinking path.
+
+| figure | value | run |
+|---|---|---|
+| size | 194.3 x 64.9 um (12,610 um2) | `make test`, abewake_drawn, figure abewake.area_um2 |
+| wiring capacitance | 653 fF | the same run, figure abewake.wiring_fF |
+| DRC, LVS, extraction | clean, match, capacitance only | the same run |
+
+The matching groups are drawn as follows.
+
+| group | arrangement |
+|---|---|
+| input pair | two rows, ABBA over BAAB, one shorted dummy at each row end, source wiring symmetric to SA and SB |
+| degeneration | RDA and RDB side by side, same orientation, below the pair |
+| load | one well, ABBA, shorted dummies at the ends |
+| NB mirror | one row along the bottom of the input, bias and output cells, with MD in the middle of the bias cell |
+| inverter pair | one row: M6RA, M6, M6RB |
+| current mirrors | M5 beside M4, M1 between the two six-finger halves of M2 |
+| capacitors | CC, CMIR and CLOOP beside the devices, top plate on COMP, MIR and LOOP |
+
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout exists yet), from the run `make test`, which calls `signoff run signoff/abewake.toml` over the five corners. The offset is the 30-sample fixed-seed mismatch run at tt. The worst value over the corners is given, with the corner where it occurs.
+Every figure below comes from one run of `make test` at this revision, which calls `signoff run` on signoff/abewake.toml and signoff/abewake_drawn.toml over the five corners. The source column says whether a figure comes from the extracted layout or the schematic. The mismatch figures are 30 fixed-seed samples at tt. The worst value over the corners is given, with the corner where it occurs.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| wake_settle, release to the last 1 mV excursion | at most 2 us | 0.365 us | ss_cold | met |
-| wake_settle_fast (stretch) | at most 1 us | 0.365 us | ss_cold | met |
-| function_typical, follower error after wake-up, VIN 0.8, 1.0, 1.1 V | at most 10 mV | 0.151 mV | tt, VIN 0.8 V | met |
-| function, the same at every corner | at most 10 mV | 0.165 mV | ff_hot, VIN 0.8 V | met |
-| startup, first release after power-on | at most 2 us | 0.395 us | ss_hot | met |
-| phase_margin, follower into 5 pF | at least 55 deg | 65.9 deg | ff_cold | met |
-| unity_gain_bandwidth | at least 3 MHz | 10.1 MHz | ss_hot | met |
-| slew_rise | at least 5 V/us | 7.68 V/us | ss_hot | met |
-| slew_fall | at least 5 V/us | 6.80 V/us | ss_hot | met |
-| gain_error | under 2 % | 1.11 % | ss_hot | met |
-| offset, abs(mean) + 3 sigma | at most 10 mV | 5.92 mV | tt, 30 samples | met |
-| active_power | at most 200 uW | 168.1 uW | tt | met |
-| powerdown_current (stretch), VDD and IBIAS | at most 100 nA | 0.232 nA | ff_hot | met |
-| model_wake, model against transistors | within 15 % | no figure | | open, the model is not built |
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| wake_settle, release to the last 1 mV excursion | at most 2 us | 0.401 us | ss_cold | extraction | met |
+| wake_settle_fast (stretch) | at most 1 us | 0.401 us | ss_cold | extraction | met |
+| function_typical, follower error after wake-up, VIN 0.8, 1.0, 1.1 V | at most 10 mV | 0.154 mV | tt, VIN 0.8 V | extraction | met |
+| function, the same at every corner | at most 10 mV | 0.175 mV | ss_cold, VIN 1.0 V | extraction | met |
+| startup, first release after power-on | at most 2 us | 0.434 us | ss_hot | extraction | met |
+| phase_margin, follower into 5 pF | at least 55 deg | 65.7 deg | ff_cold | extraction | met |
+| unity_gain_bandwidth | at least 3 MHz | 9.45 MHz | ss_hot | extraction | met |
+| slew_rise | at least 5 V/us | 6.90 V/us | ss_hot | extraction | met |
+| slew_fall | at least 5 V/us | 5.99 V/us | ss_hot | extraction | met |
+| gain_error | under 2 % | 1.11 % | ss_hot | extraction | met |
+| offset, abs(mean) + 3 sigma | at most 10 mV | 7.17 mV | tt, 30 samples | extraction | met |
+| active_power | at most 200 uW | 168.4 uW | tt | extraction | met |
+| powerdown_current (stretch), VDD and IBIAS | at most 100 nA | 0.262 nA | ff_hot | extraction | met |
+| model_wake, model against transistors | within 15 % | no figure | | | open, the model is not built |
+| wake_settle in abewake_drawn | at most 2 us | 0.401 us | ss_cold | extraction | met |
 
-The project adds rows of its own to the same configuration:
+The specification states the offset on the schematic. Once the layout key is set, signoff simulates the extraction for every row, so the row above is the extracted figure. The schematic gives 5.92 mV (sigma 1.77 mV) with `signoff sim signoff/abewake.toml offset --corner tt --schematic`. The extraction gives sigma 2.32 mV. The cause of the difference has not been traced. Note that the extracted netlist numbers its devices anew and splits multi-finger devices into fingers, so a seed does not draw the same mismatch for a device in both netlists.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| powerdown_bias_current, current at IBIAS late in power-down, either way | at most 10 nA | 0.088 nA | ss_cold | met |
-| replica_phase_margin, replica loop broken at the gate of M7 | at least 55 deg | 73.8 deg | ff_cold | met |
-| f1_loop_peaking, impedance at MIR above its 1 MHz value | at most 1 dB | 0.14 dB | ff_cold | met |
+The project adds rows of its own to the same configuration.
 
-Figures at 1.8 V and 27 C from the same run: settled supply current 93.4 uA (VDD and IBIAS), wake-up 0.341 us, unity-gain bandwidth 12.9 MHz and phase margin 71.7 deg.
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| powerdown_bias_current, current at IBIAS late in power-down, either way | at most 10 nA | 0.240 nA | ss_cold | extraction | met |
+| replica_phase_margin, replica loop broken at the gate of M7 | at least 55 deg | 73.8 deg | ff_cold | schematic | met |
+| f1_loop_peaking, impedance at MIR above its 1 MHz value | at most 1 dB | 0.14 dB | ff_cold | schematic | met |
+| replica_step_overshoot, 100 nA step into LOOP | at most 45 % | 29.4 % | ff_cold | extraction | met |
+| f1_step_overshoot, 100 nA step into MIR | at most 100 % | 86.2 % | ff_cold | extraction | met |
+| loop_op_error, OUT - INP at the loop testbench's operating point | within 10 mV | 0.175 mV | ss_cold | extraction | met |
+| replica_op_error, the same in the replica testbench | within 10 mV | 0.159 mV | ff_hot | schematic | met |
+| replica_op_drain, VDD - V(X) at the M6r drain | 150 to 700 mV | 286 mV | ss_cold | schematic | met |
+| replica_op_gate, the M7 gate | 0.4 to 1.2 V | 0.629 V | ff_hot | schematic | met |
+| active_power_mismatch | at most 200 uW | 179.3 uW | tt, 30 samples | extraction | met |
+| wake_settle_mismatch | at most 2 us | 0.411 us | tt, 30 samples | extraction | met |
+| phase_margin_mismatch | at least 55 deg | 68.5 deg | tt, 30 samples | extraction | met |
+| replica_phase_margin_mismatch | at least 55 deg | 73.7 deg | tt, 30 samples | schematic | met |
 
-After a 5 ms power-down at ff_hot (`make long-sleep`, outside CI) the wake-up takes 0.322 us, against 0.311 us after the 5 us power-down of the wake testbench at the same corner, so the long power-down costs 11 ns. The follower error is then 0.159 mV.
+The replica and F1 loops are opened in netlists derived from the schematic, which an extraction does not allow, so the drawn amplifier is held by the two step rows instead. Their limits are the overshoots that the schematic shows when CLOOP or CMIR is shrunk until the broken-loop rows stand at their own limits (doc/stability.rst).
 
-Note that the active power at ff_hot comes to 199.4 uW at VIN 1.0 V and 200.1 uW at VIN 1.1 V in the same run. The specification's power row holds at typical only, where it is 168.1 uW.
+Figures at 1.8 V and 27 C from the same run, on the extraction: settled supply current 93.6 uA (VDD and IBIAS), wake-up 0.376 us, unity-gain bandwidth 12.2 MHz and phase margin 72.3 deg.
+
+After a 5 ms power-down at ff_hot (`make long-sleep`, outside CI, on the extraction) the wake-up takes 0.386 us at VIN 1.0 V, against 0.345 us after the 5 us power-down of the wake testbench at the same corner in the `make test` run, so the long power-down costs about 41 ns. The follower error is then 0.140 mV. The target ends with status 1, because `signoff sim` holds every row of the wake testbench at ff_hot, including active_power, which the specification states at typical only (200.6 uW at ff_hot).
+
+The corner crossings (slow devices at 1.98 V and 0 C, fast devices at 1.62 V and 85 C, and the passives set against the transistors) meet every row that their testbenches print, on the schematic and on the extraction (doc/crossings.rst). The thinnest is the follower's margin with slow devices and low passives, 59.2 deg on the extraction.
+
+Note that the active power at ff_hot comes to 198.5, 200.6 and 201.3 uW at VIN 0.8, 1.0 and 1.1 V in the same run. The specification's power row holds at typical only, where it is 168.4 uW.
 
 ## Ports
 
@@ -79,18 +120,21 @@ The bias reference that feeds IBIAS must be switched off together with PD, as th
 
 ## Building and testing
 
-You need the tools of the machine this project is built on: xschem, ngspice 45, the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of the project. signoff runs the testbenches at each corner and holds their figures to the locked limits in signoff/abewake.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need the tools of the machine this project is built on: xschem, ngspice 45, Magic with the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of the project. signoff runs the testbenches at each corner and holds their figures to the locked limits in signoff/abewake.limits.toml and signoff/abewake_drawn.limits.toml. It also checks the layout (DRC, LVS) and extracts it, and the rows then simulate the extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf schematics with xschem, assembles the cell netlist under build/, and runs the wake-up at tt with VIN of 0.8, 1.0 and 1.1 V |
-| `make test` | checks the schematics against their scripts, builds the netlists, runs `signoff run signoff/abewake.toml` whole and prints signoff/pending |
+| `make` | netlists the leaf schematics with xschem, assembles the cell netlist under build/, draws the layout, and runs the wake-up at tt with VIN of 0.8, 1.0 and 1.1 V |
+| `make test` | checks the schematics against their scripts, builds the netlists and the layout, runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending |
+| `make layout` | draws every leaf and the top cell again from an empty build/layout, in about 5 s |
+| `make layout-plot` | writes doc/abewake_layout.png from the GDS |
+| `make crossings` | the bias, input, output, replica, loop, steps and wake testbenches at the four corner crossings, on the extraction (`SIMFLAGS=--schematic` for the schematic), about 4 minutes |
 | `make blocks` | the bias, input and output block testbenches at tt |
 | `make devices` | the device figures of doc/devices.rst at every corner |
-| `make long-sleep` | the wake-up after a 5 ms power-down at ff_hot, at VIN of 0.8, 1.0 and 1.1 V, about 20 minutes on four cores |
+| `make long-sleep` | the wake-up after a 5 ms power-down at ff_hot, at VIN of 0.8, 1.0 and 1.1 V, on the extraction, about 26 minutes on four cores |
 | `make schematics` | types the leaf schematics out again from xschem/typeout_*.py |
 
-CI runs .ci/run, which installs the packages it uses and calls `make test`.
+CI runs .ci/run, which installs the packages it uses and calls `make test`. The run also plants the faults of tests/faults/ in copies of the project: a circuit slip (the Miller capacitor's bottom plate on VSS, in the schematic and the layout alike), which the phase_margin row must catch, and a layout slip (one input device's drain on MIR), which LVS must catch.
 
 ## Testbenches
 
@@ -100,8 +144,9 @@ Every deck feeds its inputs through a source impedance with real edges (INP thro
 |---|---|---|
 | benches/wake.sp | follower at VIN, active for 5 us, power-down from 5 us, load discharged by a bench switch from 6 to 7 us, release after tsleep (5 us), run for 10 us after release | settle_us, track_error_mv, power_uw, idd_active_ua, pd_current_na, pd_bias_na |
 | benches/startup.sp | VDD ramps from 0 in 10 us with PD high, release at 15 us | settle_us |
-| benches/loop.sp | follower loop broken at OUT by Middlebrook's method | pm_deg, ugbw_mhz, a0_db |
-| benches/replica.sp | replica loop broken at the gate of M7 by the same method, in build/replica_open.spice | replica_pm_deg, replica_ugbw_mhz |
+| benches/loop.sp | follower loop broken at OUT by Middlebrook's method | op_error_mv, pm_deg, ugbw_mhz, a0_db |
+| benches/replica.sp | replica loop broken at the gate of M7 by the same method, in build/replica_open.spice | op_error_mv, replica_loop_v, replica_drain_mv, replica_pm_deg, replica_ugbw_mhz |
+| benches/steps.sp | follower at 1.0 V, 100 nA current steps into LOOP at 3 us and into MIR at 6 us | loop_overshoot_pct, mir_overshoot_pct |
 | benches/slew.sp | inverting unity gain, 10 kohm and 10 kohm about VDD/2, output 0.5 to 1.3 V and back | rise_v_per_us, fall_v_per_us |
 | benches/gain.sp | inverting unity gain into 10 kohm to VDD/2, DC sweep | error_pct |
 | benches/offset.sp | follower at 0.9 V, 30 mismatch samples at tt | vos_mv |
@@ -110,25 +155,32 @@ Every deck feeds its inputs through a source impedance with real edges (INP thro
 | benches/blocks/input.sp | input stage at balance, loaded by the second-stage gates | tail current, gain, mirror pole and F1 loop peaking |
 | benches/blocks/output.sp | output stage open loop | quiescent, source and sink currents |
 
+The block testbenches and the replica testbench include netlists made from the schematics, so they simulate the schematic even where the cell is drawn. benches/crossings.toml adds the four crossing corners to signoff/abewake.toml for `make crossings`.
+
 ## Differences from the architecture
 
-Four points of the first cut differ from the architecture that the design review (doc/design_review.rst) read.
+These points of the design differ from the architecture that the design review (doc/design_review.rst) read.
 
 - M3 is a short pfet (10/0.5) and not a scaled copy of the 12/2 load, because the copy was too large and too slow (doc/failures.rst). Its quiescent current, about 31 uA at balance, follows from the device figures instead of a ratio.
 - abewake_miller has a VSS port, which ties the body of the nulling resistor.
 - The replica loop's phase margin has its own testbench, because breaking that loop needs the derived netlist build/replica_open.spice.
 - The IBIAS diode does not conduct in power-down, because the bias reference is gated with PD. The NB line restarts in about 0.21 us at tt (bias testbench), inside the wake-up figures above.
+- Cc is 28 x 28 um (1.58 pF at tt) instead of 27 x 27 um, to keep 55 deg of margin with the drawn wiring at every crossing (doc/failures.rst).
+- F1 and F2 face each other across the bias cell, about 37 um apart, and not side by side, because the NB mirror units of the three cells form one row and the bias cell sits in its middle. The three NB units of the bias cell are spread over its width, with MD in the middle.
+- M2 is drawn as two six-finger halves on either side of M1, which LVS merges into the schematic's 24/0.5 device with 12 fingers.
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built, with its reason. Today it holds the real-number model and its row model_wake, the layout and the three planted faults. The crossings of the corners (ss at 1.98 V, ff at 1.62 V, passives against transistors) have not been run yet.
+signoff/pending lists every row and part not met or not built, with its reason. Today it holds the real-number model, its row model_wake and the planted circuit fault that must move a model figure. abewake has no logic, so there is no logic testbench, OpenROAD flow or logic fault.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics and the scripts that typed them out |
-| netlist/ | hand-written top level with the estimated wire loads (Cw) |
-| benches/ | ngspice testbenches, block testbenches under benches/blocks/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and device figures |
+| netlist/ | hand-written top level with the estimated wire loads (Cw), which the layout's extraction replaces |
+| layout/ | Magic Tcl scripts of the five leaves and the top cell, their painting procedures, and the plot script |
+| benches/ | ngspice testbenches, block testbenches under benches/blocks/, and the crossing corners |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/faults/ | planted faults, each a patch whose first lines say that it is a deliberate test bug |
+| doc/ | design review, design failures, device figures, corner crossings, inner-loop stability and the layout picture |

@@ -187,19 +187,6 @@ pin NB [expr {$mnboff + 0.22}] 1.0 $top $track_nb
 pin PB $mpbd 1.0 $top $track_pb
 pin VC [expr {$mvcd + 0.055}] 1.0 $top $track_vc
 
-# Fix the outline
-# Every shape stays 0.3 um and every pin 1 um inside the sides, so abutted cells keep their pins 2 um apart.
-property FIXED_BBOX "0 0 [um $width] [um $top]"
-
-# Check and write the cell, its devices and the GDS
-select top cell
-drc check
-drc catchup
-puts "$cell: [drc list count total] Magic DRC errors"
-foreach {why boxes} [drc listall why] {
-    puts "$cell: $why at $boxes"
-}
-writeall force
-gds write $cell.gds
-puts "$cell: wrote build/layout/$cell.mag and $cell.gds"
+# Fix the outline, check and write the cell
+finish_cell $cell $width $top
 quit -noprompt

@@ -61,19 +61,6 @@ pin VSS 9.0 2.0 $top $resy
 rect metal4 [expr {$resx - 4.0}] 27.0 [expr {$resx - 3.0}] $top
 via3 [expr {$resx - 3.18}] [expr {$top - 0.5}]
 
-# Fix the outline
-# Every shape stays 0.3 um and every pin 1 um inside the sides, so abutted cells keep their pins 2 um apart.
-property FIXED_BBOX "0 0 [um $width] [um $top]"
-
-# Check and write the cell, its devices and the GDS
-select top cell
-drc check
-drc catchup
-puts "$cell: [drc list count total] Magic DRC errors"
-foreach {why boxes} [drc listall why] {
-    puts "$cell: $why at $boxes"
-}
-writeall force
-gds write $cell.gds
-puts "$cell: wrote build/layout/$cell.mag and $cell.gds"
+# Fix the outline, check and write the cell
+finish_cell $cell $width $top
 quit -noprompt

@@ -72,3 +72,19 @@ proc pin {name x width top bottom} {
     label $name c metal3
     port make
 }
+
+# Fix the outline, run Magic's DRC and write the cell, its devices and the GDS
+# Every shape stays 0.3 um and every pin 1 um inside the sides, so abutted cells keep their pins 2 um apart.
+proc finish_cell {cell width top} {
+    property FIXED_BBOX "0 0 [um $width] [um $top]"
+    select top cell
+    drc check
+    drc catchup
+    puts "$cell: [drc list count total] Magic DRC errors"
+    foreach {why boxes} [drc listall why] {
+        puts "$cell: $why at $boxes"
+    }
+    writeall force
+    gds write $cell.gds
+    puts "$cell: wrote build/layout/$cell.mag and $cell.gds"
+}

@@ -5,13 +5,7 @@ set cell abewake_bias
 source layout/paint.tcl
 
 # Start from a clean build folder
-# Delete the old cell first, because load would read a stale .mag and the GDS write then fails.
-file mkdir build/layout
-file delete -force build/layout/$cell.mag build/layout/$cell.gds
-cd build/layout
-load $cell
-units microns
-snap internal
+start_cell $cell
 
 # Join two points on one x in met2
 proc link {x y1 y2} {

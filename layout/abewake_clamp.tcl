@@ -5,13 +5,7 @@ set cell abewake_clamp
 source layout/paint.tcl
 
 # Start from a clean build folder
-# Delete the old cell first, because load would read a stale .mag and the GDS write then fails.
-file mkdir build/layout
-file delete -force build/layout/$cell.mag build/layout/$cell.gds
-cd build/layout
-load $cell
-units microns
-snap internal
+start_cell $cell
 
 # Set the outline and the row height
 set width 29.0

@@ -1,5 +1,16 @@
 # abewake layout painting procedures
 
+# Open a new cell in build/layout
+# Delete the old cell first, because load would read a stale .mag and the GDS write then fails.
+proc start_cell {cell} {
+    file mkdir build/layout
+    file delete -force build/layout/$cell.mag build/layout/$cell.gds
+    cd build/layout
+    load $cell
+    units microns
+    snap internal
+}
+
 # Format a length in um on the 0.005 um grid
 proc um {value} {
     return "[format %.3f $value]um"

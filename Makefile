@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/abewake.toml
 
-.PHONY: all netlist layout layout-plot schematics check-schematics wake long-sleep crossings test blocks devices clean
+.PHONY: all netlist layout layout-plot schematics check-schematics wake long-sleep crossings test blocks devices plots clean
 
 all: netlist wake
 
@@ -85,6 +85,23 @@ crossings: netlist layout
 	done; \
 	if [ -n "$$missed" ]; then echo "crossings: missed or failed in$$missed"; exit 1; fi; \
 	echo "crossings: every row met"
+
+# datasheet plots in doc/, from runs on the cell of signoff/abewake.toml
+# Debian's matplotlib serves /usr/bin/python3, so the scripts run with that Python.
+PLOT_PYTHON := /usr/bin/python3
+PLOTS := wake loop slew gain noise offset pdcurrent
+plots: netlist layout layout-plot
+	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || { \
+	    echo "installing python3-matplotlib"; \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib >/dev/null; }
+	signoff sim -j 2 benches/plots.toml plot_wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
+	signoff sim -j 2 benches/plots.toml plot_loop --corner tt,ff_cold --samples 0
+	signoff sim -j 2 benches/plots.toml plot_slew --corner tt,ss_hot --samples 0
+	signoff sim -j 2 benches/plots.toml plot_gain --corner tt --samples 0
+	signoff sim -j 2 benches/plots.toml plot_noise --corner tt --samples 0
+	signoff sim -j 2 benches/plots.toml plot_pdcurrent --corner tt,ff_hot --at temp=0,15,30,45,60,75,85 --samples 0
+	signoff sim -j 2 signoff/abewake.toml offset --corner tt
+	@for plot in $(PLOTS); do $(PLOT_PYTHON) benches/plots/plot_$$plot.py || exit 1; done
 
 blocks: netlist layout
 	@for bench in bias input output; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done

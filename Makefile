@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/abewake.toml
 
-.PHONY: all netlist layout layout-plot schematics check-schematics wake long-sleep crossings test blocks devices plots clean
+.PHONY: all netlist layout layout-plot schematics check-schematics wake long-sleep crossings test blocks devices plots classa clean
 
 all: netlist wake
 
@@ -102,6 +102,17 @@ plots: netlist layout layout-plot
 	signoff sim -j 2 benches/plots.toml plot_pdcurrent --corner tt,ff_hot --at temp=0,15,30,45,60,75,85 --samples 0
 	signoff sim -j 2 signoff/abewake.toml offset --corner tt
 	@for plot in $(PLOTS); do $(PLOT_PYTHON) benches/plots/plot_$$plot.py || exit 1; done
+
+# class-A comparison circuit of benches/classa/ against abewake, on the slew, wake
+# and loop benches at tt and ss_cold
+# The class-A run is expected to miss rows, so its status is not taken. compare.py
+# fails instead when any run left out a figure.
+CLASSA_RUN := --corner tt,ss_cold --samples 0
+classa: netlist layout
+	-signoff sim -j 2 benches/classa.toml slew wake loop $(CLASSA_RUN) --out build/signoff/classa/classa
+	signoff sim -j 2 $(CONFIG) slew wake loop $(CLASSA_RUN) --schematic --out build/signoff/classa/schematic
+	signoff sim -j 2 $(CONFIG) slew wake loop $(CLASSA_RUN) --out build/signoff/classa/extraction
+	python3 benches/classa/compare.py
 
 blocks: netlist layout
 	@for bench in bias input output; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done

@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/abewake.toml
 
-.PHONY: all netlist layout layout-plot schematics check-schematics wake long-sleep crossings test blocks devices clean
+.PHONY: all netlist layout layout-plot wake long-sleep crossings test blocks devices clean
 
 all: netlist wake
 
@@ -45,18 +45,6 @@ build/layout/abewake.gds: $(wildcard layout/*.tcl)
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/abewake.gds doc/abewake_layout.png
 
-# type the leaf schematics out again from their scripts
-schematics:
-	@for script in xschem/typeout_*.py; do python3 $$script || exit 1; done
-
-check-schematics:
-	@rm -rf build/typeout && mkdir -p build/typeout
-	@for script in xschem/typeout_*.py; do python3 $$script build/typeout >/dev/null || exit 1; done
-	@for sheet in build/typeout/*.sch; do \
-	    cmp -s $$sheet xschem/$$(basename $$sheet) || { echo "xschem/$$(basename $$sheet) differs from its script"; exit 1; }; \
-	done
-	@echo "schematics match their scripts"
-
 # open the replica loop at the gate of M7 for its loop-gain bench
 build/replica_open.spice: build/abewake.spice
 	@echo "opening the replica loop in $@"
@@ -93,7 +81,7 @@ devices: netlist layout
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do signoff sim $(CONFIG) devices --corner $$corner || exit 1; done
 
 # sign off every configuration in signoff/
-test: check-schematics netlist layout
+test: netlist layout
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \

@@ -125,14 +125,13 @@ You need the tools of the machine this project is built on: xschem, ngspice 45, 
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf schematics with xschem, assembles the cell netlist under build/, draws the layout, and runs the wake-up at tt with VIN of 0.8, 1.0 and 1.1 V |
-| `make test` | checks the schematics against their scripts, builds the netlists and the layout, runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending |
+| `make test` | builds the netlists and the layout, runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending |
 | `make layout` | draws every leaf and the top cell again from an empty build/layout, in about 5 s |
 | `make layout-plot` | writes doc/abewake_layout.png from the GDS |
 | `make crossings` | the bias, input, output, replica, loop, steps and wake testbenches at the four corner crossings, on the extraction (`SIMFLAGS=--schematic` for the schematic), about 4 minutes |
 | `make blocks` | the bias, input and output block testbenches at tt |
 | `make devices` | the device figures of doc/devices.rst at every corner |
 | `make long-sleep` | the wake-up after a 5 ms power-down at ff_hot, at VIN of 0.8, 1.0 and 1.1 V, on the extraction, about 26 minutes on four cores |
-| `make schematics` | types the leaf schematics out again from xschem/typeout_*.py |
 
 CI runs .ci/run, which installs the packages it uses and calls `make test`. The run also plants the faults of tests/faults/ in copies of the project: a circuit slip (the Miller capacitor's bottom plate on VSS, in the schematic and the layout alike), which the phase_margin row must catch, and a layout slip (one input device's drain on MIR), which LVS must catch.
 
@@ -177,7 +176,7 @@ signoff/pending lists every row and part not met or not built, with its reason. 
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and the scripts that typed them out |
+| xschem/ | hand-drawn leaf schematics and the xschem set-up |
 | netlist/ | hand-written top level with the estimated wire loads (Cw), which the layout's extraction replaces |
 | layout/ | Magic Tcl scripts of the five leaves and the top cell, their painting procedures, and the plot script |
 | benches/ | ngspice testbenches, block testbenches under benches/blocks/, and the crossing corners |

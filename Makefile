@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/abewake.toml
 
-.PHONY: all netlist layout layout-plot wake long-sleep crossings test blocks devices clean
+.PHONY: all netlist layout layout-plot schematic-plots wake long-sleep crossings test blocks devices clean
 
 all: netlist wake
 
@@ -44,6 +44,26 @@ build/layout/abewake.gds: $(wildcard layout/*.tcl)
 # plot the drawn cell for the README
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/abewake.gds doc/abewake_layout.png
+
+# plot each leaf schematic for the docs
+# The PNGs under doc/ are generated here. The SVG's style classes are written out
+# on every element, because ImageMagick's own SVG reader stops on a sheet with
+# several hundred classed elements ("vector graphics nested too deeply").
+PLOT := xschem --rcfile xschem/xschemrc -q -x --tcl 'set undo_type memory; set dark_colorscheme 0; set svg_font_name {DejaVu Sans}'
+
+schematic-plots: $(LEAVES:%=doc/schematic_%.png)
+
+doc/schematic_%.png: xschem/%.sch xschem/xschemrc xschem/flatten_svg_styles.py
+	@convert -version 2>/dev/null | grep -q ImageMagick || { \
+	    echo "installing ImageMagick"; \
+	    apt-get update -qq && apt-get install -y -qq --no-install-recommends imagemagick >/dev/null; }
+	@mkdir -p build/plots $(HOME)/.xschem
+	@echo "plotting $*"
+	@$(PLOT) --svg --plotfile build/plots/$*.svg $< > build/plots/$*.log 2>&1
+	@test -s build/plots/$*.svg || { echo "no SVG for $*, see build/plots/$*.log"; exit 1; }
+	@python3 xschem/flatten_svg_styles.py build/plots/$*.svg build/plots/$*_flat.svg >/dev/null
+	@convert -density 300 -font DejaVu-Sans -background white -flatten build/plots/$*_flat.svg \
+	    -trim +repage -resize 1500x -bordercolor white -border 20 -depth 8 $@
 
 # open the replica loop at the gate of M7 for its loop-gain bench
 build/replica_open.spice: build/abewake.spice

@@ -28,6 +28,20 @@ Every block is built from transistors, resistors and capacitors of the sky130A P
                   +--------+
 ```
 
+## Schematics
+
+Each leaf is a hand-drawn xschem sheet, laid out for review with the inputs on the left, the outputs on the right, VDD at the top and VSS at the bottom. Matched devices stand side by side, and a short note beside each device or matched group gives the reason for its size. Every internal net is a wire. Labels are used only for the rails, for port nets that reach distant gates (PD and PDB at the power-down switches of the bias sheet, NB in its lower half and at the F2 sinks), and to name the wired internal nets SA, SB, TAIL, X and SRC, which the testbenches and the netlist comparison address by name. The transistors use the kit's three-terminal symbols, whose body attribute (VDD or VSS) is printed beside the device.
+
+| leaf | picture |
+|---|---|
+| abewake_bias | [doc/schematic_abewake_bias.png](doc/schematic_abewake_bias.png) |
+| abewake_input | [doc/schematic_abewake_input.png](doc/schematic_abewake_input.png) |
+| abewake_output | [doc/schematic_abewake_output.png](doc/schematic_abewake_output.png) |
+| abewake_miller | [doc/schematic_abewake_miller.png](doc/schematic_abewake_miller.png) |
+| abewake_clamp | [doc/schematic_abewake_clamp.png](doc/schematic_abewake_clamp.png) |
+
+The pictures are generated from the sheets by `make schematic-plots`.
+
 ## Layout
 
 ![abewake layout](doc/abewake_layout.png)
@@ -132,6 +146,7 @@ You need the tools of the machine this project is built on: xschem, ngspice 45, 
 | `make blocks` | the bias, input and output block testbenches at tt |
 | `make devices` | the device figures of doc/devices.rst at every corner |
 | `make long-sleep` | the wake-up after a 5 ms power-down at ff_hot, at VIN of 0.8, 1.0 and 1.1 V, on the extraction, about 26 minutes on four cores |
+| `make schematic-plots` | plots each leaf schematic to doc/schematic_LEAF.png with xschem and ImageMagick, which it installs with apt-get if `convert` is missing |
 
 CI runs .ci/run, which installs the packages it uses and calls `make test`. The run also plants the faults of tests/faults/ in copies of the project: a circuit slip (the Miller capacitor's bottom plate on VSS, in the schematic and the layout alike), which the phase_margin row must catch, and a layout slip (one input device's drain on MIR), which LVS must catch.
 
@@ -176,7 +191,7 @@ signoff/pending lists every row and part not met or not built, with its reason. 
 
 | folder | contents |
 |---|---|
-| xschem/ | hand-drawn leaf schematics and the xschem set-up |
+| xschem/ | hand-drawn leaf schematics, the xschem set-up and the style filter of the schematic plots |
 | netlist/ | hand-written top level with the estimated wire loads (Cw), which the layout's extraction replaces |
 | layout/ | Magic Tcl scripts of the five leaves and the top cell, their painting procedures, and the plot script |
 | benches/ | ngspice testbenches, block testbenches under benches/blocks/, and the crossing corners |

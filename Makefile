@@ -97,13 +97,14 @@ crossings: netlist layout
 # datasheet plots in doc/, from runs on the cell of signoff/abewake.toml
 # Debian's matplotlib serves /usr/bin/python3, so the scripts run with that Python.
 PLOT_PYTHON := /usr/bin/python3
-PLOTS := wake loop slew gain noise offset pdcurrent
+PLOTS := wake loop loadrange slew gain noise offset pdcurrent
 plots: netlist layout layout-plot
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || { \
 	    echo "installing python3-matplotlib"; \
 	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib >/dev/null; }
 	signoff sim -j 2 benches/plots.toml plot_wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
 	signoff sim -j 2 benches/plots.toml plot_loop --corner tt,ff_cold --samples 0
+	signoff sim -j 2 benches/plots.toml plot_loadrange --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at cload=1p,2p,3p,5p,8p,12p,20p --samples 0
 	signoff sim -j 2 benches/plots.toml plot_slew --corner tt,ss_hot --samples 0
 	signoff sim -j 2 benches/plots.toml plot_gain --corner tt --samples 0
 	signoff sim -j 2 benches/plots.toml plot_noise --corner tt --samples 0

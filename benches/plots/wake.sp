@@ -30,7 +30,7 @@ Xdis out dis 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2
 .control
 set num_threads=1
 option method=gear
-save v(out)
+save v(out) v(vdd) i(vdd) i(vibias)
 run
 
 * settling, as benches/wake.sp reads it
@@ -40,6 +40,13 @@ meas tran tlast when err=1m fall=last from=trel
 let settle_us = (tlast - trel) * 1e6
 let final_v = vfinal
 print settle_us final_v
+
+* supply energy from release to the end of settling, IBIAS counted as in benches/wake.sp
+let ibias_in = (i(vibias) + abs(i(vibias))) / 2
+let psup = v(vdd) * (-i(vdd) + ibias_in)
+meas tran ewake integ psup from=trel to=tlast
+let wake_energy_pj = ewake * 1e12
+print wake_energy_pj
 
 * write OUT from the release on
 linearize

@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/abewake.toml
 
-.PHONY: all netlist layout layout-plot schematics check-schematics wake long-sleep crossings test blocks devices clean
+.PHONY: all netlist layout layout-plot schematics check-schematics wake long-sleep crossings test blocks devices model-test model-record clean
 
 all: netlist wake
 
@@ -92,8 +92,16 @@ blocks: netlist layout
 devices: netlist layout
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do signoff sim $(CONFIG) devices --corner $$corner || exit 1; done
 
+# real-number model: closed-form cases, parameter file errors and the bench's log parser
+model-test:
+	python3 tests/model/run_tests.py
+
+# ECG record through the model, 500 wake-ups a second for 10 s, at every corner (outside CI)
+model-record: netlist layout
+	python3 model/record.py
+
 # sign off every configuration in signoff/
-test: check-schematics netlist layout
+test: model-test check-schematics netlist layout
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \

@@ -25,7 +25,7 @@ module abewake #(
     bit key_found [KEYS];
 
     // equations in SI units
-    real step_s, restart_s, rise, fall, wu, p2, offset, load, leak, idd_active, idd_pd;
+    real step_s, rise, fall, wu, p2, offset, load, leak, idd_active, idd_pd;
     real phi00, phi01, phi10, phi11;
 
     // state
@@ -218,7 +218,6 @@ module abewake #(
     initial begin
         read_params();
         step_s     = STEP_NS * 1e-9;
-        restart_s  = restart_ns * 1e-9;
         rise       = rise_v_per_us * 1e6;
         fall       = fall_v_per_us * 1e6;
         wu         = 2.0 * 3.14159265358979 * fu_mhz * 1e6;
@@ -262,26 +261,24 @@ module abewake #(
                 disable fork;
             end
 
-            // active: step the loop from the held output
+            // active: step the loop from the held output, and wait on VIN once settled
             if (PD === 1'b0) begin
                 y = OUT;
                 u = OUT;
                 settled = 1'b0;
                 while (PD === 1'b0) begin
                     if (settled) begin
+                        IDD = idd_active;
                         @(PD or VIN);
                         settled = 1'b0;
-                        IDD = idd_active;
                     end else begin
                         #(STEP_NS);
                         if (PD === 1'b0)
                             loop_step();
                     end
                 end
-                held = OUT;
-            end else begin
-                held = OUT;
             end
+            held = OUT;
             t_sleep = $realtime;
             IDD = idd_pd;
         end

@@ -83,3 +83,31 @@ the sizes now in the schematics.
        top cell then read off the 5 nm grid.
      - ``make layout`` draws every cell again from an empty build/layout,
        which takes about 5 s.
+
+Model failures
+--------------
+
+The real-number model met the model_wake row at every corner with its first
+structure, so no attempt on the 15 % limit is recorded. The failures below were
+met while its bench and record were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The held output's leak read 0.24 nA at tt and 0.35 nA at ss_hot, so a
+       2 ms sleep would have drooped OUT by about 100 mV.
+     - The leak was the current of a source holding OUT, averaged 4 to 5 us
+       into power-down. The off current into OUT relaxes for tens of us
+       after PD and settles near 0.08 nA at ss_hot.
+     - model/sleep.sp measures the droop of the 5 pF load from 10 us to 2 ms
+       into power-down (0.021 nA at tt, 0.151 nA at ff_hot).
+   * - One record point (5000 wake-ups, 2 us each) took 376 s in Icarus.
+     - The loop was stepped every 0.1 ns for the whole awake time, and each
+       step costs about 2 us of real arithmetic in vvp.
+     - The model waits on VIN and PD once both loop states lie within 1 nV of
+       the target, and the step task is static. The same point takes 34 s,
+       with unchanged figures.

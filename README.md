@@ -71,7 +71,7 @@ Every figure below comes from one run of `make test` at this revision, which cal
 | offset, abs(mean) + 3 sigma | at most 10 mV | 7.17 mV | tt, 30 samples | extraction | met |
 | active_power | at most 200 uW | 168.4 uW | tt | extraction | met |
 | powerdown_current (stretch), VDD and IBIAS | at most 100 nA | 0.262 nA | ff_hot | extraction | met |
-| model_wake, model against transistors | within 15 % | no figure | | | open, the model is not built |
+| model_wake, model against transistors | within 15 % | 8.11 % | ss_hot | model and extraction | met, from `signoff sim signoff/abewake.toml model --corner C --samples 0` at each corner, not from `make test` (doc/model.rst) |
 | wake_settle in abewake_drawn | at most 2 us | 0.401 us | ss_cold | extraction | met |
 
 The specification states the offset on the schematic. Once the layout key is set, signoff simulates the extraction for every row, so the row above is the extracted figure. The schematic gives 5.92 mV (sigma 1.77 mV) with `signoff sim signoff/abewake.toml offset --corner tt --schematic`. The extraction gives sigma 2.32 mV. The cause of the difference has not been traced. Note that the extracted netlist numbers its devices anew and splits multi-finger devices into fingers, so a seed does not draw the same mismatch for a device in both netlists.
@@ -133,6 +133,8 @@ You need the tools of the machine this project is built on: xschem, ngspice 45, 
 | `make devices` | the device figures of doc/devices.rst at every corner |
 | `make long-sleep` | the wake-up after a 5 ms power-down at ff_hot, at VIN of 0.8, 1.0 and 1.1 V, on the extraction, about 26 minutes on four cores |
 | `make schematics` | types the leaf schematics out again from xschem/typeout_*.py |
+| `make model-test` | the real-number model's tests (closed-form cases, parameter file errors, the model bench's log parser), run first by `make test` |
+| `make model-record` | a 10 s ECG record through the model, 500 wake-ups a second, at every corner and nine release-to-sample delays, about 13 minutes on two cores (doc/model.rst) |
 
 CI runs .ci/run, which installs the packages it uses and calls `make test`. The run also plants the faults of tests/faults/ in copies of the project: a circuit slip (the Miller capacitor's bottom plate on VSS, in the schematic and the layout alike), which the phase_margin row must catch, and a layout slip (one input device's drain on MIR), which LVS must catch.
 
@@ -154,6 +156,7 @@ Every deck feeds its inputs through a source impedance with real edges (INP thro
 | benches/blocks/bias.sp | bias block alone, with power-down and release | reference and unit currents, NB restart time |
 | benches/blocks/input.sp | input stage at balance, loaded by the second-stage gates | tail current, gain, mirror pole and F1 loop peaking |
 | benches/blocks/output.sp | output stage open loop | quiescent, source and sink currents |
+| model/bench.py | command bench: restart, DC and sleep decks of model/, the loop, slew and wake benches, and the model's wake-up in Icarus | model_wake_us, transistor_wake_us, wake_error_pct and the model's parameters |
 
 The block testbenches and the replica testbench include netlists made from the schematics, so they simulate the schematic even where the cell is drawn. benches/crossings.toml adds the four crossing corners to signoff/abewake.toml for `make crossings`.
 
@@ -171,7 +174,7 @@ These points of the design differ from the architecture that the design review (
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built, with its reason. Today it holds the real-number model, its row model_wake and the planted circuit fault that must move a model figure. abewake has no logic, so there is no logic testbench, OpenROAD flow or logic fault.
+signoff/pending lists every row and part not met or not built, with its reason. Today it holds the planted circuit fault that must move a model figure. abewake has no logic, so there is no logic testbench, OpenROAD flow or logic fault.
 
 ## Files
 
@@ -181,6 +184,7 @@ signoff/pending lists every row and part not met or not built, with its reason. 
 | netlist/ | hand-written top level with the estimated wire loads (Cw), which the layout's extraction replaces |
 | layout/ | Magic Tcl scripts of the five leaves and the top cell, their painting procedures, and the plot script |
 | benches/ | ngspice testbenches, block testbenches under benches/blocks/, and the crossing corners |
+| model/ | real-number model, its wake-up and record testbenches, and the model bench with its decks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch whose first lines say that it is a deliberate test bug |
-| doc/ | design review, design failures, device figures, corner crossings, inner-loop stability and the layout picture |
+| doc/ | design review, design failures, device figures, corner crossings, inner-loop stability, the real-number model and the layout picture |

@@ -97,7 +97,7 @@ crossings: netlist layout
 # datasheet plots in doc/, from runs on the cell of signoff/abewake.toml
 # Debian's matplotlib serves /usr/bin/python3, so the scripts run with that Python.
 PLOT_PYTHON := /usr/bin/python3
-PLOTS := wake loop loadrange slew gain noise offset pdcurrent
+PLOTS := wake model loop loadrange slew gain noise offset pdcurrent
 plots: netlist layout layout-plot
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || { \
 	    echo "installing python3-matplotlib"; \
@@ -110,6 +110,7 @@ plots: netlist layout layout-plot
 	signoff sim -j 2 benches/plots.toml plot_noise --corner tt --samples 0
 	signoff sim -j 2 benches/plots.toml plot_pdcurrent --corner tt,ff_hot --at temp=0,15,30,45,60,75,85 --samples 0
 	signoff sim -j 2 signoff/abewake.toml offset --corner tt
+	signoff sim -j 2 signoff/abewake.toml model --corner ss_hot --samples 0
 	@for plot in $(PLOTS); do $(PLOT_PYTHON) benches/plots/plot_$$plot.py || exit 1; done
 
 # class-A comparison circuit of benches/classa/ against abewake, on the slew, wake

@@ -12,7 +12,8 @@ module wake_tb;
     real vin, vdd, out, idd;
     real trace [SAMPLES + 1];
     real final_value, excursion, fraction, settle_ns;
-    int last;
+    int last, trace_file;
+    string trace_path;
 
     abewake #(.STEP_NS(STEP_NS)) dut (.PD(pd), .VIN(vin), .VDD(vdd), .OUT(out), .IDD(idd));
 
@@ -48,6 +49,16 @@ module wake_tb;
         excursion = $abs(trace[last] - final_value);
         fraction = (excursion - 1e-3) / (excursion - $abs(trace[last + 1] - final_value));
         settle_ns = STEP_NS / 2.0 + (last + fraction) * RUN_NS / SAMPLES;
+
+        // write OUT against time after release for plots, one point a nanosecond
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace_file = $fopen(trace_path, "w");
+            if (trace_file == 0)
+                $fatal(1, "wake_tb: cannot write trace file %s", trace_path);
+            for (int i = 0; i <= SAMPLES; i += 10)
+                $fwrite(trace_file, "%.4f %.9f\n", (STEP_NS / 2.0 + i * RUN_NS / SAMPLES) / 1000.0, trace[i]);
+            $fclose(trace_file);
+        end
 
         $display("model_wake_us = %.6f", settle_ns / 1000.0);
         $display("model_final_v = %.6f", final_value);

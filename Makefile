@@ -144,7 +144,7 @@ test: model-test netlist layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
 	done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open rows)"; fi; exit $$status
 
 clean:
 	rm -rf build

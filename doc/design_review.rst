@@ -98,8 +98,8 @@ schematic, so their figures are schematic figures.
        degeneration resistors 1.41 um wide.
      - row offset, 30 samples at tt
      - met: 7.17 mV as abs(mean) + 3 sigma on the extraction (sigma
-       2.32 mV), 5.92 mV on the schematic (``signoff sim ... offset
-       --schematic``, sigma 1.77 mV)
+       2.33 mV), 5.86 mV on the schematic (``signoff sim ... offset
+       --schematic``, sigma 1.78 mV)
    * - 8
      - The bias node took about 0.3 us to recover through 1 Mohm and 2 pF,
        and the 1 Mohm shunt ran every branch 12 to 14 % low.
@@ -110,8 +110,9 @@ schematic, so their figures are schematic figures.
        (bias testbench, ``make blocks``).
      - rows wake_settle_fast, startup, model_wake
      - wake_settle_fast met, 0.401 us at worst (ss_cold); startup met,
-       0.434 us at worst (ss_hot); model_wake open, the model is not built
-       (signoff/pending)
+       0.434 us at worst (ss_hot); model_wake met, 8.11 % at worst (ss_hot),
+       with the model's restart delay from the restart deck of the model
+       bench (227 to 254 ns)
    * - 9
      - The held charge moves with leakage over a long power-down at ff_hot.
      - costs wake margin

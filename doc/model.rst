@@ -291,8 +291,73 @@ A sample taken within the restart delay reads the held output only. At 0.2 us
 the loop never runs, so the load leaks away over the record and the error
 approaches the input itself. From 0.3 us on, the loop restores the few mV that
 the load lost in 2 ms, and from 0.4 us on the error is the offset. Note that
-the model leaves out the output's excursion on release with a charged load: the
-restart deck shows OUT rising by about 0.2 V near 250 ns after release at
-ss_cold and settling by about 0.5 us. The model also leaves out the step that
+the model leaves out the output's excursion on release with a charged load:
+model/restart.sp at ss_cold on the extraction, rerun by hand with a settling
+measure added, shows OUT swinging between 0.51 and 1.25 V near 250 ns after
+release and back within 1 mV of its final value 0.418 us after release. The model also leaves out the step that
 PD itself injects into the held output (about 12 mV at ss_cold). Read the
 record's figures below 0.4 us as optimistic.
+
+Planted fault
+-------------
+
+tests/faults/tail_units_open.patch leaves the drains of the tail units MT4 and
+MT5 off the TAIL net, in the schematic and in the layout script alike, so LVS
+still matches and the tail carries three of its five NB units. signoff's
+fault_circuit_model entry builds the patched copy and must see the slew_fall
+row fail. The model figures that it moved were read from ``signoff sim
+signoff/abewake.toml model --corner C --samples 0`` on the extraction of a
+patched copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - tt, patched
+     - ss_hot
+     - ss_hot, patched
+   * - rise_v_per_us
+     - 8.75
+     - 5.54
+     - 6.90
+     - 4.59
+   * - fall_v_per_us
+     - 7.65
+     - 5.51
+     - 5.99
+     - 4.50
+   * - fu_mhz
+     - 12.22
+     - 8.87
+     - 9.45
+     - 6.96
+   * - idd_active_ua
+     - 93.6
+     - 77.4
+     - 92.6
+     - 76.5
+   * - model_wake_us
+     - 0.370
+     - 0.443
+     - 0.423
+     - 0.504
+   * - transistor_wake_us
+     - 0.376
+     - 0.347
+     - 0.391
+     - 0.364
+   * - wake_error_pct
+     - 1.55
+     - 27.7
+     - 8.11
+     - 38.3
+
+The slew rates fall by about a third and the unity-gain frequency by about a
+quarter, and slew_fall reads 4.50 V/us at ss_hot against its limit of 5 V/us.
+Note that the transistor wake-up became faster while the model's became
+slower, so model_wake fails too. This is the same limit of the model as above:
+its wake-up is governed by the slew rates of the slew testbench, whereas the
+transistors' wake-up is driven by the charge held on Cc and hardly depends on
+the tail current. The model therefore reproduces the wake-up time of the
+amplifier as drawn, and not how that time changes with the tail current.

@@ -98,3 +98,17 @@ def supply(folder):
             if match:
                 return float(match.group(1))
     fail(f"{folder}/run.sp sets no vdd")
+
+
+def wake_axes(whole, zoom, legend_title):
+    """Label a wake-up plot: OUT after release, and its last millivolts about the final value."""
+    whole.set_xlim(-0.05, 1.0)
+    whole.set_xlabel("time after release (us)")
+    whole.set_ylabel("OUT (V)")
+    whole.legend(title=legend_title, loc="lower right")
+    zoom.set_xlim(0.2, 1.0)
+    zoom.set_ylim(-3, 3)
+    for bound in (-1, 1):
+        zoom.axhline(bound, color="black", linestyle="--", linewidth=0.8)
+    zoom.set_xlabel("time after release (us)")
+    zoom.set_ylabel("OUT - final value (mV)")

@@ -43,23 +43,11 @@ print(f"plot_model: {CORNER} model {model_us:.3f} us, transistors {transistor_us
 
 # draw both, whole and near the final value
 figure, (whole, zoom) = ds.new_figure(1, 2)
-for axes, scale in ((whole, 1.0), (zoom, 1e3)):
-    final_t = transistor[-1, 1]
-    final_m = model[-1, 1]
-    axes.plot(transistor[:, 0], (transistor[:, 1] - (final_t if scale > 1 else 0)) * scale,
-              color=ds.COLOURS[CORNER], label=f"transistors (extraction), {transistor_us:.3f} us")
-    axes.plot(model[:, 0], (model[:, 1] - (final_m if scale > 1 else 0)) * scale,
-              color="black", linestyle="--", label=f"model, {model_us:.3f} us")
-whole.set_xlim(-0.05, 1.0)
-whole.set_xlabel("time after release (us)")
-whole.set_ylabel("OUT (V)")
-whole.legend(title="settling to 1 mV", loc="lower right")
-zoom.set_xlim(0.2, 1.0)
-zoom.set_ylim(-3, 3)
-for bound in (-1, 1):
-    zoom.axhline(bound, color="black", linestyle=":", linewidth=0.8)
-zoom.set_xlabel("time after release (us)")
-zoom.set_ylabel("OUT - final value (mV)")
+for data, style, label in ((transistor, {"color": ds.COLOURS[CORNER]}, f"transistors (extraction), {transistor_us:.3f} us"),
+                           (model, {"color": "black", "linestyle": "--"}, f"model, {model_us:.3f} us")):
+    whole.plot(data[:, 0], data[:, 1], label=label, **style)
+    zoom.plot(data[:, 0], (data[:, 1] - data[-1, 1]) * 1e3, label=label, **style)
+ds.wake_axes(whole, zoom, "settling to 1 mV")
 
 ds.finish(figure, f"Wake-up into 5 pF at VIN 1.0 V, real-number model against the extraction, {CORNER}",
           RUN, "doc/abewake_model.png")

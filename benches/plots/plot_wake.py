@@ -23,17 +23,7 @@ for corner, folder in folders.items():
     zoom.plot(time_us[after], (out[after] - final) * 1e3, color=ds.COLOURS[corner], label=label)
     print(f"plot_wake: {corner} settles in {settle_us:.3f} us to {final:.4f} V")
 
-whole.set_xlim(-0.05, 1.0)
-whole.set_xlabel("time after release (us)")
-whole.set_ylabel("OUT (V)")
-whole.legend(title="corner, settling to 1 mV", loc="lower right")
-
-zoom.set_xlim(0.2, 1.0)
-zoom.set_ylim(-3, 3)
-for bound in (-1, 1):
-    zoom.axhline(bound, color="black", linestyle="--", linewidth=0.8)
-zoom.set_xlabel("time after release (us)")
-zoom.set_ylabel("OUT - final value (mV)")
+ds.wake_axes(whole, zoom, "corner, settling to 1 mV")
 
 ds.finish(figure, f"Wake-up into 5 pF at VIN 1.0 V, {ds.sources(folders.values())}, five corners",
           RUN, "doc/abewake_wake.png")

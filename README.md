@@ -4,7 +4,13 @@ abewake is a duty-cycled class-AB buffer for SKY130 that drives the ADC of a wea
 
 The amplifier is a two-stage Miller design with a push-pull common-source output of the ICL7610 kind (Integrated circuits, chapter IS: output stages and the analysis of a bipolar operational amplifier, section IS.3.3.2). The first stage is an nfet_01v8_lvt pair with a level-shifted PMOS mirror load. The second stage drives the PMOS output device M3 through a matched follower and the NMOS output device M2 through an inverter and two mirrors, so both devices source or sink many times their quiescent current. A replica loop sets the quiescent current by device ratios. In power-down the clamp turns both output devices off at their own gates and leaves the compensation node floating on the Miller capacitor, which keeps the charge of the last active phase. On release the second stage therefore starts from its own operating point instead of recharging the compensation network.
 
-Every block is built from transistors, resistors and capacitors of the sky130A PDK. The leaf blocks are xschem schematics, the top level is hand-written SPICE, and every testbench is a plain ngspice deck. The whole amplifier and its capacitors are drawn in Magic Tcl, checked (DRC, LVS) and extracted, and every row of the specification is judged on the extracted cell.
+Every block is built from transistors, resistors and capacitors of the sky130A PDK. The leaf blocks are xschem schematics, the top level is hand-written SPICE, and every testbench is a plain ngspice deck. The whole amplifier and its capacitors are drawn in Magic Tcl, checked (DRC, LVS) and extracted, and every row of the specification is judged on the extracted cell. A real-number SystemVerilog model (model/abewake.sv, doc/model.rst) carries the wake-up, slewing and settling of each corner into chip simulations in Icarus Verilog.
+
+The datasheet, doc/datasheet.md, is the user guide: pins, operating conditions, characteristics over the corners, typical curves, the model and the integration notes.
+
+## Sign-off
+
+`signoff` is the sign-off command that this project needs. It runs the testbenches at each corner, holds their figures to the locked limits, checks and extracts the layout and plants the faults. Only a last line of SIGNOFF PASS is signed off. At this revision `signoff run signoff/abewake.toml --release` ends with SIGNOFF PASS (so does `signoff run signoff/abewake_drawn.toml --release`), and `make test` ends with SIGNOFF PASS for both configurations, with signoff/pending empty.
 
 ## Block diagram
 
@@ -85,10 +91,10 @@ Every figure below comes from one run of `make test` at this revision, which cal
 | offset, abs(mean) + 3 sigma | at most 10 mV | 7.17 mV | tt, 30 samples | extraction | met |
 | active_power | at most 200 uW | 168.4 uW | tt | extraction | met |
 | powerdown_current (stretch), VDD and IBIAS | at most 100 nA | 0.262 nA | ff_hot | extraction | met |
-| model_wake, model against transistors | within 15 % | 8.11 % | ss_hot | model and extraction | met, from `signoff sim signoff/abewake.toml model --corner C --samples 0` at each corner, not from `make test` (doc/model.rst) |
+| model_wake, model against transistors | within 15 % | 8.11 % | ss_hot | model and extraction | met |
 | wake_settle in abewake_drawn | at most 2 us | 0.401 us | ss_cold | extraction | met |
 
-The specification states the offset on the schematic. Once the layout key is set, signoff simulates the extraction for every row, so the row above is the extracted figure. The schematic gives 5.92 mV (sigma 1.77 mV) with `signoff sim signoff/abewake.toml offset --corner tt --schematic`. The extraction gives sigma 2.32 mV. The cause of the difference has not been traced. Note that the extracted netlist numbers its devices anew and splits multi-finger devices into fingers, so a seed does not draw the same mismatch for a device in both netlists.
+The specification states the offset on the schematic. Once the layout key is set, signoff simulates the extraction for every row, so the row above is the extracted figure. The schematic gives 5.86 mV (sigma 1.78 mV) with `signoff sim signoff/abewake.toml offset --corner tt --schematic` at this revision. The extraction gives sigma 2.33 mV. The hand-drawn sheets netlist the same devices in another order than the earlier typed-out ones, so the schematic's fixed seeds now fall on other devices, which moved the schematic figure from 5.92 mV. The cause of the difference has not been traced. Note that the extracted netlist numbers its devices anew and splits multi-finger devices into fingers, so a seed does not draw the same mismatch for a device in both netlists.
 
 The project adds rows of its own to the same configuration.
 
@@ -106,7 +112,7 @@ The project adds rows of its own to the same configuration.
 | active_power_mismatch | at most 200 uW | 179.3 uW | tt, 30 samples | extraction | met |
 | wake_settle_mismatch | at most 2 us | 0.411 us | tt, 30 samples | extraction | met |
 | phase_margin_mismatch | at least 55 deg | 68.5 deg | tt, 30 samples | extraction | met |
-| replica_phase_margin_mismatch | at least 55 deg | 73.7 deg | tt, 30 samples | schematic | met |
+| replica_phase_margin_mismatch | at least 55 deg | 73.8 deg | tt, 30 samples | schematic | met |
 
 The replica and F1 loops are opened in netlists derived from the schematic, which an extraction does not allow, so the drawn amplifier is held by the two step rows instead. Their limits are the overshoots that the schematic shows when CLOOP or CMIR is shrunk until the broken-loop rows stand at their own limits (doc/stability.rst).
 
@@ -149,8 +155,10 @@ You need the tools of the machine this project is built on: xschem, ngspice 45, 
 | `make schematic-plots` | plots each leaf schematic to doc/schematic_LEAF.png with xschem and ImageMagick, which it installs with apt-get if `convert` is missing |
 | `make model-test` | the real-number model's tests (closed-form cases, parameter file errors, the model bench's log parser), run first by `make test` |
 | `make model-record` | a 10 s ECG record through the model, 500 wake-ups a second, at every corner and nine release-to-sample delays, about 13 minutes on two cores (doc/model.rst) |
+| `make plots` | runs the plot testbenches of benches/plots/ through benches/plots.toml, the offset samples and the model bench, and writes the datasheet's plots to doc/ with Debian's matplotlib, which it installs with apt-get if missing, about 2 minutes |
+| `make classa` | runs the class-A comparison circuit of benches/classa/ and abewake through the slew, wake-up and loop testbenches at tt and ss_cold and prints them side by side |
 
-CI runs .ci/run, which installs the packages it uses and calls `make test`. The run also plants the faults of tests/faults/ in copies of the project: a circuit slip (the Miller capacitor's bottom plate on VSS, in the schematic and the layout alike), which the phase_margin row must catch, and a layout slip (one input device's drain on MIR), which LVS must catch.
+CI runs .ci/run, which installs the packages it uses and calls `make test`. The run also plants the faults of tests/faults/ in copies of the project. Two are circuit slips, made in the schematic and the layout alike so that LVS still matches: the Miller capacitor's bottom plate on VSS, which the phase_margin row must catch, and the drains of two tail units left off TAIL, which moves the model's slew rates and fu and which the slew_fall row must catch. The third is a layout slip (one input device's drain on MIR), which LVS must catch.
 
 ## Testbenches
 
@@ -188,7 +196,11 @@ These points of the design differ from the architecture that the design review (
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built, with its reason. Today it holds the planted circuit fault that must move a model figure. abewake has no logic, so there is no logic testbench, OpenROAD flow or logic fault.
+signoff/pending lists every row and part not met or not built, with its reason. At this revision it is empty.
+
+abewake has no logic, so there is no logic testbench, OpenROAD flow or logic fault.
+
+The model meets model_wake at every corner, but its wake-up comes from a restart delay and the slew rates of the slew testbench, while the transistors' wake-up is driven by the charge held on Cc (doc/model.rst). The model therefore gives the wake-up time of the amplifier as drawn, and not its waveform or how the time moves with the tail current.
 
 ## Files
 
@@ -197,8 +209,9 @@ signoff/pending lists every row and part not met or not built, with its reason. 
 | xschem/ | hand-drawn leaf schematics, the xschem set-up and the style filter of the schematic plots |
 | netlist/ | hand-written top level with the estimated wire loads (Cw), which the layout's extraction replaces |
 | layout/ | Magic Tcl scripts of the five leaves and the top cell, their painting procedures, and the plot script |
-| benches/ | ngspice testbenches, block testbenches under benches/blocks/, and the crossing corners |
+| benches/ | ngspice testbenches, block testbenches under benches/blocks/, the crossing corners, the plot testbenches and scripts under benches/plots/, and the class-A comparison circuit under benches/classa/ (not part of the IP) |
 | model/ | real-number model, its wake-up and record testbenches, and the model bench with its decks |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch whose first lines say that it is a deliberate test bug |
-| doc/ | design review, design failures, device figures, corner crossings, inner-loop stability, the real-number model and the layout picture |
+| doc/ | datasheet with its plots and the script of its characteristics table, design review, design failures, device figures, corner crossings, inner-loop stability, the real-number model, the schematic and layout pictures |
+| tests/model/, tests/cases/model/ | the model's tests and their inputs |

@@ -1,0 +1,161 @@
+# abewake datasheet
+
+abewake is a duty-cycled class-AB buffer for SKY130. You place it as a unity-gain follower between the analog front end of a biopotential channel and the 5 pF sampling capacitor of its ADC. Between conversions you assert PD and switch off the bias reference, and the buffer draws well under a nanoampere while its output keeps the last value on the load. When you release PD, the buffer restarts its bias, slews the load to the input and settles to within 1 mV in about 0.4 us, so the channel can sleep for almost all of each sample period.
+
+The amplifier is a two-stage Miller design with a push-pull common-source output stage. Both output devices source or sink many times their quiescent current, so the load is charged and discharged at similar rates at a quiescent supply current of 94 uA. The leaf schematics are in xschem/, the top level in netlist/abewake.spice, and the layout scripts in layout/.
+
+![abewake layout](abewake_layout.png)
+
+## Pins
+
+| pin | type | direction | range | description |
+|---|---|---|---|---|
+| VDD | power | supply | 1.62 to 1.98 V | supply |
+| VSS | power | supply | 0 V | ground, also the substrate |
+| INP | signal | input | 0.8 to 1.1 V | non-inverting input |
+| INN | signal | input | 0.8 to 1.1 V | inverting input, tie it to OUT for the follower |
+| OUT | signal | output | 0.25 V to VDD - 0.25 V | output, 5 pF load; holds its value in power-down |
+| IBIAS | signal | input | 5 uA into the pin | bias current, switched off together with PD |
+| PD | digital | input | VSS or VDD | power-down, asserted high |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply voltage VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | 0 | 27 | 85 | C |
+| bias current into IBIAS, active | | 5 | | uA |
+| bias source impedance | | 1 Mohm with 1 pF | | |
+| input common mode, follower | 0.8 | | 1.1 | V |
+| load capacitance | | 5 | 10 | pF |
+| PD edge | | 2 | | ns |
+
+The figures below hold at the five corners of the specification.
+
+| corner | process | VDD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | 0 C | high |
+| ss_hot | slow | 1.62 V | 85 C | high |
+| ff_cold | fast | 1.98 V | 0 C | low |
+| ff_hot | fast | 1.98 V | 85 C | low |
+
+## Electrical characteristics
+
+| characteristic | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| wake-up to 1 mV | VIN 1.0 V, 5 pF discharged in power-down | 0.345 (ff_hot) | 0.376 | 0.401 (ss_cold) | us | extraction |
+| first wake-up after power-on | compensation node unprimed | 0.38 (ff_hot) | 0.405 | 0.434 (ss_hot) | us | extraction |
+| follower error after wake-up | VIN 1.0 V | 0.14 (ff_hot) | 0.151 | 0.175 (ss_cold) | mV | extraction |
+| unity-gain frequency | follower loop, 5 pF | 9.45 (ss_hot) | 12.2 | 15.4 (ff_cold) | MHz | extraction |
+| phase margin | follower loop, 5 pF | 65.7 (ff_cold) | 72.3 | 77.3 (ss_hot) | deg | extraction |
+| loop gain at 100 Hz | follower loop, 5 pF | 78.5 (ss_hot) | 80.3 | 80.9 (ff_cold) | dB | extraction |
+| slew rate, rising | inverting, 0.5 to 1.3 V, 20 to 80 % | 6.9 (ss_hot) | 8.75 | 10.5 (ff_cold) | V/us | extraction |
+| slew rate, falling | inverting, 1.3 to 0.5 V, 20 to 80 % | 5.99 (ss_hot) | 7.65 | 9.57 (ff_cold) | V/us | extraction |
+| gain error | inverting, 10 kohm load, 0.25 V to VDD - 0.25 V | 0.76 (ff_cold) | 0.873 | 1.11 (ss_hot) | % | extraction |
+| supply current, active | VDD and IBIAS, VIN 1.0 V | 87.3 (ss_cold) | 93.6 | 101 (ff_hot) | uA | extraction |
+| supply power, active | VDD and IBIAS, VIN 1.0 V | 141 (ss_cold) | 168 | 201 (ff_hot) | uW | extraction |
+| supply current, power-down | VDD and IBIAS, late in power-down | 0.121 (ss_cold) | 0.13 | 0.262 (ff_hot) | nA | extraction |
+| restart delay of the model | later of NB within 1 % and the output gates active | 227 (ff_hot) | 234 | 254 (ss_cold) | ns | extraction |
+| wake-up, model | the wake-up case in Icarus | 0.366 (ff_hot) | 0.37 | 0.432 (ss_cold) | us | model |
+| model against transistors | wake-up time | 1.55 (tt) | 1.55 | 8.11 (ss_hot) | % | model |
+| input offset, 30 samples at tt | follower at 0.9 V | mean -0.187 | sigma 2.33 | abs(mean) + 3 sigma 7.17 | mV | extraction |
+
+Every row comes from one run of `make test` at this revision, which calls `signoff run signoff/abewake.toml`, and is printed by doc/characteristics.py from that run's folders. The minimum and maximum are taken over the five corners, with the corner in parentheses, and typical is tt. The source column says whether the figure comes from the extracted layout, the schematic or the model. The testbenches feed the follower through 1 kohm, drive PD through 1 kohm with 2 ns edges, and take the bias current from 5 uA with 1 Mohm and 1 pF.
+
+Further figures from the runs that the last column names:
+
+| characteristic | condition | value | source | run |
+|---|---|---|---|---|
+| output noise, 0.5 Hz to 150 Hz | follower, tt | 11.3 uV rms | extraction, estimate from .noise | `make plots` |
+| output noise, 0.1 Hz to 100 MHz | follower, tt | 434 uV rms | extraction, estimate from .noise | `make plots` |
+| output noise density at 1 Hz | follower, tt | 5.2 uV/sqrt(Hz) | extraction, estimate from .noise | `make plots` |
+| supply energy of one wake-up | release to settled within 1 mV, VIN 1.0 V | 41 to 57 pJ (48 pJ at tt) | extraction | `make plots` |
+| wake-up after 5 ms of power-down | VIN 1.0 V, ff_hot | 0.386 us | extraction | `make long-sleep` |
+| load capacitance for 55 deg of margin | every corner | up to 10 pF | extraction | `make plots` |
+| power-down current at 85 C | ff_hot | 0.262 nA | extraction | `make plots` |
+| area | | 194.3 x 64.9 um (12,610 um2) | layout | `make test` |
+
+The noise figures are estimates from an ngspice .noise analysis of the active follower. ngspice has no periodic noise analysis, so the noise that the ADC samples from the duty-cycled buffer is not simulated. Because the ADC samples the whole band, the 0.1 Hz to 100 MHz figure is the one to compare with its own noise. Most of it lies in the closed-loop peak near 25 MHz.
+
+## Typical curves
+
+![Wake-up at five corners](abewake_wake.png)
+
+The wake-up starts with a bias restart of about 0.2 us in which the output stays on the load. The output then slews up, overshoots to about 1.3 V and rings down into the 1 mV band.
+
+![Follower loop gain and phase](abewake_loop.png)
+
+![Phase margin against load capacitance](abewake_loadrange.png)
+
+![Slew edges](abewake_slew.png)
+
+![Gain error against output level](abewake_gain.png)
+
+![Output noise](abewake_noise.png)
+
+![Offset over 30 mismatch samples](abewake_offset.png)
+
+![Power-down current against temperature](abewake_pdcurrent.png)
+
+![Model against transistors](abewake_model.png)
+
+The last plot compares the real-number model with the extraction at ss_hot, the corner where they differ most. The model gives the wake-up time, not the waveform (see below).
+
+## Real-number model
+
+model/abewake.sv is a real-number model of the follower for Icarus Verilog 13 (`iverilog -g2012`), for the chip simulations of the channel. Its ports are PD (logic), VIN, VDD, OUT and IDD (real, in V and A). After you release PD it waits the restart delay, slews at the rising or falling rate, and settles as a two-pole loop with the unity-gain frequency and phase margin of the corner. In power-down it holds OUT on the load, which droops with the measured leak, and IDD gives the active or power-down current plus the load's charging current.
+
+The parameters are measured at each corner by the model bench of signoff/abewake.toml from decks on the extracted cell and written to a file that you name with `+params=FILE`. A missing file, a missing key or a value that does not parse stops the simulation with `$fatal`. To get the file of a corner, run `signoff sim signoff/abewake.toml model --corner ss_cold --samples 0` and take abewake.params from its run folder under build/signoff/abewake.sim.model/. doc/model.rst lists the keys, the decks behind them and the figures of each corner.
+
+The model's wake-up time lies within 15 % of the transistors' at every corner (at most 8.1 %, in the table above). Note that it reaches this with a different waveform. On the transistors the charge held on Cc drives the output back to its level within about 40 ns once the bias has restarted, with an overshoot of about 0.27 V, while the model waits a longer restart delay and then slews at the slew testbench's rate without overshoot. Use the model for the timing and energy of the duty cycle, and the transistor testbenches for anything that depends on the shape of the edge. The planted fault with two tail units open shows the limit: the transistors' wake-up became faster while the model's became slower (doc/model.rst).
+
+## Integration notes
+
+### Sampling after release
+
+`make model-record` runs a 10 s synthetic ECG record through the model at each corner: PD is released 500 times a second and OUT is sampled a set delay after each release. The sampled error, OUT - VIN, from one run of `make model-record` is:
+
+| delay after release | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.2 us | 1078 mV | 1078 mV | 1078 mV | 1078 mV | 1078 mV |
+| 0.3 us | 0.177 mV | 0.669 mV | 0.161 mV | 0.161 mV | 0.118 mV |
+| 0.4 us to 2.0 us | 0.151 mV | 0.175 mV | 0.159 mV | 0.141 mV | 0.140 mV |
+
+The figures are the largest error over the record, from the model. At 0.2 us the model is still in its restart delay and the sample reads the held output, which has drooped over 10 s of records. From 0.4 us on, the error is the offset. The model leaves out the excursion of the output on release with a charged load, so read its figures below 0.5 us as optimistic. On the extraction at ss_cold, with the load held at 1.0 V through power-down, OUT swings between 0.51 and 1.25 V about 250 ns after release and is back within 1 mV of its final value 0.418 us after release (model/restart.sp from the `make test` run, rerun by hand with a settling measure added).
+
+### Bias current
+
+The reference that feeds IBIAS must be switched off whenever PD is asserted. The bias diode of abewake is not switched, so a reference that stays on draws its whole current through it, about 4.5 uA, which is 45 times the power-down figure. The testbenches gate their bench current with PD in the same way and count the current drawn into IBIAS as supply current.
+
+### Input range
+
+Keep the follower's input between 0.8 and 1.1 V, the common-mode range that the specification sets at the worst corner. The follower error after wake-up is checked at VIN of 0.8, 1.0 and 1.1 V at every corner and stays below 0.2 mV. Outside this range nothing was simulated.
+
+### Load
+
+The follower keeps at least 55 deg of phase margin up to about 10 pF at every corner, and more at smaller loads (see the margin plot). The 5 pF sampling capacitor of the ADC is the load that every row assumes. A resistive load of 10 kohm to mid-supply is allowed, as in the gain testbenches.
+
+### When to sample
+
+Sample no earlier than 0.5 us after you release PD. The transistor wake-up from a discharged load is 0.345 to 0.401 us over the five corners and at most 0.411 us over the 30 mismatch samples at tt, and 0.386 us after 5 ms of power-down at ff_hot. A load that kept its charge through power-down does not shorten this: at ss_cold the output still swings by up to 0.49 V after release and is back within 1 mV after 0.418 us (see the record below).
+
+### Energy per conversion
+
+One wake-up takes 41 to 57 pJ from the supply, including the charge of the 5 pF load. Each further microsecond that you keep the buffer active costs 141 to 201 pJ, and the power-down current is below 0.3 nA. At tt, 500 samples per second with PD released for 0.5 us per sample come to about 48 pJ + 0.12 us x 168 uW = 69 pJ per sample, or 35 nW on average.
+
+## Class AB against class A
+
+The output stage is what makes the buffer wake fast at low current. To show it, a class-A version of the same amplifier (benches/classa/abewake_classa.spice) replaces the output stage with a common-source PMOS device against a fixed NB-mirrored current sink, sized so that the total supply current at tt is the same. The bias, input, Miller and clamp blocks are unchanged. The table comes from one run of `make classa` at this revision, which runs both circuits through the slew, wake-up and loop testbenches at tt and ss_cold. The class-A circuit and the first two abewake columns are schematics, and the last two are the extraction.
+
+| figure | class A, tt | class A, ss_cold | abewake, tt | abewake, ss_cold | abewake extracted, tt | abewake extracted, ss_cold |
+|---|---|---|---|---|---|---|
+| slew rate, rising (V/us) | 9.38 | 7.45 | 9.06 | 7.37 | 8.75 | 7.13 |
+| slew rate, falling (V/us) | 2.78 | 3.69 | 7.98 | 6.63 | 7.65 | 6.38 |
+| wake-up to 1 mV (us) | 0.487 | 0.464 | 0.335 | 0.363 | 0.376 | 0.401 |
+| active power (uW) | 168 | 148 | 168 | 142 | 168 | 141 |
+| supply current (uA) | 93.5 | 91.4 | 93.4 | 87.6 | 93.6 | 87.3 |
+| phase margin (deg) | 47.0 | 52.8 | 76.6 | 80.9 | 72.3 | 77.1 |
+| unity-gain frequency (MHz) | 6.99 | 6.27 | 12.1 | 10.6 | 12.2 | 10.6 |
+
+The class-A sink limits the falling edge to a fraction of the rising one, and with the same compensation its output pole has only the gm of the PMOS device, so it misses the 55 deg margin. Its wake-up still meets 2 us here, because the load is discharged in power-down and the wake-up is a rising edge, which the PMOS device drives. A load left above the input would make the wake-up depend on the weak sink.

@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/abewake.toml
 
-.PHONY: all netlist layout layout-plot schematic-plots wake long-sleep crossings test blocks devices plots classa model-test model-record clean
+.PHONY: all netlist layout layout-plot schematic-plots wake long-sleep crossings test blocks devices plots plot-tools classa model-test model-record clean
 
 all: netlist wake
 
@@ -98,10 +98,7 @@ crossings: netlist layout
 # Debian's matplotlib serves /usr/bin/python3, so the scripts run with that Python.
 PLOT_PYTHON := /usr/bin/python3
 PLOTS := wake model loop loadrange slew gain noise offset pdcurrent
-plots: netlist layout layout-plot
-	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || { \
-	    echo "installing python3-matplotlib"; \
-	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib >/dev/null; }
+plots: netlist layout layout-plot plot-tools
 	signoff sim -j 2 benches/plots.toml plot_wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
 	signoff sim -j 2 benches/plots.toml plot_loop --corner tt,ff_cold --samples 0
 	signoff sim -j 2 benches/plots.toml plot_loadrange --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at cload=1p,2p,3p,5p,8p,12p,20p --samples 0
@@ -112,6 +109,12 @@ plots: netlist layout layout-plot
 	signoff sim -j 2 signoff/abewake.toml offset --corner tt
 	signoff sim -j 2 signoff/abewake.toml model --corner ss_hot --samples 0
 	@for plot in $(PLOTS); do $(PLOT_PYTHON) benches/plots/plot_$$plot.py || exit 1; done
+
+# install Debian's matplotlib for the plot scripts
+plot-tools:
+	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || { \
+	    echo "installing python3-matplotlib"; \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib >/dev/null; }
 
 # class-A comparison circuit of benches/classa/ against abewake, on the slew, wake
 # and loop benches at tt and ss_cold
@@ -135,8 +138,9 @@ model-test:
 	python3 tests/model/run_tests.py
 
 # ECG record through the model, 500 wake-ups a second for 10 s, at every corner (outside CI)
-model-record: netlist layout
+model-record: netlist layout plot-tools
 	python3 model/record.py
+	$(PLOT_PYTHON) benches/plots/plot_record.py
 
 # sign off every configuration in signoff/
 test: model-test netlist layout

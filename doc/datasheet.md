@@ -82,7 +82,7 @@ The noise figures are estimates from an ngspice .noise analysis of the active fo
 
 ![Wake-up at five corners](abewake_wake.png)
 
-The wake-up starts with a bias restart of about 0.2 us in which the output stays on the load. The output then slews up, overshoots to about 1.3 V and rings down into the 1 mV band.
+The wake-up starts with a bias restart of about 0.17 to 0.19 us in which the output stays on the discharged load. The charge held on the Miller capacitor then drives the output up within about 40 ns, it overshoots to about 1.3 V and rings down into the 1 mV band.
 
 ![Follower loop gain and phase](abewake_loop.png)
 
@@ -112,18 +112,6 @@ The model's wake-up time lies within 15 % of the transistors' at every corner (a
 
 ## Integration notes
 
-### Sampling after release
-
-`make model-record` runs a 10 s synthetic ECG record through the model at each corner: PD is released 500 times a second and OUT is sampled a set delay after each release. The sampled error, OUT - VIN, from one run of `make model-record` is:
-
-| delay after release | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| 0.2 us | 1078 mV | 1078 mV | 1078 mV | 1078 mV | 1078 mV |
-| 0.3 us | 0.177 mV | 0.669 mV | 0.161 mV | 0.161 mV | 0.118 mV |
-| 0.4 us to 2.0 us | 0.151 mV | 0.175 mV | 0.159 mV | 0.141 mV | 0.140 mV |
-
-The figures are the largest error over the record, from the model. At 0.2 us the model is still in its restart delay and the sample reads the held output, which has drooped over 10 s of records. From 0.4 us on, the error is the offset. The model leaves out the excursion of the output on release with a charged load, so read its figures below 0.5 us as optimistic. On the extraction at ss_cold, with the load held at 1.0 V through power-down, OUT swings between 0.51 and 1.25 V about 250 ns after release and is back within 1 mV of its final value 0.418 us after release (model/restart.sp from the `make test` run, rerun by hand with a settling measure added).
-
 ### Bias current
 
 The reference that feeds IBIAS must be switched off whenever PD is asserted. The bias diode of abewake is not switched, so a reference that stays on draws its whole current through it, about 4.5 uA, which is 45 times the power-down figure. The testbenches gate their bench current with PD in the same way and count the current drawn into IBIAS as supply current.
@@ -138,7 +126,19 @@ The follower keeps at least 55 deg of phase margin up to about 10 pF at every co
 
 ### When to sample
 
-Sample no earlier than 0.5 us after you release PD. The transistor wake-up from a discharged load is 0.345 to 0.401 us over the five corners and at most 0.411 us over the 30 mismatch samples at tt, and 0.386 us after 5 ms of power-down at ff_hot. A load that kept its charge through power-down does not shorten this: at ss_cold the output still swings by up to 0.49 V after release and is back within 1 mV after 0.418 us (see the record below).
+Sample no earlier than 0.5 us after you release PD. The transistor wake-up from a discharged load is 0.345 to 0.401 us over the five corners and at most 0.411 us over the 30 mismatch samples at tt, and 0.386 us after 5 ms of power-down at ff_hot. A load that kept its charge through power-down does not shorten this: at ss_cold the output still swings by up to 0.49 V after release and is back within 1 mV after 0.418 us.
+
+`make model-record` runs a 10 s synthetic ECG record through the model at each corner: PD is released 500 times a second and OUT is sampled a set delay after each release. The sampled error, OUT - VIN, from one run of `make model-record` is:
+
+| delay after release | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.2 us | 1078 mV | 1078 mV | 1078 mV | 1078 mV | 1078 mV |
+| 0.3 us | 0.177 mV | 0.669 mV | 0.161 mV | 0.161 mV | 0.118 mV |
+| 0.4 us to 2.0 us | 0.151 mV | 0.175 mV | 0.159 mV | 0.141 mV | 0.140 mV |
+
+![Sampled error against the delay after release](abewake_record.png)
+
+The figures are the largest error over the record, from the model. At 0.2 us the model is still in its restart delay and the sample reads the held output, which has drooped over 10 s of records. From 0.4 us on, the error is the offset. The model leaves out the excursion of the output on release with a charged load, so read its figures below 0.5 us as optimistic. On the extraction at ss_cold, with the load held at 1.0 V through power-down, OUT swings between 0.51 and 1.25 V about 250 ns after release and is back within 1 mV of its final value 0.418 us after release (model/restart.sp from the `make test` run, rerun by hand with a settling measure added).
 
 ### Energy per conversion
 

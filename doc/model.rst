@@ -354,7 +354,9 @@ patched copy.
      - 38.3
 
 The slew rates fall by about a third and the unity-gain frequency by about a
-quarter, and slew_fall reads 4.50 V/us at ss_hot against its limit of 5 V/us.
+quarter. In the ``make test`` run, the fault_circuit_model entry caught the
+patched copy with slew_fall at 4.50 V/us at ss_hot, two of the five corners
+lying below the limit of 5 V/us.
 Note that the transistor wake-up became faster while the model's became
 slower, so model_wake fails too. This is the same limit of the model as above:
 its wake-up is governed by the slew rates of the slew testbench, whereas the

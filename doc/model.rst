@@ -228,7 +228,7 @@ charge held on Cc drives M3 fully on until OUT is back at its last level. The
 model starts later and slews at the rates of the slew testbench, which are
 several times slower. The model does not show the overshoot of about 0.3 V that
 follows on the transistors. These waveforms come from benches/wake.sp and
-model/restart.sp at ss_cold on the extraction, run by hand with OUT written out
+model/restart.sp at ss_cold on the extraction, run outside the bench with OUT written out
 by wrdata.
 
 Tests
@@ -292,11 +292,11 @@ the loop never runs, so the load leaks away over the record and the error
 approaches the input itself. From 0.3 us on, the loop restores the few mV that
 the load lost in 2 ms, and from 0.4 us on the error is the offset. Note that
 the model leaves out the output's excursion on release with a charged load:
-model/restart.sp at ss_cold on the extraction, rerun by hand with a settling
-measure added, shows OUT swinging between 0.51 and 1.25 V near 250 ns after
-release and back within 1 mV of its final value 0.418 us after release. The model also leaves out the step that
-PD itself injects into the held output (about 12 mV at ss_cold). Read the
-record's figures below 0.4 us as optimistic.
+model/restart.sp at ss_cold on the extraction, rerun outside the bench with a
+settling measure added, shows OUT swinging between 0.51 and 1.25 V near 250 ns
+after release and back within 1 mV of its final value 0.418 us after release.
+The model also leaves out the step that PD itself injects into the held output
+(about 12 mV at ss_cold). Read the record's figures below 0.5 us as optimistic.
 
 Planted fault
 -------------

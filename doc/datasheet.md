@@ -138,7 +138,7 @@ Sample no earlier than 0.5 us after you release PD. The transistor wake-up from 
 
 ![Sampled error against the delay after release](abewake_record.png)
 
-The figures are the largest error over the record, from the model. At 0.2 us the model is still in its restart delay and the sample reads the held output, which has drooped over 10 s of records. From 0.4 us on, the error is the offset. The model leaves out the excursion of the output on release with a charged load, so read its figures below 0.5 us as optimistic. On the extraction at ss_cold, with the load held at 1.0 V through power-down, OUT swings between 0.51 and 1.25 V about 250 ns after release and is back within 1 mV of its final value 0.418 us after release (model/restart.sp from the `make test` run, rerun by hand with a settling measure added).
+The figures are the largest error over the record, from the model. At 0.2 us the model is still in its restart delay and the sample reads the held output, which has drooped over 10 s of records. From 0.4 us on, the error is the offset. The model leaves out the excursion of the output on release with a charged load, so read its figures below 0.5 us as optimistic. On the extraction at ss_cold, with the load held at 1.0 V through power-down, OUT swings between 0.51 and 1.25 V about 250 ns after release and is back within 1 mV of its final value 0.418 us after release (model/restart.sp from the `make test` run, rerun outside the bench with a settling measure added).
 
 ### Energy per conversion
 

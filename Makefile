@@ -63,7 +63,7 @@ doc/schematic_%.png: xschem/%.sch xschem/xschemrc xschem/flatten_svg_styles.py
 	@test -s build/plots/$*.svg || { echo "no SVG for $*, see build/plots/$*.log"; exit 1; }
 	@python3 xschem/flatten_svg_styles.py build/plots/$*.svg build/plots/$*_flat.svg >/dev/null
 	@convert -density 300 -font DejaVu-Sans -background white -flatten build/plots/$*_flat.svg \
-	    -trim +repage -resize 1500x -bordercolor white -border 20 -depth 8 $@
+	    -trim +repage -resize 1500x -bordercolor white -border 20 -depth 8 -define png:exclude-chunk=date,time $@
 
 # open the replica loop at the gate of M7 for its loop-gain bench
 build/replica_open.spice: build/abewake.spice

@@ -7,19 +7,25 @@ xoutput VDD VSS DRV MIR OUT PGO INV GN LOOP NB PB VC abewake_output
 xmiller DRV COMP OUT VSS abewake_miller
 xclamp VDD VSS PG PGO INV GN LOOP PD PDB abewake_clamp
 
-* estimated wire loads, about 0.1 fF/um on metal 1 and 2
-* NB runs to 13 mirror gates across the cell, PG and PGO to the large gates and the clamp
-CwNB NB VSS 15f
-CwPB PB VSS 5f
-CwVC VC VSS 3f
-CwPDB PDB VSS 8f
-CwPG PG VSS 8f
-CwPGO PGO VSS 6f
-CwDRV DRV VSS 8f
-CwMIR MIR VSS 6f
-CwCOMP COMP VSS 3f
-CwINV INV VSS 4f
-CwGN GN VSS 6f
-CwLOOP LOOP VSS 4f
-CwOUT OUT VSS 15f
+* wire loads of the drawn cell, each net's total from its extraction
+* Couplings to other signal nets are lumped to VSS, except COMP to OUT, which adds to Cc
+* and so stays between its own nets.
+CwNB NB VSS 58f
+CwPB PB VSS 21f
+CwVC VC VSS 16f
+CwPD PD VSS 39f
+CwPDB PDB VSS 30f
+CwIBIAS IBIAS VSS 24f
+CwPG PG VSS 46f
+CwPGO PGO VSS 18f
+CwDRV DRV VSS 48f
+CwMIR MIR VSS 85f
+CwCOMP COMP VSS 4f
+CwCOMPOUT COMP OUT 69f
+CwINV INV VSS 15f
+CwGN GN VSS 22f
+CwLOOP LOOP VSS 28f
+CwINP INP VSS 29f
+CwINN INN VSS 31f
+CwOUT OUT VSS 57f
 .ends

@@ -62,15 +62,24 @@ foreach {net width} $tracks {
 set channel_top $y
 
 # Drop from each pin to its track
+# OUT and the supplies carry the output stage's peak current, so each of their drops lands on two vias at either end.
 array set track_left {}
 array set track_right {}
 foreach {leaf x y height pins} $leaves {
     foreach {net pin_x} $pins {
         set xc [expr {$x + $pin_x}]
         set pin_y [expr {$y + $height - 0.5}]
-        via3 $xc $pin_y
-        rect metal4 [expr {$xc - 0.3}] $pin_y [expr {$xc + 0.3}] $track_y($net)
-        via3 $xc $track_y($net)
+        if {$net in {OUT VDD VSS}} {
+            rect metal4 [expr {$xc - 0.3}] [expr {$pin_y - 0.45}] [expr {$xc + 0.3}] [expr {$track_y($net) + 0.45}]
+            foreach dy {-0.275 0.275} {
+                via3 $xc [expr {$pin_y + $dy}]
+                via3 $xc [expr {$track_y($net) + $dy}]
+            }
+        } else {
+            rect metal4 [expr {$xc - 0.3}] $pin_y [expr {$xc + 0.3}] $track_y($net)
+            via3 $xc $pin_y
+            via3 $xc $track_y($net)
+        }
         if {![info exists track_left($net)] || $xc < $track_left($net)} {set track_left($net) $xc}
         if {![info exists track_right($net)] || $xc > $track_right($net)} {set track_right($net) $xc}
     }

@@ -136,12 +136,13 @@ foreach row $pair_rows {
 }
 
 # Pair tracks on met2, one set per row
+# SA and SB swap places in the lower row, so DRV runs beside each of them once.
 set track(row1,SB) 14.6
 set track(row1,SA) 15.95
 set track(row1,DRV) 17.3
 set track(row1,MIR) 18.65
-set track(row2,SB) 8.0
-set track(row2,SA) 9.35
+set track(row2,SA) 8.0
+set track(row2,SB) 9.35
 set track(row2,DRV) 10.7
 set track(row2,MIR) 12.05
 foreach row {row1 row2} {
@@ -200,29 +201,30 @@ contact via1 $x_inn $gate_track(row1,INN)
 contact via1 $x_inn 38.0
 
 # Degeneration resistors, side by side below the pair
+# RDB is turned against RDA, so SA lands on the left head of RDA and SB on the right head of RDB, each beside its own riser.
 puts "abewake_input: degeneration"
 # degeneration, 1.41/18, 4.4 kohm: 45 mV at balance, where 0.35 um strips would set most of the offset
 place sky130_fd_pr__res_high_po_1p41 XRDA $ring(3) $y_rda 90 w 1.41 l 18
 place sky130_fd_pr__res_high_po_1p41 XRDB $ring(3) $y_rdb 90 w 1.41 l 18
 
-# Drop SA on ring 1 and SB on ring 5 to the resistor heads
+# Drop SA on ring 1 to the left head of RDA and SB on ring 5 to the right head of RDB
 vwire metal1 $ring(1) 4.34 [expr {$track(row1,SA) + 0.16}]
 contact via1 $ring(1) $track(row1,SA)
 contact via1 $ring(1) $track(row2,SA)
 contact via1 $ring(1) 4.5
 hwire metal2 4.5 2.24 [expr {$ring(1) + 0.16}]
 contact via1 2.4 4.5
-vwire metal1 $ring(5) 3.64 [expr {$track(row1,SB) + 0.16}]
+vwire metal1 $ring(5) [expr {$y_rdb - 0.15}] [expr {$track(row1,SB) + 0.16}]
 contact via1 $ring(5) $track(row1,SB)
 contact via1 $ring(5) $track(row2,SB)
-contact via1 $ring(5) 3.8
-hwire metal2 3.8 1.14 [expr {$ring(5) + 0.16}]
-vwire metal2 1.3 $y_rdb 3.96 0.32
-contact via1 1.3 $y_rdb
+hwire metal1 $y_rdb [expr {$ring(5) - 0.15}] 21.0 0.3
 
-# Join the tail ends of both resistors
-rect metal1 21.0 2.3 22.8 3.65
-contact via1 22.2 3.0
+# Join the tail ends, the right head of RDA and the left head of RDB, under the resistors
+contact via1 1.9 $y_rdb
+vwire metal2 1.9 0.6 $y_rdb 0.32
+hwire metal2 0.6 1.74 22.36
+vwire metal2 22.2 0.6 4.2 0.32
+contact via1 22.2 4.2
 
 # PMOS load, ABBA in one well
 puts "abewake_input: load"

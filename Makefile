@@ -78,8 +78,9 @@ wake: netlist layout
 	signoff sim $(CONFIG) wake --corner tt --samples 0
 
 # wake up after a 5 ms power-down at ff_hot, where the held charge leaks most
+# The configuration holds the wake-up and function rows alone, so the status is theirs.
 long-sleep: netlist layout
-	signoff sim $(CONFIG) wake --corner ff_hot --samples 0 --at tsleep=5m
+	signoff sim benches/long_sleep.toml wake --corner ff_hot --samples 0 --at tsleep=5m
 
 # block benches, the loops and the wake-up at the corner crossings, on the
 # extraction (SIMFLAGS=--schematic for the schematic); a missed row is listed at the end

@@ -85,6 +85,8 @@ long-sleep: netlist layout
 # block benches, the loops and the wake-up at the corner crossings, on the
 # extraction (SIMFLAGS=--schematic for the schematic); a missed row is listed at the end
 CROSSINGS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high
+comma := ,
+space := $(empty) $(empty)
 crossings: netlist layout
 	@missed=""; \
 	for corner in $(CROSSINGS); do \
@@ -102,7 +104,7 @@ PLOTS := wake model loop loadrange slew gain noise offset pdcurrent
 plots: netlist layout layout-plot plot-tools
 	signoff sim -j 2 benches/plots.toml plot_wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
 	signoff sim -j 2 benches/plots.toml plot_loop --corner tt,ff_cold --samples 0
-	signoff sim -j 2 benches/plots.toml plot_loadrange --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at cload=1p,2p,3p,5p,8p,12p,20p --samples 0
+	signoff sim -j 2 benches/plots.toml plot_loadrange --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,$(subst $(space),$(comma),$(CROSSINGS)) --at cload=5p,6p,7p,8p,10p,12p --samples 0
 	signoff sim -j 2 benches/plots.toml plot_slew --corner tt,ss_hot --samples 0
 	signoff sim -j 2 benches/plots.toml plot_gain --corner tt --samples 0
 	signoff sim -j 2 benches/plots.toml plot_noise --corner tt --samples 0

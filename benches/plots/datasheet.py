@@ -14,7 +14,8 @@ import numpy as np
 
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ss_hot": "#d62728",
-           "ff_cold": "#9467bd", "ff_hot": "#ff7f0e"}
+           "ff_cold": "#9467bd", "ff_hot": "#ff7f0e", "ss_hv_cold": "#17becf",
+           "ff_lv_hot": "#bcbd22", "ss_rc_low": "#8c564b", "ff_rc_high": "#e377c2"}
 
 
 def fail(message):

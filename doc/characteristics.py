@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
 # Datasheet characteristics table
-# Prints the minimum, typical and maximum of each figure over the five corners from the
-# run folders that `signoff run signoff/abewake.toml` leaves in build/signoff/abewake/spec/.
-# The table in doc/datasheet.md is this script's output for the run that the datasheet names.
 import math
 import os
 import re

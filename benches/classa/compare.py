@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # Class-A against class-AB table
-# Reads the runs of make classa under build/signoff/classa/ and prints their figures side by side.
 import os
 import re
 import sys

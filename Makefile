@@ -82,17 +82,18 @@ wake: netlist layout
 long-sleep: netlist layout
 	signoff sim benches/long_sleep.toml wake --corner ff_hot --samples 0 --at tsleep=5m
 
-# block benches, the loops and the wake-up at the corner crossings, on the
-# extraction (SIMFLAGS=--schematic for the schematic); a missed row is listed at the end
+# block benches, the loops, the steps and the wake-up at the corner crossings, on
+# the extraction (SIMFLAGS=--schematic for the schematic); a missed row is listed at the end
+# Each bench runs the four crossings in one call, because signoff sim empties the
+# bench's run folder first and doc/characteristics.py reads every crossing from it.
 CROSSINGS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high
+CROSSING_BENCHES := bias input output replica loop steps slew gain startup wake held_wake
 comma := ,
 space := $(empty) $(empty)
 crossings: netlist layout
 	@missed=""; \
-	for corner in $(CROSSINGS); do \
-	    for bench in bias input output replica loop steps wake; do \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 $(SIMFLAGS) || missed="$$missed $$bench@$$corner"; \
-	    done; \
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim -j 2 benches/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 $(SIMFLAGS) || missed="$$missed $$bench"; \
 	done; \
 	if [ -n "$$missed" ]; then echo "crossings: missed or failed in$$missed"; exit 1; fi; \
 	echo "crossings: every row met"

@@ -9,7 +9,7 @@ CONFIG := signoff/abewake.toml
 
 all: netlist wake
 
-netlist: build/abewake.spice build/abewake_lvs.spice build/replica_open.spice
+netlist: build/abewake.spice build/abewake_lvs.spice build/replica_open.spice build/f1_open.spice
 
 # netlist each leaf schematic
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -73,6 +73,15 @@ build/replica_open.spice: build/abewake.spice
 	     -e 's/^\.subckt abewake \(.*\)$$/.subckt abewake_replica_open \1 LOOP LOOPG/' \
 	     -e 's/^\(xoutput .*\) abewake_output$$/\1 LOOPG abewake_output_open/' $< > $@
 	@test $$(grep -c "LOOPG" $@) -eq 4 || { echo "replica loop not opened in $@"; rm -f $@; exit 1; }
+
+# open the F1 diode loop at the gate of F1 for its loop-gain bench
+build/f1_open.spice: build/abewake.spice
+	@echo "opening the F1 loop in $@"
+	@sed -e 's/^\.subckt abewake_input \(.*\)$$/.subckt abewake_input_open \1 MIRG/' \
+	     -e '/^XMF1 /s/ MIR PG / MIRG PG /' \
+	     -e 's/^\.subckt abewake \(.*\)$$/.subckt abewake_f1_open \1 MIR MIRG/' \
+	     -e 's/^\(xinput .*\) abewake_input$$/\1 MIRG abewake_input_open/' $< > $@
+	@test $$(grep -c "MIRG" $@) -eq 4 || { echo "F1 loop not opened in $@"; rm -f $@; exit 1; }
 
 wake: netlist layout
 	signoff sim $(CONFIG) wake --corner tt --samples 0

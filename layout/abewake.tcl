@@ -18,10 +18,12 @@ drc off
 # The NB mirror units of input, bias and output sit in one row along the bottom edge,
 # so input, bias and output abut in that order, and F1 and F2 face each other across the bias cell.
 # The clamp is raised to the output's top edge, so its gates on INV, GN, PGO and LOOP are reached short.
+# The second MIR capacitor reaches 30 um left of the input's origin, so the input's corner
+# sits 30 um left of its devices and the Miller cell moves out beyond it.
 # Each entry: cell, lower-left corner, height, pins as {net x-centre} on its top edge
 set leaves {
-    abewake_miller   0.0  0.0 31.0 {DRV 19.5 OUT 1.5 VSS 9.0}
-    abewake_input   33.0  0.0 39.5 {VDD 5.05 VSS 13.05 INP 1.0 INN 20.55 DRV 9.05 MIR 17.05 PG 29.05 NB 24.05}
+    abewake_miller -30.0  0.0 31.0 {DRV 19.5 OUT 1.5 VSS 9.0}
+    abewake_input    3.0  0.0 39.5 {VDD 35.05 VSS 43.05 INP 31.0 INN 50.55 DRV 39.05 MIR 47.05 PG 59.05 NB 54.05}
     abewake_bias    84.0  0.0 20.5 {VDD 12.105 VSS 22.72 IBIAS 15.62 PD 8.6 PDB 5.595 NB 19.22 PB 2.445 VC 28.795}
     abewake_output 116.3  0.0 27.0 {VDD 8.7 VSS 42.5 DRV 1.48 MIR 5.2 OUT 30.0 PGO 33.0 INV 21.6 GN 27.0 LOOP 36.0 NB 39.0 PB 12.2 VC 15.4}
     abewake_clamp  161.3 21.5  5.5 {VDD 2.0 VSS 27.0 PG 8.5 PGO 11.5 INV 14.5 GN 17.5 LOOP 20.5 PD 23.5 PDB 5.5}
@@ -78,7 +80,7 @@ foreach {leaf x y height pins} $leaves {
 
 # Draw each track, out to the left edge for the ports of the cell
 set ports {VDD VSS INP INN OUT IBIAS PD}
-set left_edge -4.0
+set left_edge -34.0
 foreach net [array names track_y] {
     set half [expr {$track_width($net) / 2.0}]
     set x1 [expr {$track_left($net) - 0.3}]
@@ -95,8 +97,8 @@ foreach net [array names track_y] {
 }
 
 # Label COMP on the Miller cell's pin, the one inner net that needs no track
-rect metal3 12.0 30.0 13.0 31.0
-box values [um 12.0] [um 30.0] [um 13.0] [um 31.0]
+rect metal3 -18.0 30.0 -17.0 31.0
+box values [um -18.0] [um 30.0] [um -17.0] [um 31.0]
 label COMP c metal3
 
 # Label the ports at the left end of their tracks, in the netlist's order

@@ -369,6 +369,30 @@ contact via1 $x_plate 15.0
 hwire metal2 15.0 [expr {$x_cap + 9.72}] [expr {$x_plate + 0.16}]
 contact via2 [expr {$x_cap + 9.92}] 15.0
 
+# Second MIR capacitor, left of the pair
+puts "abewake_input: second MIR capacitor"
+# CMIR2, 26 x 26, 1.4 pF: CMIR and CMIR2 hold 1.4 x Cc on MIR, so the mirror's lag cancels MIR's lead in the sink path
+set x_cap2 -16.07
+set y_cap2 22.0
+place sky130_fd_pr__cap_mim_m3_1 XCMIR2 $x_cap2 $y_cap2 0 w 26 l 26
+
+# Drop its top plate below the capacitor and run MIR on met2 to the lower pair row
+# The generator's bottom plate strip takes the right side on met4, so the top plate leaves downwards.
+set x_drop2 [expr {$x_cap2 + 0.3}]
+rect metal4 [expr {$x_drop2 - 0.3}] 6.75 [expr {$x_drop2 + 0.3}] 9.6
+contact via3 $x_drop2 7.0
+contact via2 $x_drop2 7.0
+hwire metal2 7.0 [expr {$x_drop2 - 0.2}] -0.44
+vwire metal2 -0.6 6.84 12.21 0.32
+hwire metal2 $track(row2,MIR) -0.76 $ring(0)
+
+# Tie its bottom plate to the VSS riser on met2
+set x_plate2 [expr {$x_cap2 + 13.67}]
+rect metal4 [expr {$x_plate2 - 0.24}] 4.75 [expr {$x_plate2 + 0.24}] 9.3
+contact via3 $x_plate2 5.0
+contact via2 $x_plate2 5.0
+hwire metal2 5.0 [expr {$x_plate2 - 0.2}] [expr {$ring(3) + 0.16}]
+
 # Route VDD and the risers up to the pins
 puts "abewake_input: pins"
 hwire metal2 37.0 [expr {$ring(1) - 0.2}] [expr {$x_vdd + 0.2}] 0.4

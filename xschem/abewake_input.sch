@@ -9,7 +9,7 @@ C {devices/iopin.sym} 40 -80 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 40 -560 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} 860 -560 0 0 {name=p4 lab=INN}
 C {devices/opin.sym} 760 -760 0 0 {name=p5 lab=DRV}
-C {devices/opin.sym} 1700 -760 0 0 {name=p6 lab=MIR}
+C {devices/opin.sym} 1820 -760 0 0 {name=p6 lab=MIR}
 C {devices/iopin.sym} 1700 -800 0 0 {name=p7 lab=PG}
 C {devices/ipin.sym} 40 -180 0 0 {name=p8 lab=NB}
 T {abewake_input} 20 -1160 0 0 0.6 0.6 {}
@@ -104,7 +104,8 @@ N 1280 -760 1360 -760 {lab=MIR}
 N 1360 -760 1430 -760 {lab=MIR}
 N 1430 -760 1540 -760 {lab=MIR}
 N 1540 -760 1640 -760 {lab=MIR}
-N 1640 -760 1700 -760 {lab=MIR}
+N 1640 -760 1790 -760 {lab=MIR}
+N 1790 -760 1820 -760 {lab=MIR}
 N 980 -670 980 -760 {lab=MIR}
 N 1130 -670 1130 -760 {lab=MIR}
 N 1280 -670 1280 -760 {lab=MIR}
@@ -191,7 +192,14 @@ N 1600 -340 1600 -800 {lab=PG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -640 0 0 {name=CMIR model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 T {MIR damping, 0.8 pF:
 the F1 loop peaked
-7 dB with 0.2 pF} 1680 -600 0 0 0.2 0.2 {}
+7 dB with 0.2 pF} 1680 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1790 -640 0 0 {name=CMIR2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+T {CMIR2, 1.4 pF: CMIR and CMIR2
+hold 1.4 x Cc on MIR, so the mirror's
+lag cancels MIR's lead in the sink path} 1560 -555 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1790 -570 0 0 {name=l8 sig_type=std_logic lab=VSS}
+N 1790 -760 1790 -670 {lab=MIR}
+N 1790 -610 1790 -570 {lab=VSS}
 C {devices/lab_pin.sym} 1640 -570 0 0 {name=l7 sig_type=std_logic lab=VSS}
 N 1640 -760 1640 -670 {lab=MIR}
 N 1640 -610 1640 -570 {lab=VSS}

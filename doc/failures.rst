@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each failure below was met while the first cut was built, on the schematic in
-ngspice. The sizes it names are those of the failing version, and the fix gives
-the sizes now in the schematics.
+Each failure below was met while the amplifier was built, on the schematic in
+ngspice or on the extraction. The sizes it names are those of the failing
+version, and the fix gives the sizes now in the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +83,19 @@ the sizes now in the schematics.
        top cell then read off the 5 nm grid.
      - ``make layout`` draws every cell again from an empty build/layout,
        which takes about 5 s.
+   * - A 10 mV input step settled to 0.1 mV in 101 ns at tt on the
+       extraction (122 ns at ss_hot) and left a 24 MHz ring with a quality
+       factor of 1.8. The F1 loop, broken at the gate of F1, had 50.8 deg at
+       ff_cold.
+     - The replica loop drives the sinking half with DRV - MIR, so the swing
+       of MIR reached OUT without passing Cc and lifted the follower's loop
+       gain inside its bandwidth. With 0.8 pF on MIR the lag of the mirror was
+       too small to cancel that lead. Twice the F1 current and width raised
+       the F1 margin at ff_cold to 59.5 deg but left the step at 99.9 ns at
+       tt.
+     - CMIR2 (26 x 26 um) beside CMIR puts 2.2 pF, 1.4 times Cc, on MIR. The
+       step settles in 40.1 ns at tt and 66.8 ns at ss_hot, and the F1 loop
+       has 68.3 deg at ff_cold (doc/stability.rst).
 
 Model failures
 --------------

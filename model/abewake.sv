@@ -14,24 +14,35 @@ module abewake #(
 );
 
     // parameters from the file named by +params=
-    real restart_ns, rise_v_per_us, fall_v_per_us, fu_mhz, pm_deg, offset_mv;
-    real out_min_v, out_max_v, idd_active_ua, idd_pd_na, leak_na, load_pf;
+    real restart_ns, itail_ua, gm1_us, cc_pf, gm_out_us, source_peak_ua, sink_peak_ua;
+    real drv_balance_v, drv_follow_pct, offset_mv, out_min_v, out_max_v;
+    real idd_active_ua, idd_pd_na, out_leak_na, hold_leak_mv_per_ms;
+    real pd_out_step_mv, pd_hold_step_mv, load_pf;
 
-    localparam int KEYS = 12;
-    string key_names [KEYS] = '{"restart_ns", "rise_v_per_us", "fall_v_per_us", "fu_mhz",
-                                "pm_deg", "offset_mv", "out_min_v", "out_max_v",
-                                "idd_active_ua", "idd_pd_na", "leak_na", "load_pf"};
+    localparam int KEYS = 19;
+    string key_names [KEYS] = '{"restart_ns", "itail_ua", "gm1_us", "cc_pf", "gm_out_us",
+                                "source_peak_ua", "sink_peak_ua", "drv_balance_v",
+                                "drv_follow_pct", "offset_mv", "out_min_v", "out_max_v",
+                                "idd_active_ua", "idd_pd_na", "out_leak_na",
+                                "hold_leak_mv_per_ms", "pd_out_step_mv", "pd_hold_step_mv",
+                                "load_pf"};
     real key_values [KEYS];
     bit key_found [KEYS];
 
-    // equations in SI units
-    real step_s, rise, fall, wu, p2, offset, load, leak, idd_active, idd_pd;
-    real phi00, phi01, phi10, phi11;
+    // the same in SI units
+    real step_s, itail, gm1, cc, gm, source_peak, sink_peak, follow, offset;
+    real idd_active, idd_pd, out_droop, hold_droop, load;
 
-    // state
-    real u, y, held, t_sleep;
-    real target, demand, u_start, y_start, decay, rise_lag, fall_lag;
-    bit settled;
+    // state: u is the level that Cc holds for OUT, y the output
+    real u, y;
+    real u_sleep, y_sleep, t_sleep;
+    bit asleep, settled;
+
+    // exact step of each region: 3 first-stage by 3 output-stage states
+    real phi [0:35];
+    real psi [0:35];
+    real step_u, step_y, step_level, step_current;
+    int region;
 
     function automatic string trim(input string text);
         int first, last;
@@ -110,177 +121,301 @@ module abewake #(
             if (!key_found[i])
                 $fatal(1, "abewake: %s has no key %s", file, key_names[i]);
 
-        restart_ns    = key_values[0];
-        rise_v_per_us = key_values[1];
-        fall_v_per_us = key_values[2];
-        fu_mhz        = key_values[3];
-        pm_deg        = key_values[4];
-        offset_mv     = key_values[5];
-        out_min_v     = key_values[6];
-        out_max_v     = key_values[7];
-        idd_active_ua = key_values[8];
-        idd_pd_na     = key_values[9];
-        leak_na       = key_values[10];
-        load_pf       = key_values[11];
+        restart_ns          = key_values[0];
+        itail_ua            = key_values[1];
+        gm1_us              = key_values[2];
+        cc_pf               = key_values[3];
+        gm_out_us           = key_values[4];
+        source_peak_ua      = key_values[5];
+        sink_peak_ua        = key_values[6];
+        drv_balance_v       = key_values[7];
+        drv_follow_pct      = key_values[8];
+        offset_mv           = key_values[9];
+        out_min_v           = key_values[10];
+        out_max_v           = key_values[11];
+        idd_active_ua       = key_values[12];
+        idd_pd_na           = key_values[13];
+        out_leak_na         = key_values[14];
+        hold_leak_mv_per_ms = key_values[15];
+        pd_out_step_mv      = key_values[16];
+        pd_hold_step_mv     = key_values[17];
+        load_pf             = key_values[18];
 
         // reject values the equations cannot use
-        if (restart_ns < 0.0)    $fatal(1, "abewake: %s: restart_ns must not be negative", file);
-        if (rise_v_per_us <= 0.0) $fatal(1, "abewake: %s: rise_v_per_us must be positive", file);
-        if (fall_v_per_us <= 0.0) $fatal(1, "abewake: %s: fall_v_per_us must be positive", file);
-        if (fu_mhz <= 0.0)        $fatal(1, "abewake: %s: fu_mhz must be positive", file);
-        if (pm_deg <= 0.0 || pm_deg >= 90.0)
-            $fatal(1, "abewake: %s: pm_deg must lie between 0 and 90", file);
+        if (restart_ns < 0.0)      $fatal(1, "abewake: %s: restart_ns must not be negative", file);
+        if (itail_ua <= 0.0)       $fatal(1, "abewake: %s: itail_ua must be positive", file);
+        if (gm1_us <= 0.0)         $fatal(1, "abewake: %s: gm1_us must be positive", file);
+        if (cc_pf <= 0.0)          $fatal(1, "abewake: %s: cc_pf must be positive", file);
+        if (gm_out_us <= 0.0)      $fatal(1, "abewake: %s: gm_out_us must be positive", file);
+        if (source_peak_ua <= 0.0) $fatal(1, "abewake: %s: source_peak_ua must be positive", file);
+        if (sink_peak_ua <= 0.0)   $fatal(1, "abewake: %s: sink_peak_ua must be positive", file);
+        if (drv_balance_v <= 0.0)  $fatal(1, "abewake: %s: drv_balance_v must be positive", file);
+        if (drv_follow_pct <= 0.0 || drv_follow_pct > 100.0)
+            $fatal(1, "abewake: %s: drv_follow_pct must lie above 0 and at most 100", file);
         if (out_min_v >= out_max_v)
             $fatal(1, "abewake: %s: out_min_v must lie below out_max_v", file);
-        if (load_pf <= 0.0)       $fatal(1, "abewake: %s: load_pf must be positive", file);
+        if (idd_active_ua < 0.0)   $fatal(1, "abewake: %s: idd_active_ua must not be negative", file);
+        if (idd_pd_na < 0.0)       $fatal(1, "abewake: %s: idd_pd_na must not be negative", file);
+        if (load_pf <= 0.0)        $fatal(1, "abewake: %s: load_pf must be positive", file);
     endtask
 
-    // exp(A h) for the linear loop, by Taylor series with scaling and squaring
-    task automatic loop_transition(input real h);
-        real a00, a01, a10, a11, t00, t01, t10, t11, s00, s01, s10, s11;
-        real n00, n01, n10, n11, norm, scale;
+    // exp(M h) of the 4 x 4 matrix m into e, by Taylor series with scaling and squaring
+    real m [0:15], e [0:15], term [0:15], next [0:15];
+
+    task automatic exponential(input real h);
+        real norm, row, scale;
         int squarings;
 
-        a00 = 0.0;  a01 = -wu;
-        a10 = p2;   a11 = -p2;
-        norm = (wu > 2.0 * p2 ? wu : 2.0 * p2) * h;
-        squarings = 0;
+        norm = 0.0;
+        for (int i = 0; i < 4; i++) begin
+            row = 0.0;
+            for (int k = 0; k < 4; k++)
+                row += (m[4 * i + k] < 0.0 ? -m[4 * i + k] : m[4 * i + k]);
+            if (row > norm)
+                norm = row;
+        end
+        norm = norm * h;
         scale = h;
+        squarings = 0;
         while (norm > 0.5) begin
             norm = norm / 2.0;
             scale = scale / 2.0;
             squarings++;
         end
 
-        s00 = 1.0;  s01 = 0.0;  s10 = 0.0;  s11 = 1.0;
-        t00 = 1.0;  t01 = 0.0;  t10 = 0.0;  t11 = 1.0;
-        for (int k = 1; k <= 20; k++) begin
-            n00 = (t00 * a00 + t01 * a10) * scale / k;
-            n01 = (t00 * a01 + t01 * a11) * scale / k;
-            n10 = (t10 * a00 + t11 * a10) * scale / k;
-            n11 = (t10 * a01 + t11 * a11) * scale / k;
-            t00 = n00;  t01 = n01;  t10 = n10;  t11 = n11;
-            s00 += t00;  s01 += t01;  s10 += t10;  s11 += t11;
+        for (int i = 0; i < 16; i++) begin
+            term[i] = (i % 5 == 0) ? 1.0 : 0.0;
+            e[i] = term[i];
+        end
+        for (int n = 1; n <= 20; n++) begin
+            for (int i = 0; i < 4; i++)
+                for (int k = 0; k < 4; k++) begin
+                    next[4 * i + k] = 0.0;
+                    for (int j = 0; j < 4; j++)
+                        next[4 * i + k] += term[4 * i + j] * m[4 * j + k];
+                    next[4 * i + k] = next[4 * i + k] * scale / n;
+                end
+            for (int i = 0; i < 16; i++) begin
+                term[i] = next[i];
+                e[i] += term[i];
+            end
         end
         repeat (squarings) begin
-            n00 = s00 * s00 + s01 * s10;
-            n01 = s00 * s01 + s01 * s11;
-            n10 = s10 * s00 + s11 * s10;
-            n11 = s10 * s01 + s11 * s11;
-            s00 = n00;  s01 = n01;  s10 = n10;  s11 = n11;
+            for (int i = 0; i < 4; i++)
+                for (int k = 0; k < 4; k++) begin
+                    next[4 * i + k] = 0.0;
+                    for (int j = 0; j < 4; j++)
+                        next[4 * i + k] += e[4 * i + j] * e[4 * j + k];
+                end
+            for (int i = 0; i < 16; i++)
+                e[i] = next[i];
         end
-        phi00 = s00;  phi01 = s01;  phi10 = s10;  phi11 = s11;
     endtask
 
-    // held output after a sleep of dt seconds, between the rails
-    function automatic real held_after(input real dt);
-        real v;
-        v = held - leak / load * dt;
-        if (v < 0.0) v = 0.0;
-        if (v > VDD) v = VDD;
-        return v;
-    endfunction
+    // build the step of every region
+    // In each region the equations are linear in (u, y) and in (VIN, 1), so the step
+    // exp(M h) of the 4 x 4 system with the inputs held as states is exact until the
+    // state crosses into another region.
+    task automatic build_steps();
+        int r;
 
-    // one step of the loop: slewing or linear settling
-    // The first stage saturates into the integrator, so the slew limit acts on u, and y
-    // follows u through the second pole, solved exactly for a ramp in u. The task is
-    // static, because an automatic one costs a frame on every step.
+        for (int first = 0; first < 3; first++)
+            for (int second = 0; second < 3; second++) begin
+                r = 3 * first + second;
+                for (int i = 0; i < 16; i++)
+                    m[i] = 0.0;
+
+                // Cc dU/dt: the pair's current, or the whole tail either way
+                if (first == 0) begin
+                    m[1] = -gm1 / cc;
+                    m[2] = gm1 / cc;
+                    m[3] = gm1 * offset / cc;
+                end else
+                    m[3] = ((first == 1) ? itail : -itail) / cc;
+
+                // C_load dOUT/dt: the output stage's current, or its peak either way
+                if (second == 0) begin
+                    m[4] = gm / load;
+                    m[5] = -gm / load;
+                end else
+                    m[7] = ((second == 1) ? source_peak : -sink_peak) / load;
+
+                // DRV takes its own capacitance's share of the pair current, and follows
+                // only that share of OUT, so U keeps the rest of each move of OUT
+                for (int k = 0; k < 4; k++)
+                    m[k] = follow * m[k] + (1.0 - follow) * m[4 + k];
+
+                exponential(step_s);
+                for (int i = 0; i < 2; i++) begin
+                    phi[4 * r + 2 * i] = e[4 * i];
+                    phi[4 * r + 2 * i + 1] = e[4 * i + 1];
+                    psi[4 * r + 2 * i] = e[4 * i + 2];
+                    psi[4 * r + 2 * i + 1] = e[4 * i + 3];
+                end
+            end
+    endtask
+
+    // keep DRV between the rails and OUT within its swing
+    task bound_state();
+        if (y > out_max_v) y = out_max_v;
+        if (y < out_min_v) y = out_min_v;
+        if (u > y + drv_balance_v) u = y + drv_balance_v;
+        if (u < y + drv_balance_v - VDD) u = y + drv_balance_v - VDD;
+    endtask
+
+    // one step of the active amplifier
+    // The task is static, because an automatic one costs a frame on every step.
     task loop_step();
-        target = VIN + offset;
-        if (target > out_max_v) target = out_max_v;
-        if (target < out_min_v) target = out_min_v;
-        demand = wu * (target - y);
-        u_start = u;
-        y_start = y;
-        if (demand > rise) begin
-            u = u_start + rise * step_s;
-            y = u - rise_lag + (y_start - u_start + rise_lag) * decay;
-        end else if (demand < -fall) begin
-            u = u_start - fall * step_s;
-            y = u + fall_lag + (y_start - u_start - fall_lag) * decay;
-        end else begin
-            u = target + phi00 * (u_start - target) + phi01 * (y_start - target);
-            y = target + phi10 * (u_start - target) + phi11 * (y_start - target);
-        end
+        step_u = u;
+        step_y = y;
 
-        // snap a settled loop onto its target
-        if ($abs(y - target) < SETTLED_V && $abs(u - target) < SETTLED_V) begin
-            u = target;
-            y = target;
+        // pick the region from the state at the start of the step
+        step_current = gm1 * (VIN + offset - y);
+        region = (step_current > itail) ? 3 : (step_current < -itail) ? 6 : 0;
+        step_current = gm * (u - y);
+        region += (step_current > source_peak) ? 1 : (step_current < -sink_peak) ? 2 : 0;
+
+        u = phi[4 * region] * step_u + phi[4 * region + 1] * step_y
+          + psi[4 * region] * VIN + psi[4 * region + 1];
+        y = phi[4 * region + 2] * step_u + phi[4 * region + 3] * step_y
+          + psi[4 * region + 2] * VIN + psi[4 * region + 3];
+        bound_state();
+
+        // settled at the target, or held still against a limit
+        step_level = VIN + offset;
+        if (step_level > out_max_v) step_level = out_max_v;
+        if (step_level < out_min_v) step_level = out_min_v;
+        if ($abs(y - step_level) < SETTLED_V && $abs(u - step_level) < SETTLED_V) begin
+            u = step_level;
+            y = step_level;
             settled = 1'b1;
-        end
+        end else if (u == step_u && y == step_y)
+            settled = 1'b1;
         OUT = y;
 
-        // supply: quiescent current plus the charge that M3 delivers to the load
-        IDD = (y > y_start) ? idd_active + load * (y - y_start) / step_s : idd_active;
+        // supply: quiescent current plus what M3 delivers to the load
+        step_current = load * (y - step_y) / step_s;
+        IDD = (step_current > 0.0) ? idd_active + step_current : idd_active;
+    endtask
+
+    // held state after the time asleep
+    task advance_sleep();
+        real dt;
+        dt = ($realtime - t_sleep) * 1e-9;
+        y = y_sleep - out_droop * dt;
+        if (y < 0.0) y = 0.0;
+        if (y > VDD) y = VDD;
+        u = u_sleep - hold_droop * dt;
+        if (u > y + drv_balance_v) u = y + drv_balance_v;
+        if (u < y + drv_balance_v - VDD) u = y + drv_balance_v - VDD;
+    endtask
+
+    task start_sleep();
+        u_sleep = u;
+        y_sleep = y;
+        t_sleep = $realtime;
+        asleep = 1'b1;
+        OUT = y;
+        IDD = idd_pd;
+    endtask
+
+    // load set to a level from outside while asleep, as a switch on the channel does
+    // DRV follows only part of the move through Cc, against its own capacitance, so the
+    // level that Cc holds for OUT moves by the rest.
+    task set_load(input real level);
+        if (!asleep)
+            $fatal(1, "abewake: set_load(%f) while the amplifier is active", level);
+        advance_sleep();
+        u = u + (1.0 - follow) * (level - y);
+        y = level;
+        if (u > y + drv_balance_v) u = y + drv_balance_v;
+        if (u < y + drv_balance_v - VDD) u = y + drv_balance_v - VDD;
+        start_sleep();
     endtask
 
     initial begin
         read_params();
-        step_s     = STEP_NS * 1e-9;
-        rise       = rise_v_per_us * 1e6;
-        fall       = fall_v_per_us * 1e6;
-        wu         = 2.0 * 3.14159265358979 * fu_mhz * 1e6;
-        p2         = wu * $tan(pm_deg * 3.14159265358979 / 180.0);
-        offset     = offset_mv * 1e-3;
-        load       = load_pf * 1e-12;
-        leak       = leak_na * 1e-9;
-        idd_active = idd_active_ua * 1e-6;
-        idd_pd     = idd_pd_na * 1e-9;
-        loop_transition(step_s);
-        decay      = $exp(-p2 * step_s);
-        rise_lag   = rise / p2;
-        fall_lag   = fall / p2;
+        step_s      = STEP_NS * 1e-9;
+        itail       = itail_ua * 1e-6;
+        gm1         = gm1_us * 1e-6;
+        cc          = cc_pf * 1e-12;
+        gm          = gm_out_us * 1e-6;
+        source_peak = source_peak_ua * 1e-6;
+        sink_peak   = sink_peak_ua * 1e-6;
+        follow      = drv_follow_pct / 100.0;
+        offset      = offset_mv * 1e-3;
+        idd_active  = idd_active_ua * 1e-6;
+        idd_pd      = idd_pd_na * 1e-9;
+        load        = load_pf * 1e-12;
+        out_droop   = out_leak_na * 1e-9 / load;
+        hold_droop  = hold_leak_mv_per_ms;
+        build_steps();
 
-        // the load starts empty, asleep
-        held = 0.0;
-        t_sleep = $realtime;
         OUT = 0.0;
         IDD = idd_pd;
-        y = 0.0;
         u = 0.0;
+        y = 0.0;
+        asleep = 1'b0;
+
+        // active at time zero: settled at VIN, as an operating point starts
+        wait (PD !== 1'bx);
+        #0;
+        if (PD === 1'b0) begin
+            y = VIN + offset;
+            if (y > out_max_v) y = out_max_v;
+            if (y < out_min_v) y = out_min_v;
+            u = y;
+            OUT = y;
+            IDD = idd_active;
+        end else
+            start_sleep();
 
         forever begin
-            // power-down: OUT held on the load, advanced in closed form
-            while (PD !== 1'b0) begin
-                fork
-                    wait (PD === 1'b0);
-                    #(HOLD_STEP_NS);
-                join_any
-                disable fork;
-                OUT = held_after(($realtime - t_sleep) * 1e-9);
+            if (asleep) begin
+                // power-down: held state advanced in closed form
+                while (PD !== 1'b0) begin
+                    fork
+                        wait (PD === 1'b0);
+                        #(HOLD_STEP_NS);
+                    join_any
+                    disable fork;
+                    advance_sleep();
+                    OUT = y;
+                end
+
+                // bias restart: nothing moves while the supply current ramps up
+                asleep = 1'b0;
+                for (int k = 0; PD === 1'b0 && k < $floor(restart_ns / STEP_NS); k++) begin
+                    IDD = idd_pd + (idd_active - idd_pd) * k * STEP_NS / restart_ns;
+                    #(STEP_NS);
+                end
+                if (PD === 1'b0)
+                    #(restart_ns - $floor(restart_ns / STEP_NS) * STEP_NS);
+                if (PD !== 1'b0) begin
+                    start_sleep();
+                    continue;
+                end
+                IDD = idd_active;
             end
 
-            // bias restart: nothing moves
-            IDD = idd_active;
-            if (restart_ns > 0.0) begin
-                fork
-                    wait (PD !== 1'b0);
-                    #(restart_ns);
-                join_any
-                disable fork;
-            end
-
-            // active: step the loop from the held output, and wait on VIN once settled
-            if (PD === 1'b0) begin
-                y = OUT;
-                u = OUT;
-                settled = 1'b0;
-                while (PD === 1'b0) begin
-                    if (settled) begin
-                        IDD = idd_active;
-                        @(PD or VIN);
-                        settled = 1'b0;
-                    end else begin
-                        #(STEP_NS);
-                        if (PD === 1'b0)
-                            loop_step();
-                    end
+            // active: step the loop, and wait on VIN and PD once settled
+            settled = 1'b0;
+            while (PD === 1'b0) begin
+                if (settled) begin
+                    IDD = idd_active;
+                    @(PD or VIN);
+                    settled = 1'b0;
+                end else begin
+                    #(STEP_NS);
+                    if (PD === 1'b0)
+                        loop_step();
                 end
             end
-            held = OUT;
-            t_sleep = $realtime;
-            IDD = idd_pd;
+
+            // power-down: the clamp's charge steps OUT and the held level
+            y = y + pd_out_step_mv * 1e-3;
+            u = u + pd_hold_step_mv * 1e-3;
+            start_sleep();
         end
     end
 

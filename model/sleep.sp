@@ -1,7 +1,8 @@
-* abewake held output through a long power-down
+* abewake held state through a long power-down
 .param vin=1.0
 .param tpd=5u
 .param tsleep=2m
+.param cload=5p
 
 * supply and bench reference, gated with PD
 Vdd vdd 0 {vdd}
@@ -16,25 +17,54 @@ Rin vin inp 1k
 Vpd pdsrc 0 pwl(0 0 {tpd} 0 {tpd + 2n} {vdd})
 Rpd pdsrc pd 1k
 xdut vdd 0 inp out out ib pd abewake
-Cload out 0 5p
+Cload out 0 {cload}
 
-* Skip the first 10 us of the sleep, which carry the charge that PD itself injects.
+* load emptied at the end of the sleep by a bench switch, as benches/wake.sp does
+Vdis dis 0 pwl(0 0 {tpd + tsleep} 0 {tpd + tsleep + 2n} {vdd} {tpd + tsleep + 1u} {vdd} {tpd + tsleep + 1u + 2n} 0)
+Xdis out dis 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2
+
+* Skip the first 10 us of the sleep in the droop, because the off currents into OUT
+* and COMP relax for tens of us after PD.
+.csparam tactive={tpd - 0.1u}
+.csparam tasleep={tpd + 2u}
 .csparam tstart={tpd + 10u}
 .csparam tstop={tpd + tsleep}
+.csparam tempty={tpd + tsleep + 2u}
+.csparam cl={cload}
 
 * Let the step grow to 5 us, because only the droop moves during the sleep.
-.tran 2n {tpd + tsleep} 0 5u
+.tran 2n {tpd + tsleep + 3u} 0 5u
 
 .control
 set num_threads=1
 option method=gear
-save v(out)
+save v(out) v(xdut.comp) v(xdut.drv)
 run
 
-* droop of the 5 pF load as a current, positive when OUT falls
+* step of OUT and of the held level OUT - COMP as PD turns the clamp on
+meas tran outact find v(out) at=tactive
+meas tran compact find v(xdut.comp) at=tactive
+meas tran outpd find v(out) at=tasleep
+meas tran comppd find v(xdut.comp) at=tasleep
+let pd_out_step_mv = (outpd - outact) * 1000
+let pd_hold_step_mv = ((outpd - comppd) - (outact - compact)) * 1000
+print pd_out_step_mv pd_hold_step_mv
+
+* droop of the load as a current, and of the held level, positive when they fall
 meas tran vstart find v(out) at=tstart
 meas tran vstop find v(out) at=tstop
-let leak_na = 5e-12 * (vstart - vstop) / (tstop - tstart) * 1e9
-print leak_na
+meas tran kstart find v(xdut.comp) at=tstart
+meas tran kstop find v(xdut.comp) at=tstop
+let out_leak_na = cl * (vstart - vstop) / (tstop - tstart) * 1e9
+let hold_leak_mv_per_ms = ((vstart - kstart) - (vstop - kstop)) / (tstop - tstart)
+print out_leak_na hold_leak_mv_per_ms
+
+* share of the emptied load's step that the floating DRV follows through Cc
+meas tran drvfull find v(xdut.drv) at=tstop
+meas tran outempty find v(out) at=tempty
+meas tran drvempty find v(xdut.drv) at=tempty
+let drv_follow_pct = (drvfull - drvempty) / (vstop - outempty) * 100
+let drv_empty_v = drvempty
+print drv_follow_pct drv_empty_v
 .endc
 .end

@@ -29,8 +29,9 @@ Vout outsrc 0 0.9
 Rout outsrc out 1k
 Cload out 0 5p
 
-* Probe MIR with an AC current, off for the gain run
+* Probe MIR and DRV with AC currents, off for the gain run
 Imir 0 mir dc 0 ac 0
+Idrv 0 drv dc 0 ac 0
 
 .control
 set num_threads=1
@@ -65,5 +66,16 @@ let mirror_peak_db = db(vecmax(zmir) / zmir[0])
 meas ac fcorner when zmir=zcorner fall=1
 let mirror_pole_mhz = fcorner / 1e6
 print mirror_pole_mhz mirror_peak_db
+
+* Take the pair's transconductance into DRV at 1 Hz, the gain to DRV over the
+* impedance at DRV, and the input range over which it holds
+echo "input: transconductance into DRV"
+alter @imir[acmag] = 0
+alter @idrv[acmag] = 1
+ac lin 1 1 1
+let zdrv = mag(v(drv))
+let gm1_eff_us = 1e6 * mag(ac1.v(drv)[0] / ac1.v(inp)[0]) / zdrv
+let pair_range_mv = 1e3 * op1.tail_ua / gm1_eff_us
+print gm1_eff_us pair_range_mv
 .endc
 .end

@@ -65,5 +65,29 @@ reset
 op
 let sink_ua = 1e6 * @m.xdut.xm2.msky130_fd_pr__nfet_01v8[id]
 print sink_ua
+
+* Hold OUT at VDD/2 and sweep DRV from VSS to VDD
+* At the ends the gates sit where the wake-up drives them: PGO at its floor with DRV
+* low, as when the held charge starts the rise, and GN at its top with DRV high.
+alterparam step=3
+reset
+op
+let drv_low = -v(mir)
+let drv_high = v(vdd) - v(mir)
+dc vdelta $&drv_low $&drv_high 5m
+let iout = i(vhold)
+let source_peak_ua = 1e6 * iout[0]
+let sink_peak_ua = -1e6 * iout[length(iout) - 1]
+meas dc ddrvbal when iout=0
+meas dc drvbal find v(drv) when iout=0
+let drv_balance_v = drvbal
+print source_peak_ua sink_peak_ua drv_balance_v
+
+* Take the transconductance from DRV to OUT at balance, over 2 mV
+let drv_below = ddrvbal - 1m
+let drv_above = ddrvbal + 1m
+dc vdelta $&drv_below $&drv_above 1m
+let gm_out_us = 1e6 * (i(vhold)[0] - i(vhold)[2]) / 2m
+print gm_out_us
 .endc
 .end

@@ -4,7 +4,8 @@
 module abewake #(
     parameter real STEP_NS = 0.1,
     parameter real HOLD_STEP_NS = 10000.0,
-    parameter real SETTLED_V = 1e-9
+    parameter real SETTLED_V = 1e-9,
+    parameter int RAMP_STAIRS = 32
 ) (
     input  logic PD,
     input  real  VIN,
@@ -35,10 +36,10 @@ module abewake #(
 
     // state: u is the level that Cc holds for OUT, y the output
     real u, y;
-    real u_sleep, y_sleep, t_sleep;
+    real u_sleep, y_sleep, t_sleep, t_release;
     bit asleep, settled;
 
-    // exact step of each region: 3 first-stage by 3 output-stage states
+    // exact step of each region: 3 first-stage regions by 3 output-stage regions
     real phi [0:35];
     real psi [0:35];
     real step_u, step_y, step_level, step_current;
@@ -225,7 +226,7 @@ module abewake #(
                 for (int i = 0; i < 16; i++)
                     m[i] = 0.0;
 
-                // Cc dU/dt: the pair's current, or the whole tail either way
+                // Cc du/dt: the pair's current, or the whole tail either way
                 if (first == 0) begin
                     m[1] = -gm1 / cc;
                     m[2] = gm1 / cc;
@@ -240,8 +241,8 @@ module abewake #(
                 end else
                     m[7] = ((second == 1) ? source_peak : -sink_peak) / load;
 
-                // DRV takes its own capacitance's share of the pair current, and follows
-                // only that share of OUT, so U keeps the rest of each move of OUT
+                // DRV follows a share k of each move of OUT and leaves the rest on Cc,
+                // and its own capacitance takes 1 - k of the pair current
                 for (int k = 0; k < 4; k++)
                     m[k] = follow * m[k] + (1.0 - follow) * m[4 + k];
 
@@ -384,13 +385,14 @@ module abewake #(
                 end
 
                 // bias restart: nothing moves while the supply current ramps up
+                // The ramp is a staircase with each stair at its middle value, so that it
+                // carries the ramp's exact charge.
                 asleep = 1'b0;
-                for (int k = 0; PD === 1'b0 && k < $floor(restart_ns / STEP_NS); k++) begin
-                    IDD = idd_pd + (idd_active - idd_pd) * k * STEP_NS / restart_ns;
-                    #(STEP_NS);
+                t_release = $realtime;
+                for (int k = 0; PD === 1'b0 && restart_ns > 0.0 && k < RAMP_STAIRS; k++) begin
+                    IDD = idd_pd + (idd_active - idd_pd) * (k + 0.5) / RAMP_STAIRS;
+                    #(t_release + restart_ns * (k + 1) / RAMP_STAIRS - $realtime);
                 end
-                if (PD === 1'b0)
-                    #(restart_ns - $floor(restart_ns / STEP_NS) * STEP_NS);
                 if (PD !== 1'b0) begin
                     start_sleep();
                     continue;

@@ -3,7 +3,7 @@
 
 module record_tb;
 
-    localparam real STEP_NS = 0.1;
+    localparam real STEP_NS = 0.5;
     localparam real SAMPLE_NS = 2.0e6;
     localparam int SAMPLES = 5000;
     localparam real BEAT_S = 1.0;

@@ -12,6 +12,7 @@ CASES = ROOT / "tests/cases/model"
 BUILD = ROOT / "build/model_test"
 TOLERANCE = 0.01
 AFTER_NS = (5.0, 10.0, 20.0, 30.0, 40.0, 60.0)
+RAMP_STAIRS = 32
 
 results = []
 
@@ -116,7 +117,7 @@ def approach_case(binary, name):
             expected = approach_v(after, level, u0, params, follow)
             worst = max(worst, abs(values[f"{edge}_{k}_v"] - expected))
     ramp = (params["idd_active_ua"] + params["idd_pd_na"] * 1e-3) / 2.0
-    idd_ok = within(values["rise_restart_idd_ua"], ramp, 0.005)
+    idd_ok = within(values["rise_restart_idd_ua"], ramp, 1.0 / RAMP_STAIRS)
     report(name, worst < 0.5e-3 and still and idd_ok,
            f"worst {worst * 1e3:.4f} mV from the closed form over both edges (0.5 mV allowed), "
            f"OUT {'held' if still else 'moved'} in the restart, IDD half-way "
@@ -178,7 +179,7 @@ def hold_case(binary):
     worst = max(abs(values[key] - value) for key, value in expected.items())
     ramp = (params["idd_active_ua"] + params["idd_pd_na"] * 1e-3) / 2.0
     passed = (worst < 1e-6 and abs(values["resettled_v"] - 1.0) < 1e-3
-              and within(values["restart_idd_ua"], ramp, 0.005)
+              and within(values["restart_idd_ua"], ramp, 1.0 / RAMP_STAIRS)
               and within(values["idd_sleep_na"], params["idd_pd_na"])
               and within(values["idd_awake_ua"], params["idd_active_ua"]))
     report("hold", passed,

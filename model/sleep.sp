@@ -19,9 +19,10 @@ Rpd pdsrc pd 1k
 xdut vdd 0 inp out out ib pd abewake
 Cload out 0 {cload}
 
-* load emptied at the end of the sleep by a bench switch, as benches/wake.sp does
-Vdis dis 0 pwl(0 0 {tpd + tsleep} 0 {tpd + tsleep + 2n} {vdd} {tpd + tsleep + 1u} {vdd} {tpd + tsleep + 1u + 2n} 0)
-Xdis out dis 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2
+* about 0.9 V drawn from the load at the end of the sleep
+* A bench current does it instead of the wake bench's switch, because the switch's off
+* current at 85 C is larger than the amplifier's own leak into OUT.
+Idis out 0 pwl(0 0 {tpd + tsleep} 0 {tpd + tsleep + 2n} 9u {tpd + tsleep + 0.5u} 9u {tpd + tsleep + 0.5u + 2n} 0)
 
 * Skip the first 10 us of the sleep in the droop, because the off currents into OUT
 * and COMP relax for tens of us after PD.
@@ -59,7 +60,7 @@ let out_leak_na = cl * (vstart - vstop) / (tstop - tstart) * 1e9
 let hold_leak_mv_per_ms = ((vstart - kstart) - (vstop - kstop)) / (tstop - tstart)
 print out_leak_na hold_leak_mv_per_ms
 
-* share of the emptied load's step that the floating DRV follows through Cc
+* share of the load's step that the floating DRV follows through Cc
 meas tran drvfull find v(xdut.drv) at=tstop
 meas tran outempty find v(out) at=tempty
 meas tran drvempty find v(xdut.drv) at=tempty

@@ -87,9 +87,11 @@ the sizes now in the schematics.
 Model failures
 --------------
 
-The real-number model met the model_wake row at every corner with its first
-structure, so no attempt on the 15 % limit is recorded. The failures below were
-met while its bench and record were built.
+The first real-number model met the model_wake row at every corner, but only
+because its errors cancelled. The model built on the held level of Cc misses
+model_wake and model_waveform, and its three recorded attempts stand in
+doc/model.rst. The failures below were met while the models, the bench and the
+record were built.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +113,30 @@ met while its bench and record were built.
      - The model waits on VIN and PD once both loop states lie within 1 nV of
        the target, and the step task is static. The same point takes 34 s,
        with unchanged figures.
+   * - The rebuilt model's wake-up testbench hung in vvp at tt.
+     - The restart waited out whole steps and then the rest of restart_ns, and
+       a rest under 1 ps rounded to a delay of zero, so the loop never ended.
+     - The restart's supply ramp waits to the absolute end of each of its 32
+       stairs.
+   * - With the tail fault the model's wake-up became slower (0.283 to
+       0.300 us at tt) while the transistors' became faster (0.376 to
+       0.347 us).
+     - DRV's own capacitance entered only when the load was emptied. During
+       the rise u stood still and the output pole sat at gm / C_load, so the
+       linear settling, which slows with gm1, outweighed the wind-up.
+     - DRV follows its share k of every move of OUT in the equations as well,
+       so the output pole is k gm / C_load. The model's wake-up now falls with
+       the tail, from 0.316 to 0.299 us at tt.
+   * - The load's leak read 0.42 nA at ff_hot, against 0.151 nA before.
+     - The sleep deck had taken the wake testbench's switch to empty the load
+       for the share that DRV follows, and the switch's off current at 85 C
+       added to the amplifier's own leak.
+     - A bench current draws the load's step at the end of the sleep.
+   * - One record point at 2 us took 98 to 140 s, and ``make model-record``
+       stopped at tt.
+     - The restart's supply ramp stepped every 0.1 ns, and record.py took the
+       exit status of ``signoff sim``, which is non-zero once a row of the
+       model bench is missed.
+     - The ramp is a staircase of 32 stairs of exact charge, the record steps
+       the model every 0.5 ns, and record.py checks that the bench printed its
+       figures and wrote its parameter file.

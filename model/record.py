@@ -28,14 +28,19 @@ def progress(text):
 def corner_params(corner):
     """Run the model bench at one corner and keep its parameter file and supply."""
     progress(f"model bench at {corner}")
+    written = RUNS / corner / "abewake.params"
+    written.unlink(missing_ok=True)
     done = subprocess.run(["signoff", "sim", "signoff/abewake.toml", "model", "--corner", corner,
                            "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
     (OUTPUT / f"{corner}.bench.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+
+    # A missed row still leaves a parameter file; a failed bench prints no figures.
+    printed = re.search(rf"^model {corner}: model_wake_us=", done.stdout, re.MULTILINE)
+    if not printed or not written.is_file():
         raise RecordError(f"model bench at {corner} failed:\n{done.stdout}{done.stderr}")
 
     params = OUTPUT / f"{corner}.params"
-    shutil.copyfile(RUNS / corner / "abewake.params", params)
+    shutil.copyfile(written, params)
     header = (RUNS / corner / "header.spice").read_text()
     supply = re.search(r"^\.param vdd=(\S+)$", header, re.MULTILINE)
     if not supply:

@@ -101,7 +101,9 @@ The model bench writes the file at each corner from the figures below.
    * - restart_ns
      - release to the return of both stages
      - benches/blocks/bias.sp, nb_restart_ns: release to NB within 1 % of its
-       active level
+       active level. The clamp lets the output gates go at PD's edge, so the
+       bias sets the restart. A clamp that holds them longer sets it instead,
+       at the time it lets them go.
    * - itail_ua
      - tail current
      - benches/blocks/input.sp, tail_ua

@@ -2,10 +2,12 @@
 .param vin=1.0
 .param tsleep=5u
 .param trelease={tsleep + 5u}
+.param tref=0
 
 * supply and bench reference, gated with PD as on the chip
+* The reference returns tref after release, as a late chip reference would.
 Vdd vdd 0 {vdd}
-Iref 0 ibsrc pwl(0 5u 5u 5u 5.002u 0 {trelease} 0 {trelease + 2n} 5u)
+Iref 0 ibsrc pwl(0 5u 5u 5u 5.002u 0 {tref + trelease} 0 {tref + trelease + 2n} 5u)
 Rref ibsrc 0 1meg
 Cref ibsrc 0 1p
 Vibias ibsrc ib 0
@@ -23,8 +25,9 @@ Cload out 0 5p
 Vdis dis 0 pwl(0 0 6u 0 6.002u {vdd} 7u {vdd} 7.002u 0)
 Xdis out dis 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2
 
-* release time, for the control block
+* release and reference return times, for the control block
 .csparam trel={trelease + 1n}
+.csparam tret={tref + trelease + 1n}
 
 .tran 1n {trelease + 10u}
 
@@ -43,6 +46,17 @@ print settle_us
 
 let track_error_mv = abs(vfinal - v(vin)[length(v(vin))-1]) * 1000
 print track_error_mv
+
+* largest excursion past the final value after release, negative if OUT stays below it
+let after = time gt trel
+let overshoot_mv = vecmax((v(out) - vfinal) * after - 10 * (1 - after)) * 1000
+print overshoot_mv
+
+* settling from the reference's return, and OUT's movement before it
+let ref_settle_us = (tlast - tret) * 1e6
+let early = (time gt trel) * (time lt tret)
+let early_mv = vecmax(abs(v(out)) * early) * 1000
+print ref_settle_us early_mv
 
 * supply current: VDD plus the reference current drawn into IBIAS
 * Late in power-down the pin's own charge flows out into the bench reference, and

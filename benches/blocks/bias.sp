@@ -15,7 +15,7 @@ Vibias ibsrc ib 0
 Vpd pdsrc 0 pwl(0 0 3u 0 3.002u {vdd} 8u {vdd} 8.002u 0)
 Rpd pdsrc pd 1k
 
-xbias vdd 0 ib pd pdb nb pb vc abewake_bias
+xbias vdd 0 ib pd pdb nb pb vc rdy abewake_bias
 
 * Load NB with the mirror units of the amplifier
 Xnb1 vddl nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
@@ -31,6 +31,11 @@ Xnb10 vddl nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 Xnb11 vddl nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 Xnb12 vddl nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 
+* Load the lines with their wiring, as in the top-level netlist
+CwNB nb 0 58f
+CwIBIAS ib 0 24f
+CwRDY rdy 0 20f
+
 * Load PB with the two replica source devices
 Xpb1 0 pb vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
 Xpb2 0 pb vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
@@ -41,7 +46,7 @@ Xvc 0 vc vddl vddl sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
 .control
 set num_threads=1
 option method=gear
-save v(nb) v(pb) v(vc) v(vdd) i(vdd) i(vibias)
+save v(nb) v(pb) v(vc) v(rdy) v(vdd) i(vdd) i(vibias)
 save @m.xbias.xmd.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmpbn.msky130_fd_pr__nfet_01v8[id]
 tran 1n 10u
 
@@ -76,5 +81,10 @@ let nb_error = abs(v(nb) - nbact) / nbact
 meas tran tnb when nb_error=0.01 cross=last from=8u
 let nb_restart_ns = (tnb - 8.001e-6) * 1e9
 print nb_restart_ns
+
+* Time the ready signal that releases the output stage
+meas tran trdy when v(rdy)=0.9 rise=last from=8u
+let ready_ns = (trdy - 8.001e-6) * 1e9
+print ready_ns
 .endc
 .end

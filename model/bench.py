@@ -24,7 +24,7 @@ set numdgt=10
 
 # decks, the figures each must print, and whether they simulate the cell
 DECKS = {
-    "bias": ("benches/blocks/bias.sp", ["nb_restart_ns"], False),
+    "bias": ("benches/blocks/bias.sp", ["nb_restart_ns", "ready_ns"], False),
     "input": ("benches/blocks/input.sp", ["tail_ua", "gm1_eff_us"], False),
     "output": ("benches/blocks/output.sp",
                ["gm_out_us", "source_peak_ua", "sink_peak_ua", "drv_balance_v"], False),
@@ -288,7 +288,7 @@ def main():
     sleep = figures["sleep"]
     output = figures["output"]
     params = {
-        "restart_ns": figures["bias"]["nb_restart_ns"],
+        "restart_ns": figures["bias"]["ready_ns"],
         "itail_ua": figures["input"]["tail_ua"],
         "gm1_us": figures["input"]["gm1_eff_us"],
         "cc_pf": figures["devices"]["cc_pf"] + cc_wiring * 1e12,

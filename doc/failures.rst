@@ -1,9 +1,14 @@
 Design failures
 ===============
 
-Each failure below was met while the amplifier was built, on the schematic in
-ngspice or on the extraction. The sizes it names are those of the failing
-version, and the fix gives the sizes now in the schematics.
+Each failure below was met while the amplifier was built. The first ten
+entries, up to the power-down current that read lower than the VDD current
+alone, were seen in ngspice on the schematic, before the layout was drawn. The
+margin lost on the first extraction and the slow small step were seen on the
+extraction, although the F1 margins of the small-step entry come from the
+netlist derived from the schematic. The off-grid cells were found by DRC on the
+layout. The sizes that a failure names are those of the failing version, and
+the fix gives the sizes now in the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -34,15 +39,18 @@ version, and the fix gives the sizes now in the schematics.
        figures and not from a ratio.
    * - slew_fall came to 4.54 V/us at ss_hot.
      - Cc of 1.9 pF set fu too low at the slow corner.
-     - Cc is a 27 x 27 um MIM capacitor (1.47 pF at tt).
+     - Cc became a 27 x 27 um MIM capacitor (1.47 pF at tt). It is now
+       28 x 28 um (1.58 pF at tt), widened later for the drawn wiring.
    * - The wake-up never settled at ff_cold.
      - A 3 x 3 um capacitor on MIR left the F1 loop underdamped at the fast
        corner, and a 10 x 10 um one still peaked by 7 dB.
-     - CMIR is 20 x 20 um (0.8 pF).
+     - CMIR is 20 x 20 um (0.8 pF), with CMIR2 beside it since the
+       small-step entry below.
    * - The replica loop showed a negative phase margin.
      - A 1 x 1 um capacitor on the M7 gate was too small to make it dominant.
-     - CLOOP is 8 x 8 um. The replica bench prints a margin of 74 to 76 deg at
-       every corner.
+     - CLOOP is 8 x 8 um. The replica bench now prints a margin of 76.2 to
+       77.4 deg over the five corners (``signoff sim signoff/abewake.toml
+       replica --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``).
    * - Every bench stopped on a singular matrix at the operating point.
      - The body terminal of the nulling resistor had no connection, because
        the Miller block had no VSS port.
@@ -61,8 +69,8 @@ version, and the fix gives the sizes now in the schematics.
        into the switched-off reference, and the testbench added the IBIAS
        current with its sign, so that outflow was subtracted from the VDD
        current.
-     - The wake testbench adds only current drawn into IBIAS. The figure is
-       now 0.232 nA at ff_hot.
+     - The wake testbench adds only current drawn into IBIAS. The last
+       ``make test`` run gives 0.264 nA at ff_hot on the extraction.
    * - On the first extraction the follower's phase margin fell from
        65.9 deg (schematic) to 58.6 deg at ff_cold, and to 56.2 deg at the
        crossing of fast devices with the low supply (ff, 1.62 V, 85 C).
@@ -73,9 +81,11 @@ version, and the fix gives the sizes now in the schematics.
        INV and GN and about 1 deg each for DRV and MIR.
      - The clamp is raised to the top edge of the output cell and joined to
        it by four short local tracks (61.3 deg at ff_cold, but 54.8 deg at
-       the crossing of slow devices with low passives). Cc then grew from 27 x 27 to 28 x 28 um (1.58 pF at
-       tt), which brought the crossing to 59.2 deg. A longer Rz was tried
-       on the schematic with the extracted loads and lowered the margin.
+       the crossing of slow devices with low passives). Cc then grew from
+       27 x 27 to 28 x 28 um (1.58 pF at tt), which brought the crossing to
+       59.2 deg. A longer Rz was tried on the schematic with the extracted
+       loads and lowered the margin. CMIR2 later took the crossing to
+       56.2 deg (doc/stability.rst).
    * - After one leaf script was run again on its own, the top cell failed
        DRC with poly and li widths 10 nm short in cells that had not changed.
      - The leaf scripts write the kit's device cells into one folder, and a

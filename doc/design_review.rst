@@ -46,7 +46,7 @@ schematic, so their figures are schematic figures.
        PD inverter is 0.5 um long to keep its own leakage low.
      - row powerdown_current at ff_hot, pd_current_na printed by the wake
        testbench at every corner
-     - met: 0.262 nA at ff_hot
+     - met: 0.264 nA at ff_hot
    * - 3
      - A plain flipped follower holds the drain of M6r at VGS(M7), so M6r
        leaves saturation at ff and the quiescent current is no longer set by
@@ -134,7 +134,7 @@ schematic, so their figures are schematic figures.
        current drawn into IBIAS.
      - rows powerdown_current at ff_hot and powerdown_bias_current at every
        corner
-     - met: 0.262 nA at ff_hot. Late in power-down 0.19 to 0.24 nA flows
+     - met: 0.264 nA at ff_hot. Late in power-down 0.19 to 0.24 nA flows
        out of IBIAS into the switched-off reference
    * - 11
      - The loop and replica testbenches ran their AC analysis from whatever
@@ -170,7 +170,10 @@ schematic, so their figures are schematic figures.
        margins over 30 fixed-seed mismatch samples at tt, every sample.
      - rows active_power_mismatch, wake_settle_mismatch,
        phase_margin_mismatch, replica_phase_margin_mismatch
-     - met: 179.3 uW, 0.411 us, 68.5 deg and 73.7 deg (schematic) at worst
+     - met, worst of the 30 samples: 178.4 uW and 0.328 us on the
+       extraction (``signoff sim signoff/abewake.toml wake --corner tt``),
+       65.4 deg on the extraction (the same with ``loop``) and 75.7 deg on
+       the schematic (the same with ``replica``)
    * - 14
      - ``make long-sleep`` stopped with "the deck of bench wake never uses
        {tsleep}" after the release time moved into .csparam, and the figure

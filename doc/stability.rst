@@ -11,13 +11,18 @@ replica testbench breaks the gate of M7 (row replica_phase_margin, at least
 build/f1_open.spice (row f1_phase_margin, at least 55 deg). Both keep the other
 loops closed, so each margin is the one that the loop has inside the working
 follower. The input testbench also reads the peaking of the impedance at MIR
-(row f1_loop_peaking, at most 1 dB). An extracted netlist cannot be opened that
-way, so the drawn amplifier is held by closed-loop figures instead.
+above its value at 1 MHz (row f1_loop_peaking, at most 1 dB). An extracted
+netlist cannot be opened that way, so the drawn amplifier is held by the
+closed-loop rows below instead. Each loop testbench, the follower's included,
+also prints OUT - INP at the operating point of its AC analysis, which
+loop_op_error, replica_op_error and f1_op_error hold within 10 mV.
 
 The steps testbench (benches/steps.sp) runs the follower at 1.0 V into 5 pF,
 injects a 100 nA current step into LOOP at 3 us and into MIR at 6 us, and
-prints the overshoot of each node over its settled change. Both nodes are
-labelled in the top cell, so the testbench reaches them on the extraction.
+prints the overshoot of each node over its settled change (rows
+replica_step_overshoot, at most 45 %, and f1_step_overshoot, at most 100 %).
+Both nodes are labelled in the top cell, so the testbench reaches them on the
+extraction.
 Note that the settled change at MIR is set partly by the follower loop, which
 takes the injected current as an input offset, so the MIR figure stays well
 above zero even for a well-damped F1 loop.
@@ -208,15 +213,19 @@ testbench, which the lead had lifted, so its wake-up rose from 0.370 to
 0.423 us at tt while the transistors' fell from 0.376 to 0.298 us, and
 model_wake now reads 33.8 to 46.3 % against its 15 % (signoff/pending).
 
-Limits of the step rows
+Bounds of the step rows
 -----------------------
 
-The limits of the two step rows come from shrinking CLOOP and CMIR on the
-schematic at ff_cold, where both inner loops had their least margin, until the
-broken-loop rows stood at their own limits. The sweep was run with CMIR alone,
-before CMIR2 was added and before the F1 loop had a broken-loop row, and with
-the wire loads estimated at the time. The rows replica_step_overshoot (at most
-45 %) and f1_step_overshoot (at most 100 %) take the overshoot found there.
+The bounds of the two step rows were found on the schematic at ff_cold, where
+both inner loops had their least margin. CLOOP was shrunk until the replica
+loop came down to the 55 deg of replica_phase_margin, and CMIR until the
+peaking at MIR came up to the 1 dB of f1_loop_peaking. The sweep was run with
+CMIR alone, before CMIR2 was added and before the F1 loop had its broken-loop
+row f1_phase_margin, and with the wire loads estimated at the time.
+replica_step_overshoot holds the overshoot of LOOP to at most 45 %, just under
+the 46.0 % of CLOOP at 5 x 5 um (55.2 deg). f1_step_overshoot holds the
+overshoot of MIR to at most 100 %, under the 103 % of CMIR at 18 x 18 um
+(0.75 dB).
 
 .. list-table:: Capacitor sweep at ff_cold on the schematic (``signoff sim signoff/abewake.toml steps``, ``replica`` and ``input`` on a copy of the netlists)
    :header-rows: 1

@@ -3,11 +3,17 @@ Corner crossings
 
 The five corners of the specification pair slow devices with the low supply
 and high passives, and fast devices with the high supply and low passives. The
-crossings below pair them the other way. They are run once outside CI with
+crossings below pair them the other way. They are run outside CI with
 ``make crossings`` (on the extraction) and ``make crossings SIMFLAGS=--schematic``
-(on the schematic with estimated wire loads), from benches/crossings.toml,
-which adds the four corners to signoff/abewake.toml. Mismatch samples are not
-run at the crossings.
+(on the schematic), from benches/crossings.toml, which adds the four corners to
+signoff/abewake.toml. The schematic run simulates the cell's schematic netlist,
+build/abewake_lvs.spice, which has no wire loads (Cw). Only the replica
+testbench keeps them, because its derived netlist comes from
+build/abewake.spice.
+
+The target runs each testbench at the four crossings with ``--samples 0``, so
+no mismatch sample is run at a crossing. A testbench that misses a row does not
+stop the target, which lists every such testbench at the end and then fails.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -41,10 +47,13 @@ run at the crossings.
 Results
 -------
 
-Every row of signoff/abewake.toml that these testbenches print is met at every
-crossing, on the schematic and on the extraction. The figures are from the last
-run of both targets after Cc was widened to 28 x 28 um. The block testbenches
-(bias, input, output, replica) include their leaf netlists themselves, so they
+The figures are from the last run of both targets after Cc was widened to
+28 x 28 um and before CMIR2 was added. That run covered the bias, input,
+output, replica, loop, steps and wake testbenches, and every row of
+signoff/abewake.toml that they print was met at every crossing, on the
+schematic and on the extraction. The slew, gain, startup and held wake-up
+testbenches, which the target runs now, were not part of it. The block
+testbenches (bias, input, output, replica) include their own netlists, so they
 simulate the schematic in both runs. Each cell gives the schematic figure, then
 the extracted one.
 
@@ -122,8 +131,16 @@ the extracted one.
      - 0.18 / 0.21
      - 0.11 / 0.14
 
-The thinnest margin is at ss_rc_low, where slow devices meet a small Cc. The
-first extraction, with the clamp routed through the channel and Cc at
-27 x 27 um, gave 56.2 deg at ff_lv_hot, where the target stopped on a missed mismatch sample. With the clamp
-beside the output, ss_rc_low still gave 54.8 deg, which Cc at 28 x 28 um
-raised to the figure above (doc/failures.rst).
+The thinnest margin is at ss_rc_low, where slow devices meet a small Cc. With
+CMIR2 the extraction gives 56.2 deg there (doc/stability.rst). The other
+figures of the table are from the run before CMIR2.
+
+The first extraction, with the clamp routed through the channel and Cc at
+27 x 27 um, was run with the rule of that time. It took the crossings one
+after another, held the mismatch rows at each with their 30 samples, because
+``--corner`` replaces the corners of every row, and stopped at the first
+testbench that missed a row. The follower's margin at ff_lv_hot was 56.2 deg,
+and the target stopped there on a missed mismatch sample, so ss_rc_low and
+ff_rc_high were not run on that extraction. With the clamp beside the output,
+ss_rc_low gave 54.8 deg, which Cc at 28 x 28 um raised to 59.2 deg
+(doc/failures.rst). The mismatch samples were then left out of the target.

@@ -61,7 +61,7 @@ The figures below hold at the five corners of the specification.
 | model against transistors | wake-up time | 1.55 (tt) | 1.55 | 8.11 (ss_hot) | % | model |
 | input offset, 30 samples at tt | follower at 0.9 V | mean -0.187 | sigma 2.33 | abs(mean) + 3 sigma 7.17 | mV | extraction |
 
-Every row comes from one run of `make test` at this revision, which calls `signoff run signoff/abewake.toml`, and is printed by doc/characteristics.py from that run's folders. The minimum and maximum are taken over the five corners, with the corner in parentheses, and typical is tt. The source column says whether the figure comes from the extracted layout, the schematic or the model. The testbenches feed the follower through 1 kohm, drive PD through 1 kohm with 2 ns edges, and take the bias current from 5 uA with 1 Mohm and 1 pF.
+Every row comes from one run of `make test` made before CMIR2 was added to MIR, which calls `signoff run signoff/abewake.toml`, and is printed by doc/characteristics.py from that run's folders. CMIR2 lowered the follower's margin and unity-gain frequency and moved the slew rates and the wake-up, and doc/stability.rst gives the worst of those figures over the five corners after it. The minimum and maximum are taken over the five corners, with the corner in parentheses, and typical is tt. The source column says whether the figure comes from the extracted layout, the schematic or the model. The testbenches feed the follower through 1 kohm, drive PD through 1 kohm with 2 ns edges, and take the bias current from 5 uA with 1 Mohm and 1 pF.
 
 Further figures from the runs that the last column names:
 
@@ -74,7 +74,7 @@ Further figures from the runs that the last column names:
 | wake-up after 5 ms of power-down | VIN 1.0 V, ff_hot | 0.386 us | extraction | `make long-sleep` |
 | load capacitance for 55 deg of margin | every corner | up to 10 pF | extraction | `make plots` |
 | power-down current at 85 C | ff_hot | 0.262 nA | extraction | `make plots` |
-| area | | 194.3 x 64.9 um (12,610 um2) | layout | `make test` |
+| area | | 224.3 x 64.9 um (14,557 um2) | layout | `make test` |
 
 The noise figures are estimates from an ngspice .noise analysis of the active follower. ngspice has no periodic noise analysis, so the noise that the ADC samples from the duty-cycled buffer is not simulated. Because the ADC samples the whole band, the 0.1 Hz to 100 MHz figure is the one to compare with its own noise. Most of it lies in the closed-loop peak near 25 MHz.
 
@@ -146,7 +146,7 @@ One wake-up takes 41 to 57 pJ from the supply, including the charge of the 5 pF 
 
 ## Class AB against class A
 
-The output stage is what makes the buffer wake fast at low current. To show it, a class-A version of the same amplifier (benches/classa/abewake_classa.spice) replaces the output stage with a common-source PMOS device against a fixed NB-mirrored current sink, sized so that the total supply current at tt is the same. The bias, input, Miller and clamp blocks are unchanged. The table comes from one run of `make classa` at this revision, which runs both circuits through the slew, wake-up and loop testbenches at tt and ss_cold. The class-A circuit and the first two abewake columns are schematics, and the last two are the extraction.
+The output stage is what makes the buffer wake fast at low current. To show it, a class-A version of the same amplifier (benches/classa/abewake_classa.spice) replaces the output stage with a common-source PMOS device against a fixed NB-mirrored current sink, sized so that the total supply current at tt is the same. The bias, input, Miller and clamp blocks are unchanged, so the class-A circuit runs at the same Cc as abewake and not at the same phase margin. No class-A variant with its Cc chosen for equal margin was simulated. The table comes from one run of `make classa` made before CMIR2 was added to MIR, which runs both circuits through the slew, wake-up and loop testbenches at tt and ss_cold. The class-A circuit and the first two abewake columns are schematics, and the last two are the extraction.
 
 | figure | class A, tt | class A, ss_cold | abewake, tt | abewake, ss_cold | abewake extracted, tt | abewake extracted, ss_cold |
 |---|---|---|---|---|---|---|
@@ -158,4 +158,4 @@ The output stage is what makes the buffer wake fast at low current. To show it, 
 | phase margin (deg) | 47.0 | 52.8 | 76.6 | 80.9 | 72.3 | 77.1 |
 | unity-gain frequency (MHz) | 6.99 | 6.27 | 12.1 | 10.6 | 12.2 | 10.6 |
 
-The class-A sink limits the falling edge to a fraction of the rising one, and with the same compensation its output pole has only the gm of the PMOS device, so it misses the 55 deg margin. Its wake-up still meets 2 us here, because the load is discharged in power-down and the wake-up is a rising edge, which the PMOS device drives. A load left above the input would make the wake-up depend on the weak sink.
+The class-A sink limits the falling edge to a fraction of the rising one, so the class-A circuit misses the slew_fall row (at least 5 V/us) with 2.78 V/us at tt and 3.69 V/us at ss_cold. At equal Cc its output pole has only the gm of the PMOS device, so it also misses the 55 deg of phase_margin (47.0 deg at tt and 52.8 deg at ss_cold). Its wake-up still meets 2 us here, because the load is discharged in power-down and the wake-up is a rising edge, which the PMOS device drives. A load left above the input would make the wake-up depend on the weak sink.

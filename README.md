@@ -10,7 +10,7 @@ The datasheet, doc/datasheet.md, is the user guide: pins, operating conditions, 
 
 ## Sign-off
 
-`signoff` is the sign-off command that this project needs. It runs the testbenches at each corner, holds their figures to the locked limits, checks and extracts the layout and plants the faults. Only a last line of SIGNOFF PASS is signed off. At this revision `signoff run signoff/abewake.toml --release` ends with SIGNOFF PASS (so does `signoff run signoff/abewake_drawn.toml --release`), and `make test` ends with SIGNOFF PASS for both configurations, with signoff/pending empty.
+`signoff` is the sign-off command that this project needs. It runs the testbenches at each corner, holds their figures to the locked limits, checks and extracts the layout and plants the faults. Only a last line of SIGNOFF PASS is signed off. The last `make test` at this revision ends with SIGNOFF PASS for signoff/abewake_drawn.toml and SIGNOFF FAIL for signoff/abewake.toml. In the latter, step_settle and model_waveform are missed and stand in signoff/pending with their reasons, and model_wake is met although signoff/pending still lists it, so its pending entry fails as well.
 
 ## Block diagram
 
@@ -56,9 +56,9 @@ The picture is generated from the GDS by layout/plot_layout.py (`make layout-plo
 
 | figure | value | run |
 |---|---|---|
-| size | 194.3 x 64.9 um (12,610 um2) | `make test`, abewake_drawn, figure abewake.area_um2 |
-| wiring capacitance | 653 fF | the same run, figure abewake.wiring_fF |
-| DRC, LVS, extraction | clean, match, capacitance only | the same run |
+| size | 224.3 x 64.9 um (14,557 um2) | `make test`, abewake_drawn, figure abewake.area_um2 |
+| wiring capacitance | 738 fF | `signoff run signoff/abewake_drawn.toml --only pex,drc`, figure abewake.wiring_fF |
+| DRC, LVS, extraction | clean, match, capacitance only | `make test`, abewake_drawn |
 
 The matching groups are drawn as follows.
 
@@ -70,11 +70,11 @@ The matching groups are drawn as follows.
 | NB mirror | one row along the bottom of the input, bias and output cells, with MD in the middle of the bias cell |
 | inverter pair | one row: M6RA, M6, M6RB |
 | current mirrors | M5 beside M4, M1 between the two six-finger halves of M2 |
-| capacitors | CC, CMIR and CLOOP beside the devices, top plate on COMP, MIR and LOOP |
+| capacitors | CC, CMIR, CMIR2 and CLOOP beside the devices, top plate on COMP, MIR and LOOP |
 
 ## Results
 
-Every figure below comes from one run of `make test` at this revision, which calls `signoff run` on signoff/abewake.toml and signoff/abewake_drawn.toml over the five corners. The source column says whether a figure comes from the extracted layout or the schematic. The mismatch figures are 30 fixed-seed samples at tt. The worst value over the corners is given, with the corner where it occurs.
+Every figure below comes from one run of `make test` made before CMIR2 was added to MIR, which calls `signoff run` on signoff/abewake.toml and signoff/abewake_drawn.toml over the five corners. CMIR2 moved the loop, slew, step and wake-up figures, and doc/stability.rst gives them over the five corners after it. The source column says whether a figure comes from the extracted layout or the schematic. The mismatch figures are 30 fixed-seed samples at tt. The worst value over the corners is given, with the corner where it occurs.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -114,13 +114,15 @@ The project adds rows of its own to the same configuration.
 | phase_margin_mismatch | at least 55 deg | 68.5 deg | tt, 30 samples | extraction | met |
 | replica_phase_margin_mismatch | at least 55 deg | 73.8 deg | tt, 30 samples | schematic | met |
 
-The replica and F1 loops are opened in netlists derived from the schematic, which an extraction does not allow, so the drawn amplifier is held by the two step rows instead. Their limits are the overshoots that the schematic shows when CLOOP or CMIR is shrunk until the broken-loop rows stand at their own limits (doc/stability.rst).
+The rows step_settle, f1_phase_margin and f1_op_error came with CMIR2 and are not in the table. The last `make test` misses step_settle at ss_cold, ss_hot and ff_hot, with 66.8 ns at worst (ss_hot) against at most 60 ns, and doc/stability.rst gives the F1 margin, 68.3 deg at worst (ff_cold).
+
+The replica and F1 loops are opened in netlists derived from the schematic, which an extraction does not allow, so the drawn amplifier is held by the two step rows instead. Their bounds of 45 % and 100 % lie just under the overshoots that the schematic showed at ff_cold with CLOOP shrunk until the replica loop had 55 deg and CMIR shrunk until the peaking at MIR reached 1 dB (doc/stability.rst).
 
 Figures at 1.8 V and 27 C from the same run, on the extraction: settled supply current 93.6 uA (VDD and IBIAS), wake-up 0.376 us, unity-gain bandwidth 12.2 MHz and phase margin 72.3 deg.
 
 After a 5 ms power-down at ff_hot (`make long-sleep`, outside CI, on the extraction) the wake-up takes 0.386 us at VIN 1.0 V, against 0.345 us after the 5 us power-down of the wake testbench at the same corner in the `make test` run, so the long power-down costs about 41 ns. The follower error is then 0.140 mV. The target ends with status 1, because `signoff sim` holds every row of the wake testbench at ff_hot, including active_power, which the specification states at typical only (200.6 uW at ff_hot).
 
-The corner crossings (slow devices at 1.98 V and 0 C, fast devices at 1.62 V and 85 C, and the passives set against the transistors) meet every row that their testbenches print, on the schematic and on the extraction (doc/crossings.rst). The thinnest is the follower's margin with slow devices and low passives, 59.2 deg on the extraction.
+The corner crossings (slow devices at 1.98 V and 0 C, fast devices at 1.62 V and 85 C, and the passives set against the transistors) met every row that their testbenches print, on the schematic and on the extraction, in their last run before CMIR2 was added (doc/crossings.rst). The thinnest is the follower's margin with slow devices and low passives, 56.2 deg on the extraction with CMIR2 (doc/stability.rst).
 
 Note that the active power at ff_hot comes to 198.5, 200.6 and 201.3 uW at VIN 0.8, 1.0 and 1.1 V in the same run. The specification's power row holds at typical only, where it is 168.4 uW.
 
@@ -171,6 +173,8 @@ Every deck feeds its inputs through a source impedance with real edges (INP thro
 | benches/loop.sp | follower loop broken at OUT by Middlebrook's method | op_error_mv, pm_deg, ugbw_mhz, a0_db |
 | benches/replica.sp | replica loop broken at the gate of M7 by the same method, in build/replica_open.spice | op_error_mv, replica_loop_v, replica_drain_mv, replica_pm_deg, replica_ugbw_mhz |
 | benches/steps.sp | follower at 1.0 V, 100 nA current steps into LOOP at 3 us and into MIR at 6 us | loop_overshoot_pct, mir_overshoot_pct |
+| benches/step.sp | follower at 1.0 V, 10 mV step at INP with a 1 ns edge | settle_ns, overshoot_pct |
+| benches/f1loop.sp | F1 diode loop broken at the gate of F1 by the same method, in build/f1_open.spice | op_error_mv, f1_mir_v, f1_pm_deg, f1_ugbw_mhz, f1_a0_db |
 | benches/slew.sp | inverting unity gain, 10 kohm and 10 kohm about VDD/2, output 0.5 to 1.3 V and back | rise_v_per_us, fall_v_per_us |
 | benches/gain.sp | inverting unity gain into 10 kohm to VDD/2, DC sweep | error_pct |
 | benches/offset.sp | follower at 0.9 V, 30 mismatch samples at tt | vos_mv |
@@ -191,12 +195,26 @@ These points of the design differ from the architecture that the design review (
 - The replica loop's phase margin has its own testbench, because breaking that loop needs the derived netlist build/replica_open.spice.
 - The IBIAS diode does not conduct in power-down, because the bias reference is gated with PD. The NB line restarts in about 0.21 us at tt (bias testbench), inside the wake-up figures above.
 - Cc is 28 x 28 um (1.58 pF at tt) instead of 27 x 27 um, to keep 55 deg of margin with the drawn wiring at every crossing (doc/failures.rst).
-- F1 and F2 face each other across the bias cell, about 37 um apart, and not side by side, because the NB mirror units of the three cells form one row and the bias cell sits in its middle. The three NB units of the bias cell are spread over its width, with MD in the middle.
+- MIR carries CMIR2 (26 x 26 um) beside CMIR, 2.2 pF in all. It cancels the lead that MIR gives the sinking path, which left a 24 MHz ring on every small step (doc/stability.rst).
+- F1 and F2 face each other across the bias cell, about 38 um apart (37.6 um centre to centre), and not side by side as the architecture's Layout section asks, because the NB mirror units of the three cells form one row and the bias cell sits in its middle. The three NB units of the bias cell are spread over its width, with MD in the middle.
 - M2 is drawn as two six-finger halves on either side of M1, which LVS merges into the schematic's 24/0.5 device with 12 fingers.
+
+The kit's device models have no gradient term, so the distance between F1 and F2 costs only the capacitance of the DRV and MIR tracks where they pass the bias cell, 32.3 um of met3 each in the routing channel. To measure it, a copy of layout/abewake.tcl places the output and clamp cells right beside the input, with the bias cell beyond them, and both layouts were extracted with `signoff extract signoff/abewake_drawn.toml abewake` (DRC was not run on the copy). The step and loop testbenches were then run on both extractions with `signoff sim signoff/abewake.toml step --corner tt,ss_hot --samples 0` and `signoff sim signoff/abewake.toml loop --corner tt,ff_cold --samples 0`.
+
+| figure | corner | drawn | F1 beside F2 |
+|---|---|---|---|
+| DRV, extracted total capacitance | | 51.3 fF | 46.4 fF |
+| MIR, extracted total capacitance | | 150.3 fF | 145.4 fF |
+| follower phase margin | tt | 67.58 deg | 67.68 deg |
+| follower phase margin | ff_cold | 63.07 deg | 63.18 deg |
+| 10 mV step settling | tt | 40.1 ns | 40.3 ns |
+| 10 mV step settling | ss_hot | 66.8 ns | 67.0 ns |
+
+Each track carries about 0.15 fF per um, so the spacing adds 4.9 fF to each node. That costs about 0.1 deg of margin, and the step settles 0.2 ns sooner as drawn. The same comparison on the schematic, with CwDRV and CwMIR of netlist/abewake.spice lowered from 48 and 85 fF to 43 and 80 fF, gives 67.99 against 68.07 deg and 40.0 against 40.2 ns at tt. Note that `signoff sim --schematic` simulates build/abewake_lvs.spice, which has no wire loads, so that comparison ran through a copy of signoff/abewake.toml whose cell is a copy of build/abewake.spice.
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built, with its reason. At this revision it is empty.
+signoff/pending lists every row and part not met or not built, with its reason. At this revision it holds step_settle, model_wake and model_waveform.
 
 abewake has no logic, so there is no logic testbench, OpenROAD flow or logic fault.
 

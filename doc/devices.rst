@@ -1,7 +1,8 @@
 Device figures
 ==============
 
-The plan's device table was read off single devices at other sizes. The
+The table of device figures in the architecture (section "Device figures
+measured for the plan") was read off single devices at other sizes. The
 figures below are measured at the sizes and currents used in abewake, on the
 kit's models, by the devices testbench (benches/devices.sp, run with
 ``make devices``, which calls ``signoff sim signoff/abewake.toml devices`` at

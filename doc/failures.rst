@@ -107,6 +107,87 @@ the fix gives the sizes now in the schematics.
        step settles in 40.1 ns at tt and 66.8 ns at ss_hot, and the F1 loop
        has 68.3 deg at ff_cold (doc/stability.rst).
 
+Restart failures
+----------------
+
+The restart was built on the schematic with copies of the wake-up and held
+wake-up testbenches and of the bias block testbench, one corner at a time, before
+the blocks were drawn. The figures below come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A restart built on a held copy of the reference current (the gate of a
+       mirror device kept on a MOS capacitor through power-down, setting the
+       detector loads) met the NB restart in 55.5 ns, but moved a held OUT by
+       110 to 332 mV on the extraction, and one mismatch sample drew 217 uW
+       while another woke in 8.7 us.
+     - The output stage was released while the first stage ran against a
+       clamped output, and DRV wound through Cc. The held sample and its
+       detectors added states that mismatch could leave undecided.
+     - The present restart: fixed-load detectors of MD's type, the first
+       stage held off by a tail switch until the output stage is released,
+       and every latch reset by PD or RDY.
+   * - The first ordered release never released PGO when the load had been
+       emptied: OUT stayed at 0 V at tt.
+     - PGO waited for the GN detector alone. With OUT far below VIN the first
+       stage holds DRV low, M6 carries nothing, INV stays at VDD and GN never
+       rises.
+     - The source-demand detector MSD also releases PGO once DRV lies a
+       threshold below MIR.
+   * - With MSD in place the follower settled at 1.31 V for a 1.0 V input at
+       tt.
+     - Once K was latched low, MSD's drain sat at VSS and the device conducted
+       from DRV into K.
+     - MSDS2 disconnects the detector once the output stage is released.
+   * - With the load held, OUT moved by 692 mV after release at tt.
+     - PG returned from VDD through its F1 sinks alone in about 70 ns. The
+       tail ran against loads that were still off, DRV fell, and with the
+       output stage held the loop through Cc pushed it further, so GN never
+       became active and PGO waited for the source-demand detector.
+     - The pull-down MPD on PG, ended by MF1R once PG lies a threshold below
+       MIR.
+   * - Power-down current of the bias block testbench read 203 nA at ff_hot.
+     - The precharge switch MPFS (4/0.15) stood off the full supply while MPF,
+       preset on, tied it to NB at VSS, and 0.15 um pfets leak at 85 C. The
+       inverters that stand off the supply in power-down had the same length.
+     - MPFS, MPDS and every inverter device that stands off the supply in
+       power-down are 0.5 um long. The wake-up testbench reads 0.39 nA at
+       ff_hot on the schematic.
+   * - Active power rose from 199.5 to 218.1 uW at ff_hot.
+     - Once the pull-down had ended, its gate Q floated down to PG through
+       MF1R, so MPD stayed half on and sank about 10 uA from PG.
+     - Q is latched at VSS by an inverter pair and the keeper MQK, and MQS
+       disconnects MF1R. Active power is back at 199.5 uW.
+   * - Disabling the pull-down with the release latch slowed the wake-up at
+       ss_cold from 0.199 to 0.231 us.
+     - With the load emptied the source-demand detector releases at once, so
+       the pull-down was cut before PG had come down.
+     - The pull-down ends in its own latch (row above).
+   * - A precharge detector 2 um wide with the ready detector at 1.4 um moved
+       a held OUT by 812 and 833 mV at ff_hot and ff_cold.
+     - Ready came 18 ns after release while the tail had run for about 10 ns
+       against loads still held off. DRV stood 70 mV below balance, which at
+       these corners leaves M6 nearly off, so GN stayed inactive and the loop
+       through Cc wound DRV down until the source-demand detector fired.
+     - The tail switch holds the first stage off until the output stage is
+       released, so DRV keeps its held value.
+   * - With the reference returning 1 us after release, OUT rose by 1.15 to
+       1.27 V before the reference came back at tt and ff, and by 45 to
+       134 mV at the other corners when ready did not come.
+     - With the precharge detector at 2.5 um and the ready detector at 2 um,
+       ready lay only about 9 mV above the precharge's end and the
+       precharge's own overshoot set the ready latch. Where ready held back,
+       the tail ran against loads still off and DRV's fall reached OUT
+       through Cc.
+     - The ready detector is half the precharge detector (1.25 um), so ready
+       lies about 25 mV above the precharge's end, and the tail switch keeps
+       the first stage off. OUT stays within 1.6 mV.
+
 Model failures
 --------------
 

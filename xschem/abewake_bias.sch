@@ -12,11 +12,13 @@ C {devices/opin.sym} 320 -1160 0 0 {name=p5 lab=PDB}
 C {devices/opin.sym} 1180 -1160 0 0 {name=p6 lab=NB}
 C {devices/opin.sym} 580 -460 0 0 {name=p7 lab=PB}
 C {devices/opin.sym} 1100 -460 0 0 {name=p8 lab=VC}
+C {devices/opin.sym} 3200 -1100 0 0 {name=p9 lab=RDY}
 T {abewake_bias} 20 -1640 0 0 0.6 0.6 {}
-T {bias: PD inverter, reference diode gated onto NB, PB and VC diodes fed by NB units} 20 -1580 0 0 0.3 0.3 {}
-L 2 -120 -1680 1300 -1680 {}
-L 2 1300 -1680 1300 -20 {}
-L 2 -120 -20 1300 -20 {}
+T {bias: PD inverter, reference diode gated onto NB, PB and VC diodes fed by NB units,
+NB precharge and ready detector} 20 -1580 0 0 0.3 0.3 {}
+L 2 -120 -1680 3300 -1680 {}
+L 2 3300 -1680 3300 -20 {}
+L 2 -120 -20 3300 -20 {}
 L 2 -120 -1680 -120 -20 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 -1340 0 0 {name=MINVP L=0.5 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {PD inverter, L 0.5 um: off, it
@@ -131,3 +133,115 @@ N 1020 -720 1020 -610 {lab=VDD}
 N 1020 -550 1020 -460 {lab=VC}
 N 780 -460 1020 -460 {lab=VC}
 N 1020 -460 1100 -460 {lab=VC}
+C {sky130_fd_pr/pfet3_01v8.sym} 1560 -1360 0 1 {name=MPFS L=0.15 W=4 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {enables the precharge after
+power-down; wide, so it drops
+little at the follower peak} 1340 -1440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 -1360 0 1 {name=l9 sig_type=std_logic lab=PD}
+N 1580 -1360 1620 -1360 {lab=PD}
+N 1540 -1390 1540 -1480 {lab=VDD}
+N 1540 -1330 1540 -1230 {lab=PFD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1560 -1200 0 1 {name=MPF L=0.5 W=2 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {precharge follower, about
+100 uA brings the 1.4 pF of NB
+to the detector level in about
+10 ns; stops NB a VGS below CHG} 1340 -1300 0 0 0.2 0.2 {}
+N 1540 -1170 1540 -1100 {lab=NB}
+N 1540 -1100 1500 -1100 {lab=NB}
+C {devices/lab_pin.sym} 1500 -1100 0 0 {name=l10 sig_type=std_logic lab=NB}
+N 1580 -1200 1820 -1200 {lab=CHG}
+C {sky130_fd_pr/pfet3_01v8.sym} 1800 -1360 0 0 {name=MCHGR L=0.15 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {presets CHG to VDD in
+power-down, so the follower
+starts at full drive; minimum
+size, it only holds a gate} 1850 -1290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1740 -1360 0 0 {name=l11 sig_type=std_logic lab=PDB}
+N 1780 -1360 1740 -1360 {lab=PDB}
+N 1820 -1390 1820 -1480 {lab=VDD}
+N 1820 -1330 1820 -1200 {lab=CHG}
+N 1820 -1200 1820 -1100 {lab=CHG}
+N 1820 -1100 2120 -1100 {lab=CHG}
+C {sky130_fd_pr/pfet3_01v8.sym} 2100 -1360 0 0 {name=MLD1S L=0.5 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switches the load off
+once ready, so the detector
+draws nothing when active} 2150 -1290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2040 -1360 0 0 {name=l12 sig_type=std_logic lab=RDY}
+N 2080 -1360 2040 -1360 {lab=RDY}
+N 2120 -1390 2120 -1480 {lab=VDD}
+N 2120 -1330 2120 -1230 {lab=L1}
+C {sky130_fd_pr/pfet3_01v8.sym} 2100 -1200 0 0 {name=MLD1 L=16 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {detector load, about 0.7 uA
+at tt (0.38 to 1.1 uA), ends
+the precharge near 15 % of
+the diode current} 2150 -1130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2040 -1200 0 0 {name=l13 sig_type=std_logic lab=PD}
+N 2080 -1200 2040 -1200 {lab=PD}
+N 2120 -1170 2120 -1100 {lab=CHG}
+N 2120 -1100 2120 -1030 {lab=CHG}
+C {sky130_fd_pr/nfet3_01v8.sym} 2100 -1000 0 0 {name=MDET1 L=1 W=4 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {precharge detector, MD type
+and size, so the end of the
+precharge tracks the diode} 2150 -930 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2040 -1000 0 0 {name=l14 sig_type=std_logic lab=NB}
+N 2080 -1000 2040 -1000 {lab=NB}
+N 2120 -970 2120 -840 {lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 2400 -1360 0 0 {name=MRST L=0.15 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {resets RDYB to VDD in
+power-down; minimum size} 2450 -1290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2340 -1360 0 0 {name=l15 sig_type=std_logic lab=PDB}
+N 2380 -1360 2340 -1360 {lab=PDB}
+N 2420 -1390 2420 -1480 {lab=VDD}
+N 2420 -1330 2420 -1100 {lab=RDYB}
+N 2420 -1100 2720 -1100 {lab=RDYB}
+C {sky130_fd_pr/pfet3_01v8.sym} 2700 -1360 0 0 {name=MLD2S L=0.5 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switches the load off once
+ready, which also latches
+RDY until power-down} 2750 -1290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2640 -1360 0 0 {name=l16 sig_type=std_logic lab=RDY}
+N 2680 -1360 2640 -1360 {lab=RDY}
+N 2720 -1390 2720 -1480 {lab=VDD}
+N 2720 -1330 2720 -1230 {lab=L2}
+C {sky130_fd_pr/pfet3_01v8.sym} 2700 -1200 0 0 {name=MLD2 L=16 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {ready detector load,
+as MLD1} 2750 -1130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2640 -1200 0 0 {name=l17 sig_type=std_logic lab=PD}
+N 2680 -1200 2640 -1200 {lab=PD}
+N 2720 -1170 2720 -1100 {lab=RDYB}
+N 2720 -1100 2720 -1030 {lab=RDYB}
+C {sky130_fd_pr/nfet3_01v8.sym} 2700 -1000 0 0 {name=MDET2 L=1 W=2 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ready detector, half of MD;
+trips at twice the precharge
+detector current, which only
+IBIAS can bring} 2750 -930 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2640 -1000 0 0 {name=l18 sig_type=std_logic lab=NB}
+N 2680 -1000 2640 -1000 {lab=NB}
+N 2720 -970 2720 -840 {lab=VSS}
+N 2720 -1100 2980 -1100 {lab=RDYB}
+C {sky130_fd_pr/pfet3_01v8.sym} 3000 -1200 0 0 {name=MRDYP L=0.15 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {inverter to RDY,
+drives the clamp gates} 3050 -1165 0 0 0.2 0.2 {}
+N 2980 -1200 2980 -1100 {lab=RDYB}
+N 2980 -1100 2980 -1000 {lab=RDYB}
+N 3020 -1230 3020 -1480 {lab=VDD}
+N 3020 -1170 3020 -1100 {lab=RDY}
+N 3020 -1100 3020 -1030 {lab=RDY}
+N 3020 -1100 3200 -1100 {lab=RDY}
+C {sky130_fd_pr/nfet3_01v8.sym} 3000 -1000 0 0 {name=MRDYN L=0.15 W=0.5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {inverter to RDY} 3050 -945 0 0 0.2 0.2 {}
+N 3020 -970 3020 -840 {lab=VSS}
+C {devices/lab_pin.sym} 1500 -1480 0 0 {name=l19 sig_type=std_logic lab=VDD}
+N 1500 -1480 1540 -1480 {lab=VDD}
+N 1540 -1480 1820 -1480 {lab=VDD}
+N 1820 -1480 2120 -1480 {lab=VDD}
+N 2120 -1480 2420 -1480 {lab=VDD}
+N 2420 -1480 2720 -1480 {lab=VDD}
+N 2720 -1480 3020 -1480 {lab=VDD}
+C {devices/lab_pin.sym} 2060 -840 0 0 {name=l20 sig_type=std_logic lab=VSS}
+N 2060 -840 2120 -840 {lab=VSS}
+N 2120 -840 2720 -840 {lab=VSS}
+N 2720 -840 3020 -840 {lab=VSS}
+C {devices/lab_wire.sym} 1540 -1280 3 0 {name=l25 sig_type=std_logic lab=PFD}
+C {devices/lab_wire.sym} 1960 -1100 0 0 {name=l26 sig_type=std_logic lab=CHG}
+C {devices/lab_wire.sym} 2120 -1280 3 0 {name=l27 sig_type=std_logic lab=L1}
+C {devices/lab_wire.sym} 2560 -1100 0 0 {name=l28 sig_type=std_logic lab=RDYB}
+C {devices/lab_wire.sym} 2720 -1280 3 0 {name=l29 sig_type=std_logic lab=L2}

@@ -27,7 +27,7 @@ proc gate_stub {x pad edge side} {
 
 # Set the outline and the row heights
 set width 31.3
-set top 20.5
+set top 36.0
 set row 4.0
 set floor 1.13
 set ceiling 18.0
@@ -171,6 +171,161 @@ link [expr {$minvp - 0.395}] [expr {$ceiling - 1.415}] [expr {$ceiling + 0.3}]
 # Take VSS up a free column
 via1 22.72 0.8
 
+# Precharge and ready detector above the VDD rail
+# The PMOS rows stand on the VDD rail and their guard rings share bars, so the rail
+# and one strap on the upper bar tie every well. The NMOS row stands on a rail of its own.
+set row_a 18.37
+set row_b [expr {$row_a + 2.25 - 0.17}]
+set strap [expr {$row_b + 2.25 - 0.05}]
+set floor_c 29.0
+set ya [expr {$row_a + 1.125}]
+set yb [expr {$row_b + 1.125}]
+
+# Place the load rows
+# Each row holds its preset, its 16 um load and its load switch in rings that share bars.
+set mchgr 1.475
+set mld 10.98
+set mlds 20.66
+device sky130_fd_pr__pfet_01v8 XMCHGR $mchgr $ya w 0.42 l 0.15 nf 1  ;# presets CHG to VDD in power-down, minimum size
+device sky130_fd_pr__pfet_01v8 XMLD1 $mld $ya w 0.42 l 16 nf 1      ;# detector load, about 0.7 uA at tt
+device sky130_fd_pr__pfet_01v8 XMLD1S $mlds $ya w 0.42 l 0.5 nf 1   ;# switches the load off once ready
+device sky130_fd_pr__pfet_01v8 XMRST $mchgr $yb w 0.42 l 0.15 nf 1   ;# resets RDYB to VDD in power-down, minimum size
+device sky130_fd_pr__pfet_01v8 XMLD2 $mld $yb w 0.42 l 16 nf 1       ;# ready detector load, as MLD1
+device sky130_fd_pr__pfet_01v8 XMLD2S $mlds $yb w 0.42 l 0.5 nf 1    ;# switches the load off once ready, latches RDY
+
+# Place the precharge switch and the RDY inverter's PMOS, turned on their sides
+set mpfs 25.3
+set ympfs [expr {$row_a + 0.875}]
+set mrdyp 24.9
+set ymrdyp [expr {$row_b + 2.25 - 0.875}]
+device_turned sky130_fd_pr__pfet_01v8 XMPFS $mpfs $ympfs 90 w 4 l 0.15 nf 1     ;# wide, so it drops little at the follower's peak current
+device_turned sky130_fd_pr__pfet_01v8 XMRDYP $mrdyp $ymrdyp 90 w 1 l 0.15 nf 1  ;# inverter to RDY, drives the clamp's gates
+
+# Place the NMOS row of the detectors and the follower
+set mdet1 4.0
+set mdet2 10.35
+set mpf 13.9
+set mrdyn 27.0
+device sky130_fd_pr__nfet_01v8 XMDET1 $mdet1 [expr {$floor_c + 2.87}] w 4 l 1 nf 1  ;# MD's type and size, so the precharge end tracks the diode
+device sky130_fd_pr__nfet_01v8 XMDET2 $mdet2 [expr {$floor_c + 1.87}] w 2 l 1 nf 1  ;# half of MD, trips at twice the precharge detector's current
+device sky130_fd_pr__nfet_01v8 XMPF $mpf [expr {$floor_c + 1.87}] w 2 l 0.5 nf 1    ;# precharge follower, about 100 uA at full drive
+device sky130_fd_pr__nfet_01v8 XMRDYN $mrdyn [expr {$floor_c + 1.12}] w 0.5 l 0.15 nf 1 ;# inverter to RDY
+
+puts "$cell: precharge and ready detector placed"
+
+# Join the new PMOS wells
+rect nwell 0.42 17.8 28.4 [expr {$strap + 0.23}]
+
+# Tie the rings to VDD
+rect metal1 0.54 [expr {$strap - 0.2}] 26.4 [expr {$strap + 0.2}]
+foreach x {1.0 6.0 16.0 21.4} {
+    mcon $x [expr {$row_a + 0.085}]
+    mcon $x [expr {$row_b + 2.165}]
+}
+mcon 23.0 [expr {$row_a + 0.085}]
+mcon 26.0 [expr {$row_b + 2.165}]
+via1 [expr {$minvp - 0.395}] $strap
+
+# Tie the preset and switch sources to their rings
+foreach y [list $ya $yb] {
+    rect metal1 0.54 [expr {$y - 0.115}] [expr {$mchgr - 0.105}] [expr {$y + 0.115}]
+    mcon 0.685 $y
+    rect metal1 [expr {$mlds + 0.28}] [expr {$y - 0.115}] [expr {$mlds + 1.11}] [expr {$y + 0.115}]
+    mcon [expr {$mlds + 0.965}] $y
+}
+
+# Join the loads to their preset and switch
+foreach y [list $ya $yb] {
+    rect metal1 [expr {$mchgr + 0.105}] [expr {$y - 0.21}] [expr {$mld - 8.03}] [expr {$y + 0.21}]
+    rect metal1 [expr {$mld + 8.03}] [expr {$y - 0.21}] [expr {$mlds - 0.28}] [expr {$y + 0.21}]
+}
+
+# Tie the turned PMOS sources to VDD
+link [expr {$mvcoff - 0.22}] [expr {$ympfs - 0.22}] [expr {$ceiling + 0.3}]
+rect metal1 [expr {$mrdyp - 0.3}] [expr {$ymrdyp + 0.22}] [expr {$mrdyp}] [expr {$strap}]
+
+# Lay the NMOS rail
+rect metal1 0.6 [expr {$floor_c - 0.6}] [expr {$width - 0.3}] [expr {$floor_c + 0.22}]
+foreach x [list $mdet1 $mdet2 $mpf $mrdyn] {
+    mcon $x [expr {$floor_c + 0.085}]
+}
+via1 22.72 [expr {$floor_c - 0.2}]
+link [expr {$mdet1 - 0.645}] [expr {$floor_c + 2.87 - 1.7}] [expr {$floor_c - 0.2}]
+link [expr {$mdet2 - 0.645}] [expr {$floor_c + 1.87 - 0.7}] [expr {$floor_c - 0.2}]
+
+# Tie the inverter's NMOS source to its ring
+# A via on the source would sit 0.12 um from the drain's via.
+rect metal1 [expr {$mrdyn - 0.935}] [expr {$floor_c + 1.005}] [expr {$mrdyn - 0.22}] [expr {$floor_c + 1.235}]
+mcon [expr {$mrdyn - 0.79}] [expr {$floor_c + 1.12}]
+
+# Run the detector tracks
+set track_pd2 23.2
+set track_pdb2 24.0
+set track_rdy 24.8
+set track_rdyb 25.6
+set track_chg 26.4
+set track_nb2 27.2
+set track_pfd 28.0
+hwire metal1 $track_pd2 8.44 [expr {$mpfs + 2.32 + 0.16}] 0.3
+hwire metal1 $track_pdb2 [expr {$mchgr - 0.16}] [expr {$minvn + 0.395 + 0.16}] 0.3
+hwire metal1 $track_rdy [expr {$mlds - 0.16}] [expr {$mrdyn + 0.22 + 0.16}] 0.3
+hwire metal1 $track_rdyb 2.69 [expr {$mrdyn + 0.9 + 0.16}] 0.3
+hwire metal1 $track_chg 1.74 [expr {$mpf + 0.16}] 0.3
+hwire metal1 $track_nb2 [expr {$mdet1 - 0.16}] [expr {$mnboff + 0.22 + 0.16}] 0.3
+hwire metal1 $track_pfd [expr {$mpf - 0.395 - 0.16}] 26.66 0.3
+
+# Wire PD to the loads and the precharge switch
+via1 8.6 [expr {$ya + 0.53}]
+via1 8.6 [expr {$yb - 0.53}]
+via1 8.6 $track_pd2
+link [expr {$mpfs + 2.32}] $ympfs $track_pd2
+
+# Wire PDB to the presets
+link $mchgr [expr {$ya + 0.53}] [expr {$yb - 0.53}]
+link $mchgr [expr {$yb + 0.53}] $track_pdb2
+via1 [expr {$minvn + 0.395}] $track_pdb2
+
+# Wire RDY to the load switches, the inverter and the pin
+link $mlds [expr {$ya + 0.53}] [expr {$yb - 0.53}]
+link $mlds [expr {$yb + 0.53}] $track_rdy
+link [expr {$mrdyp + 0.3}] [expr {$ymrdyp - 0.22}] $track_rdy
+link [expr {$mrdyn + 0.22}] [expr {$floor_c + 1.12}] $track_rdy
+via1 25.75 $track_rdy
+
+# Wire RDYB to the inverter and the ready detector
+# The inverter's NMOS gate leaves from its upper pad and turns right past the ring,
+# because its source and drain vias leave no room for a drop between them.
+link 2.85 $yb $track_rdyb
+link [expr {$mrdyp - 0.82}] $ymrdyp $track_rdyb
+link [expr {$mdet2 + 0.645}] [expr {$floor_c + 1.87 - 0.7}] $track_rdyb
+set corner [expr {$floor_c + 2.24 + 0.35}]
+rect metal1 [expr {$mrdyn - 0.145}] [expr {$floor_c + 1.12 + 0.41}] [expr {$mrdyn + 0.145}] [expr {$corner + 0.16}]
+rect metal1 [expr {$mrdyn - 0.145}] [expr {$corner - 0.16}] [expr {$mrdyn + 1.06}] [expr {$corner + 0.16}]
+link [expr {$mrdyn + 0.9}] $corner $track_rdyb
+
+# Wire CHG to the precharge detector and the follower gate
+link 1.9 $ya $track_chg
+link [expr {$mdet1 + 0.645}] [expr {$floor_c + 2.87 - 1.7}] $track_chg
+link $mpf [expr {$floor_c + 1.87 - 1.275}] $track_chg
+
+# Wire NB to the detectors and the follower source
+link $mdet1 [expr {$floor_c + 2.87 - 2.275}] $track_nb2
+link $mdet2 [expr {$floor_c + 1.87 - 1.275}] $track_nb2
+link [expr {$mpf + 0.395}] [expr {$floor_c + 1.87 - 0.7}] $track_nb2
+via1 [expr {$mnboff + 0.22}] $track_nb2
+
+# Wire PFD from the precharge switch to the follower drain
+link [expr {$mpf - 0.395}] [expr {$floor_c + 1.87 - 0.7}] $track_pfd
+link 26.5 [expr {$ympfs + 0.22}] $track_pfd
+
+# Widen the unused gate pads
+foreach {x y} [list $mrdyn [expr {$floor_c + 1.12 - 0.525}] $mchgr [expr {$ya - 0.53}]] {
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]
+}
+foreach {x y} [list [expr {$mpfs - 2.32}] $ympfs [expr {$mrdyp + 0.82}] $ymrdyp] {
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.2}] [expr {$x + 0.115}] [expr {$y + 0.2}]
+}
+
 # Make the pins in port order
 pin VDD [expr {$minvp - 0.395}] 2.0 $top [expr {$ceiling + 0.3}]
 pin VSS 22.72 2.0 $top 0.8
@@ -180,6 +335,7 @@ pin PDB [expr {$minvn + 0.395}] 1.0 $top $track_pdb
 pin NB [expr {$mnboff + 0.22}] 1.0 $top $track_nb
 pin PB $mpbd 1.0 $top $track_pb
 pin VC [expr {$mvcd + 0.055}] 1.0 $top $track_vc
+pin RDY 25.75 1.0 $top $track_rdy
 
 # Fix the outline, check and write the cell
 finish_cell $cell $width $top

@@ -15,7 +15,10 @@ Vibias ibsrc ib 0
 Vpd pdsrc 0 pwl(0 0 3u 0 3.002u {vdd} 8u {vdd} 8.002u 0)
 Rpd pdsrc pd 1k
 
-xbias vdd 0 ib pd pdb nb pb vc abewake_bias
+xbias vdd 0 ib pd pdb nb pb vc rdy abewake_bias
+
+* Load RDY with its wire to the clamp
+Crdy rdy 0 20f
 
 * Load NB with the mirror units of the amplifier
 Xnb1 vddl nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1

@@ -194,12 +194,13 @@ device sky130_fd_pr__pfet_01v8 XMLD2 $mld $yb w 0.42 l 16 nf 1       ;# ready de
 device sky130_fd_pr__pfet_01v8 XMLD2S $mlds $yb w 0.42 l 0.5 nf 1    ;# switches the load off once ready, latches RDY
 
 # Place the precharge switch and the RDY inverter's PMOS, turned on their sides
+# The inverter's ring clears the switch's ring by 0.28 um and stands above the strap.
 set mpfs 25.3
-set ympfs [expr {$row_a + 0.875}]
+set ympfs [expr {$row_a + 1.05}]
 set mrdyp 24.9
-set ymrdyp [expr {$row_b + 2.25 - 0.875}]
-device_turned sky130_fd_pr__pfet_01v8 XMPFS $mpfs $ympfs 90 w 4 l 0.15 nf 1     ;# wide, so it drops little at the follower's peak current
-device_turned sky130_fd_pr__pfet_01v8 XMRDYP $mrdyp $ymrdyp 90 w 1 l 0.15 nf 1  ;# inverter to RDY, drives the clamp's gates
+set ymrdyp [expr {$row_a + 2.1 + 0.28 + 1.05}]
+device_turned sky130_fd_pr__pfet_01v8 XMPFS $mpfs $ympfs 90 w 4 l 0.5 nf 1      ;# wide, so it drops little at the follower's peak current; L 0.5 um, so it leaks little when off
+device_turned sky130_fd_pr__pfet_01v8 XMRDYP $mrdyp $ymrdyp 90 w 1 l 0.5 nf 1   ;# inverter to RDY, L 0.5 um, so it leaks little when off in power-down
 
 # Place the NMOS row of the detectors and the follower
 set mdet1 4.0
@@ -223,7 +224,10 @@ foreach x {1.0 6.0 16.0 21.4} {
     mcon $x [expr {$row_b + 2.165}]
 }
 mcon 23.0 [expr {$row_a + 0.085}]
-mcon 26.0 [expr {$row_b + 2.165}]
+
+# Cover the inverter's ring, which stands above the strap
+rect metal1 [expr {$mrdyp - 1.5}] [expr {$strap - 0.2}] [expr {$mrdyp + 1.5}] [expr {$ymrdyp + 1.05 + 0.08}]
+mcon [expr {$mrdyp + 1.1}] [expr {$ymrdyp + 0.965}]
 via1 [expr {$minvp - 0.395}] $strap
 
 # Tie the preset and switch sources to their rings
@@ -241,8 +245,8 @@ foreach y [list $ya $yb] {
 }
 
 # Tie the turned PMOS sources to VDD
-link [expr {$mvcoff - 0.22}] [expr {$ympfs - 0.22}] [expr {$ceiling + 0.3}]
-rect metal1 [expr {$mrdyp - 0.3}] [expr {$ymrdyp + 0.22}] [expr {$mrdyp}] [expr {$strap}]
+link [expr {$mvcoff - 0.22}] [expr {$ympfs - 0.395}] [expr {$ceiling + 0.3}]
+rect metal1 [expr {$mrdyp - 0.3}] [expr {$ymrdyp + 0.395}] [expr {$mrdyp}] [expr {$strap}]
 
 # Lay the NMOS rail
 rect metal1 0.6 [expr {$floor_c - 0.6}] [expr {$width - 0.3}] [expr {$floor_c + 0.22}]
@@ -259,13 +263,13 @@ rect metal1 [expr {$mrdyn - 0.935}] [expr {$floor_c + 1.005}] [expr {$mrdyn - 0.
 mcon [expr {$mrdyn - 0.79}] [expr {$floor_c + 1.12}]
 
 # Run the detector tracks
-set track_pd2 23.2
-set track_pdb2 24.0
-set track_rdy 24.8
-set track_rdyb 25.6
-set track_chg 26.4
-set track_nb2 27.2
-set track_pfd 28.0
+set track_pd2 23.3
+set track_pdb2 24.1
+set track_rdy 24.9
+set track_rdyb 25.7
+set track_chg 26.5
+set track_nb2 27.3
+set track_pfd 28.1
 hwire metal1 $track_pd2 8.44 [expr {$mpfs + 2.32 + 0.16}] 0.3
 hwire metal1 $track_pdb2 [expr {$mchgr - 0.16}] [expr {$minvn + 0.395 + 0.16}] 0.3
 hwire metal1 $track_rdy [expr {$mlds - 0.16}] [expr {$mrdyn + 0.22 + 0.16}] 0.3
@@ -288,7 +292,7 @@ via1 [expr {$minvn + 0.395}] $track_pdb2
 # Wire RDY to the load switches, the inverter and the pin
 link $mlds [expr {$ya + 0.53}] [expr {$yb - 0.53}]
 link $mlds [expr {$yb + 0.53}] $track_rdy
-link [expr {$mrdyp + 0.3}] [expr {$ymrdyp - 0.22}] $track_rdy
+link [expr {$mrdyp + 0.3}] [expr {$ymrdyp - 0.395}] $track_rdy
 link [expr {$mrdyn + 0.22}] [expr {$floor_c + 1.12}] $track_rdy
 via1 25.75 $track_rdy
 
@@ -316,14 +320,11 @@ via1 [expr {$mnboff + 0.22}] $track_nb2
 
 # Wire PFD from the precharge switch to the follower drain
 link [expr {$mpf - 0.395}] [expr {$floor_c + 1.87 - 0.7}] $track_pfd
-link 26.5 [expr {$ympfs + 0.22}] $track_pfd
+link 26.5 [expr {$ympfs + 0.395}] $track_pfd
 
 # Widen the unused gate pads
 foreach {x y} [list $mrdyn [expr {$floor_c + 1.12 - 0.525}] $mchgr [expr {$ya - 0.53}]] {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]
-}
-foreach {x y} [list [expr {$mpfs - 2.32}] $ympfs [expr {$mrdyp + 0.82}] $ymrdyp] {
-    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.2}] [expr {$x + 0.115}] [expr {$y + 0.2}]
 }
 
 # Make the pins in port order

@@ -133,10 +133,12 @@ N 1020 -720 1020 -610 {lab=VDD}
 N 1020 -550 1020 -460 {lab=VC}
 N 780 -460 1020 -460 {lab=VC}
 N 1020 -460 1100 -460 {lab=VC}
-C {sky130_fd_pr/pfet3_01v8.sym} 1560 -1360 0 1 {name=MPFS L=0.15 W=4 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1560 -1360 0 1 {name=MPFS L=0.5 W=4 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {enables the precharge after
 power-down; wide, so it drops
-little at the follower peak} 1340 -1440 0 0 0.2 0.2 {}
+little at the follower peak;
+L 0.5 um: off, it leaked
+147 nA at ff_hot at L 0.15} 1250 -1455 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -1360 0 1 {name=l9 sig_type=std_logic lab=PD}
 N 1580 -1360 1620 -1360 {lab=PD}
 N 1540 -1390 1540 -1480 {lab=VDD}
@@ -217,9 +219,11 @@ C {devices/lab_pin.sym} 2640 -1000 0 0 {name=l18 sig_type=std_logic lab=NB}
 N 2680 -1000 2640 -1000 {lab=NB}
 N 2720 -970 2720 -840 {lab=VSS}
 N 2720 -1100 2980 -1100 {lab=RDYB}
-C {sky130_fd_pr/pfet3_01v8.sym} 3000 -1200 0 0 {name=MRDYP L=0.15 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {inverter to RDY,
-drives the clamp gates} 3050 -1165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 3000 -1200 0 0 {name=MRDYP L=0.5 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {inverter to RDY, drives the
+clamp gates; L 0.5 um: off in
+power-down, it leaked 52 nA
+at ff_hot at L 0.15} 3050 -1185 0 0 0.2 0.2 {}
 N 2980 -1200 2980 -1100 {lab=RDYB}
 N 2980 -1100 2980 -1000 {lab=RDYB}
 N 3020 -1230 3020 -1480 {lab=VDD}

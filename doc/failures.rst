@@ -96,6 +96,15 @@ version, and the fix gives the sizes now in the schematics.
      - CMIR2 (26 x 26 um) beside CMIR puts 2.2 pF, 1.4 times Cc, on MIR. The
        step settles in 40.1 ns at tt and 66.8 ns at ss_hot, and the F1 loop
        has 68.3 deg at ff_cold (doc/stability.rst).
+   * - With the NB precharge and the ready detector in the bias cell, the
+       power-down current came to 251 nA at ff_hot on the extraction (wake
+       testbench), and to 199 nA for the bias cell alone (bias testbench).
+     - MPFS (4/0.15) and MRDYP (1/0.15) are off in power-down with the full
+       supply across them, and at 0.15 um they leak 147 nA and 52 nA at
+       ff_hot. MCHGR holds the follower's gate at VDD in power-down, so the
+       leakage of MPFS flows on through MPF and MNBOFF.
+     - MPFS is 4/0.5 and MRDYP 1/0.5. The bias cell then draws 0.013 nA in
+       power-down at ff_hot, and the whole cell 52.6 nA.
 
 Model failures
 --------------

@@ -36,7 +36,7 @@ The datasheet, doc/datasheet.md, is the user guide: pins, operating conditions, 
 
 ## Schematics
 
-Each leaf is a hand-drawn xschem sheet, laid out for review with the inputs on the left, the outputs on the right, VDD at the top and VSS at the bottom. Matched devices stand side by side, and a short note beside each device or matched group gives the reason for its size. Every internal net is a wire. Labels are used only for the rails, for port nets that reach distant gates (PD and PDB at the power-down switches of the bias sheet, NB in its lower half and at the F2 sinks), and to name the wired internal nets SA, SB, TAIL, X and SRC, which the testbenches and the netlist comparison address by name. The transistors use the kit's three-terminal symbols, whose body attribute (VDD or VSS) is printed beside the device.
+Each leaf is a hand-drawn xschem sheet, laid out for review with the inputs on the left, the outputs on the right, VDD at the top and VSS at the bottom. Matched devices stand side by side, and a short note beside each device or matched group gives the reason for its size. Every internal net is a wire. Labels are used only for the rails, for port nets that reach distant gates (PD and PDB at the power-down switches of the bias sheet, NB in its lower half and at the F2 sinks), and to name the wired internal nets SA, SB, TAIL, X, SRC, CHG, PFD, L1, L2 and RDYB, which the testbenches and the netlist comparison address by name. The transistors use the kit's three-terminal symbols, whose body attribute (VDD or VSS) is printed beside the device.
 
 | leaf | picture |
 |---|---|
@@ -189,7 +189,7 @@ These points of the design differ from the architecture that the design review (
 - M3 is a short pfet (10/0.5) and not a scaled copy of the 12/2 load, because the copy was too large and too slow (doc/failures.rst). Its quiescent current, about 31 uA at balance, follows from the device figures instead of a ratio.
 - abewake_miller has a VSS port, which ties the body of the nulling resistor.
 - The replica loop's phase margin has its own testbench, because breaking that loop needs the derived netlist build/replica_open.spice.
-- The IBIAS diode does not conduct in power-down, because the bias reference is gated with PD. The NB line restarts in about 0.21 us at tt (bias testbench), inside the wake-up figures above.
+- The IBIAS diode does not conduct in power-down, because the bias reference is gated with PD. After power-down, a follower (MPF) precharges NB from VDD until a detector sized like MD sees about 15 % of the diode current, and RDY rises once a second detector of half that size trips, which takes twice that current and so only comes from IBIAS. The NB line restarts in 63 ns at tt and 94 ns at ss_hot (bias testbench, schematic).
 - Cc is 28 x 28 um (1.58 pF at tt) instead of 27 x 27 um, to keep 55 deg of margin with the drawn wiring at every crossing (doc/failures.rst).
 - F1 and F2 face each other across the bias cell, about 37 um apart, and not side by side, because the NB mirror units of the three cells form one row and the bias cell sits in its middle. The three NB units of the bias cell are spread over its width, with MD in the middle.
 - M2 is drawn as two six-finger halves on either side of M1, which LVS merges into the schematic's 24/0.5 device with 12 fingers.

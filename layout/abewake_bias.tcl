@@ -199,16 +199,16 @@ set mpfs 25.3
 set ympfs [expr {$row_a + 1.05}]
 set mrdyp 24.9
 set ymrdyp [expr {$row_a + 2.1 + 0.28 + 1.05}]
-device_turned sky130_fd_pr__pfet_01v8 XMPFS $mpfs $ympfs 90 w 4 l 0.5 nf 1      ;# wide, so it drops little at the follower's peak current; L 0.5 um, so it leaks little when off
-device_turned sky130_fd_pr__pfet_01v8 XMRDYP $mrdyp $ymrdyp 90 w 1 l 0.5 nf 1   ;# inverter to RDY, L 0.5 um, so it leaks little when off in power-down
+device_turned sky130_fd_pr__pfet_01v8 XMPFS $mpfs $ympfs 90 w 4 l 0.5 nf 1      ;# enables the precharge, 0.5 um long because a 0.15 um pfet off across the supply leaks about 200 nA at ff_hot
+device_turned sky130_fd_pr__pfet_01v8 XMRDYP $mrdyp $ymrdyp 90 w 1 l 0.5 nf 1   ;# inverter to RDY, 0.5 um long against its leakage in power-down
 
 # Place the NMOS row of the detectors and the follower
 set mdet1 4.0
 set mdet2 10.35
 set mpf 13.9
 set mrdyn 27.0
-device sky130_fd_pr__nfet_01v8 XMDET1 $mdet1 [expr {$floor_c + 2.87}] w 4 l 1 nf 1  ;# MD's type and size, so the precharge end tracks the diode
-device sky130_fd_pr__nfet_01v8 XMDET2 $mdet2 [expr {$floor_c + 1.87}] w 2 l 1 nf 1  ;# half of MD, trips at twice the precharge detector's current
+device sky130_fd_pr__nfet_01v8 XMDET1 $mdet1 [expr {$floor_c + 2.12}] w 2.5 l 1 nf 1   ;# MD's type and length, 2.5 um wide so the precharge ends near 25 % of the diode current
+device sky130_fd_pr__nfet_01v8 XMDET2 $mdet2 [expr {$floor_c + 1.495}] w 1.25 l 1 nf 1 ;# half of MDET1, trips at twice the precharge detector's current
 device sky130_fd_pr__nfet_01v8 XMPF $mpf [expr {$floor_c + 1.87}] w 2 l 0.5 nf 1    ;# precharge follower, about 100 uA at full drive
 device sky130_fd_pr__nfet_01v8 XMRDYN $mrdyn [expr {$floor_c + 1.12}] w 0.5 l 0.15 nf 1 ;# inverter to RDY
 
@@ -254,8 +254,8 @@ foreach x [list $mdet1 $mdet2 $mpf $mrdyn] {
     mcon $x [expr {$floor_c + 0.085}]
 }
 via1 22.72 [expr {$floor_c - 0.2}]
-link [expr {$mdet1 - 0.645}] [expr {$floor_c + 2.87 - 1.7}] [expr {$floor_c - 0.2}]
-link [expr {$mdet2 - 0.645}] [expr {$floor_c + 1.87 - 0.7}] [expr {$floor_c - 0.2}]
+link [expr {$mdet1 - 0.645}] [expr {$floor_c + 2.12 - 0.95}] [expr {$floor_c - 0.2}]
+link [expr {$mdet2 - 0.645}] [expr {$floor_c + 1.495 - 0.325}] [expr {$floor_c - 0.2}]
 
 # Tie the inverter's NMOS source to its ring
 # A via on the source would sit 0.12 um from the drain's via.
@@ -301,7 +301,7 @@ via1 25.75 $track_rdy
 # because its source and drain vias leave no room for a drop between them.
 link 2.85 $yb $track_rdyb
 link [expr {$mrdyp - 0.82}] $ymrdyp $track_rdyb
-link [expr {$mdet2 + 0.645}] [expr {$floor_c + 1.87 - 0.7}] $track_rdyb
+link [expr {$mdet2 + 0.645}] [expr {$floor_c + 1.495 - 0.325}] $track_rdyb
 set corner [expr {$floor_c + 2.24 + 0.35}]
 rect metal1 [expr {$mrdyn - 0.145}] [expr {$floor_c + 1.12 + 0.41}] [expr {$mrdyn + 0.145}] [expr {$corner + 0.16}]
 rect metal1 [expr {$mrdyn - 0.145}] [expr {$corner - 0.16}] [expr {$mrdyn + 1.06}] [expr {$corner + 0.16}]
@@ -309,12 +309,12 @@ link [expr {$mrdyn + 0.9}] $corner $track_rdyb
 
 # Wire CHG to the precharge detector and the follower gate
 link 1.9 $ya $track_chg
-link [expr {$mdet1 + 0.645}] [expr {$floor_c + 2.87 - 1.7}] $track_chg
+link [expr {$mdet1 + 0.645}] [expr {$floor_c + 2.12 - 0.95}] $track_chg
 link $mpf [expr {$floor_c + 1.87 - 1.275}] $track_chg
 
 # Wire NB to the detectors and the follower source
-link $mdet1 [expr {$floor_c + 2.87 - 2.275}] $track_nb2
-link $mdet2 [expr {$floor_c + 1.87 - 1.275}] $track_nb2
+link $mdet1 [expr {$floor_c + 2.12 - 1.525}] $track_nb2
+link $mdet2 [expr {$floor_c + 1.495 - 0.9}] $track_nb2
 link [expr {$mpf + 0.395}] [expr {$floor_c + 1.87 - 0.7}] $track_nb2
 via1 [expr {$mnboff + 0.22}] $track_nb2
 

@@ -135,10 +135,11 @@ N 780 -460 1020 -460 {lab=VC}
 N 1020 -460 1100 -460 {lab=VC}
 C {sky130_fd_pr/pfet3_01v8.sym} 1560 -1360 0 1 {name=MPFS L=0.5 W=4 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {enables the precharge after
-power-down; wide, so it drops
-little at the follower peak;
-L 0.5 um: off, it leaked
-147 nA at ff_hot at L 0.15} 1250 -1455 0 0 0.2 0.2 {}
+power-down; 0.5 um long,
+because it stands off the
+full supply in power-down
+and a 0.15 um pfet leaks
+about 200 nA at ff_hot} 1250 -1480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -1360 0 1 {name=l9 sig_type=std_logic lab=PD}
 N 1580 -1360 1620 -1360 {lab=PD}
 N 1540 -1390 1540 -1480 {lab=VDD}
@@ -180,10 +181,12 @@ C {devices/lab_pin.sym} 2040 -1200 0 0 {name=l13 sig_type=std_logic lab=PD}
 N 2080 -1200 2040 -1200 {lab=PD}
 N 2120 -1170 2120 -1100 {lab=CHG}
 N 2120 -1100 2120 -1030 {lab=CHG}
-C {sky130_fd_pr/nfet3_01v8.sym} 2100 -1000 0 0 {name=MDET1 L=1 W=4 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {precharge detector, MD type
-and size, so the end of the
-precharge tracks the diode} 2150 -930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2100 -1000 0 0 {name=MDET1 L=1 W=2.5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {precharge detector, MD's
+type and length; 2.5 um
+wide, so with its load the
+precharge ends near 25 % of
+the diode current at tt} 2150 -930 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2040 -1000 0 0 {name=l14 sig_type=std_logic lab=NB}
 N 2080 -1000 2040 -1000 {lab=NB}
 N 2120 -970 2120 -840 {lab=VSS}
@@ -210,20 +213,21 @@ C {devices/lab_pin.sym} 2640 -1200 0 0 {name=l17 sig_type=std_logic lab=PD}
 N 2680 -1200 2640 -1200 {lab=PD}
 N 2720 -1170 2720 -1100 {lab=RDYB}
 N 2720 -1100 2720 -1030 {lab=RDYB}
-C {sky130_fd_pr/nfet3_01v8.sym} 2700 -1000 0 0 {name=MDET2 L=1 W=2 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {ready detector, half of MD;
-trips at twice the precharge
-detector current, which only
-IBIAS can bring} 2750 -930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2700 -1000 0 0 {name=MDET2 L=1 W=1.25 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ready detector, half of
+MDET1, so it trips at twice
+the precharge detector's
+current; only IBIAS brings
+NB there, so a late reference
+holds the release back} 2750 -930 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2640 -1000 0 0 {name=l18 sig_type=std_logic lab=NB}
 N 2680 -1000 2640 -1000 {lab=NB}
 N 2720 -970 2720 -840 {lab=VSS}
 N 2720 -1100 2980 -1100 {lab=RDYB}
 C {sky130_fd_pr/pfet3_01v8.sym} 3000 -1200 0 0 {name=MRDYP L=0.5 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {inverter to RDY, drives the
-clamp gates; L 0.5 um: off in
-power-down, it leaked 52 nA
-at ff_hot at L 0.15} 3050 -1185 0 0 0.2 0.2 {}
+T {inverter to RDY; 0.5 um
+long against its leakage
+in power-down} 3050 -1310 0 0 0.2 0.2 {}
 N 2980 -1200 2980 -1100 {lab=RDYB}
 N 2980 -1100 2980 -1000 {lab=RDYB}
 N 3020 -1230 3020 -1480 {lab=VDD}

@@ -23,7 +23,7 @@ drc off
 # Each entry: cell, lower-left corner, height, pins as {net x-centre} on its top edge
 set leaves {
     abewake_miller -30.0  0.0 31.0 {DRV 19.5 OUT 1.5 VSS 9.0}
-    abewake_input    3.0  0.0 39.5 {VDD 35.05 VSS 43.05 INP 31.0 INN 50.55 DRV 39.05 MIR 47.05 PG 59.05 NB 54.05}
+    abewake_input    3.0  0.0 39.5 {VDD 35.05 VSS 43.05 INP 31.0 INN 50.55 DRV 39.05 MIR 47.05 PG 59.05 NB 54.05 REL 61.05}
     abewake_bias    84.0  0.0 20.5 {VDD 12.105 VSS 22.72 IBIAS 15.62 PD 8.6 PDB 5.595 NB 19.22 PB 2.445 VC 28.795}
     abewake_output 116.3  0.0 27.0 {VDD 8.7 VSS 42.5 DRV 1.48 MIR 5.2 OUT 30.0 PGO 33.0 INV 21.6 GN 27.0 LOOP 36.0 NB 39.0 PB 12.2 VC 15.4}
     abewake_clamp  161.3 21.5  5.5 {VDD 2.0 VSS 27.0 PG 8.5 PGO 11.5 INV 14.5 GN 17.5 LOOP 20.5 PD 23.5 PDB 5.5}
@@ -51,7 +51,7 @@ foreach {net y} $local_tracks {
 # Tracks nearest the cells carry the supplies, DRV sits between VSS and VDD to keep OUT away from it.
 set tracks {
     VSS 1.4 DRV 0.6 VDD 1.4 MIR 0.6 NB 0.6 PB 0.6 VC 0.6 PG 0.6
-    PDB 0.6 PD 0.6 IBIAS 0.6 INP 0.6 INN 0.6 OUT 1.0
+    PDB 0.6 PD 0.6 REL 0.6 IBIAS 0.6 INP 0.6 INN 0.6 OUT 1.0
 }
 set spacing 1.0
 set y [expr {$top_height + 2.0}]

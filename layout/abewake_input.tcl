@@ -305,9 +305,37 @@ for {set k 0} {$k <= 6} {incr k} {
     contact via1 $x 0.18
 }
 
+# Tail switch between the resistor heads and the tail units
+puts "abewake_input: tail switch"
+set x_switch 27.0
+set x_rel 31.05
+# tail switch, 5/0.15 nf=2: about 100 ohm, 2 to 3 mV at the tail current
+place sky130_fd_pr__nfet_01v8 XMTS $x_switch $y_nb 0 w 2.5 l 0.15 nf 2
+
+# Take the middle strip to TAIL and join the outer strips on TAILN
+contact via1 $x_switch 3.0
+contact via1 [expr {$x_switch - 0.48}] 4.0
+contact via1 [expr {$x_switch + 0.48}] 4.0
+contact via1 [expr {$x_switch + 0.48}] 3.0
+hwire metal2 4.0 [expr {$x_switch - 0.64}] [expr {$x_switch + 0.64}]
+
+# Tie the switch's guard ring to the VSS line
+contact mcon [expr {$x_switch + 1.05}] 5.0
+contact via1 [expr {$x_switch + 1.05}] 5.0
+
+# Join the two gates, one contacted above and one below, on the REL riser
+# At L 0.15 the generator contacts each finger's gate on one side only, so the gates meet on met1 around the device.
+vwire metal1 [expr {$x_switch - 0.24}] 1.15 2.59 0.29
+hwire metal1 1.3 [expr {$x_switch - 0.385}] [expr {$x_rel + 0.15}] 0.3
+vwire metal1 [expr {$x_switch + 0.24}] 5.41 6.85 0.29
+hwire metal1 6.7 [expr {$x_switch + 0.095}] [expr {$x_rel + 0.15}] 0.3
+vwire metal1 $x_rel 1.15 38.16
+contact via1 $x_rel 38.0
+
 # Lay the NB row tracks
-# TAIL and PG share one line, VSS runs above it and NB runs along the bottom edge out to the right edge.
-hwire metal2 3.0 22.04 [expr {$nb_unit(4) + 0.805}]
+# TAIL, TAILN and PG share one line, split at the switch and at the F1 sinks. VSS runs above it and NB runs along the bottom edge out to the right edge.
+hwire metal2 3.0 22.04 [expr {$x_switch + 0.16}]
+hwire metal2 3.0 [expr {$x_switch + 0.32}] [expr {$nb_unit(4) + 0.805}]
 hwire metal2 3.0 [expr {$nb_left + 12.15 - 0.16}] [expr {$nb_unit(6) + 0.805}]
 hwire metal2 5.0 [expr {$ring(3) - 0.16}] [expr {$nb_unit(6) - 0.485}]
 rect metal2 [expr {$x_nb - 0.16}] 0.0 $width 0.36
@@ -406,7 +434,8 @@ set pins [list \
     DRV $ring(2) 9.05 1.0 \
     MIR $ring(4) 17.05 1.0 \
     PG $x_pg 29.05 1.0 \
-    NB $x_nb 24.05 1.0]
+    NB $x_nb 24.05 1.0 \
+    REL $x_rel $x_rel 1.0]
 foreach {name riser x pin_width} $pins {
     if {$name eq "VDD"} {
         vwire metal2 $x 37.0 39.2 0.4
@@ -426,7 +455,7 @@ paint_contacts
 
 # Port pins on met3 along the top edge, in subcircuit order
 set index 0
-foreach name {VDD VSS INP INN DRV MIR PG NB} {
+foreach name {VDD VSS INP INN DRV MIR PG NB REL} {
     incr index
     foreach {pin_name riser x pin_width} $pins {
         if {$pin_name ne $name} continue

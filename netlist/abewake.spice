@@ -2,7 +2,7 @@
 
 .subckt abewake VDD VSS INP INN OUT IBIAS PD
 xbias VDD VSS IBIAS PD PDB NB PB VC abewake_bias
-xinput VDD VSS INP INN DRV MIR PG NB abewake_input
+xinput VDD VSS INP INN DRV MIR PG NB REL abewake_input
 xoutput VDD VSS DRV MIR OUT PGO INV GN LOOP NB PB VC abewake_output
 xmiller DRV COMP OUT VSS abewake_miller
 xclamp VDD VSS PG PGO INV GN LOOP PD PDB abewake_clamp
@@ -15,6 +15,7 @@ CwPB PB VSS 21f
 CwVC VC VSS 16f
 CwPD PD VSS 39f
 CwPDB PDB VSS 30f
+CwREL REL VSS 20f
 CwIBIAS IBIAS VSS 24f
 CwPG PG VSS 46f
 CwPGO PGO VSS 18f

@@ -12,6 +12,7 @@ C {devices/opin.sym} 760 -760 0 0 {name=p5 lab=DRV}
 C {devices/opin.sym} 1820 -760 0 0 {name=p6 lab=MIR}
 C {devices/iopin.sym} 1700 -800 0 0 {name=p7 lab=PG}
 C {devices/ipin.sym} 40 -180 0 0 {name=p8 lab=NB}
+C {devices/ipin.sym} 1160 -360 0 0 {name=p9 lab=REL}
 T {abewake_input} 20 -1160 0 0 0.6 0.6 {}
 T {degenerated lvt pair, PMOS load on PG, follower F1 from MIR to PG} 20 -1100 0 0 0.3 0.3 {}
 L 2 -60 -1200 1860 -1200 {}
@@ -89,7 +90,7 @@ T {degeneration, 1.41/18,
 most of the offset} 560 -475 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -440 0 0 {name=l2 sig_type=std_logic lab=VSS}
 N 440 -520 440 -470 {lab=SA}
-N 440 -410 440 -360 {lab=TAIL}
+N 440 -410 440 -390 {lab=TAIL}
 N 420 -440 400 -440 {lab=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 960 -640 0 0 {name=M2A L=2 W=5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1110 -640 0 0 {name=M2B L=2 W=5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -131,7 +132,7 @@ C {sky130_fd_pr/res_high_po.sym} 1200 -440 0 0 {name=RDB W=1.41 L=18 model=res_h
 T {matches RDA} 1300 -475 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1160 -440 0 0 {name=l4 sig_type=std_logic lab=VSS}
 N 1200 -520 1200 -470 {lab=SB}
-N 1200 -410 1200 -360 {lab=TAIL}
+N 1200 -410 1200 -390 {lab=TAIL}
 N 1180 -440 1160 -440 {lab=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 500 -260 0 0 {name=MT1 L=1 W=4 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 650 -260 0 0 {name=MT2 L=1 W=4 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -141,18 +142,17 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1100 -260 0 0 {name=MT5 L=1 W=4 nf=1 body=VSS mu
 T {tail, 5 NB units (21 uA),
 W/L 4: Vdsat 0.15 V
 at ss_cold} 200 -330 0 0 0.2 0.2 {}
-N 440 -360 520 -360 {lab=TAIL}
-N 520 -360 670 -360 {lab=TAIL}
-N 670 -360 820 -360 {lab=TAIL}
-N 820 -360 970 -360 {lab=TAIL}
-N 970 -360 1120 -360 {lab=TAIL}
-N 1120 -360 1200 -360 {lab=TAIL}
-C {devices/lab_wire.sym} 1200 -360 0 0 {name=l5 sig_type=std_logic lab=TAIL}
-N 520 -290 520 -360 {lab=TAIL}
-N 670 -290 670 -360 {lab=TAIL}
-N 820 -290 820 -360 {lab=TAIL}
-N 970 -290 970 -360 {lab=TAIL}
-N 1120 -290 1120 -360 {lab=TAIL}
+N 520 -330 670 -330 {lab=TAILN}
+N 670 -330 820 -330 {lab=TAILN}
+N 820 -330 970 -330 {lab=TAILN}
+N 970 -330 1120 -330 {lab=TAILN}
+N 1120 -330 1260 -330 {lab=TAILN}
+C {devices/lab_wire.sym} 520 -330 0 0 {name=l9 sig_type=std_logic lab=TAILN}
+N 520 -290 520 -330 {lab=TAILN}
+N 670 -290 670 -330 {lab=TAILN}
+N 820 -290 820 -330 {lab=TAILN}
+N 970 -290 970 -330 {lab=TAILN}
+N 1120 -290 1120 -330 {lab=TAILN}
 N 480 -260 480 -180 {lab=NB}
 N 630 -260 630 -180 {lab=NB}
 N 780 -260 780 -180 {lab=NB}
@@ -177,6 +177,13 @@ N 820 -80 970 -80 {lab=VSS}
 N 970 -80 1120 -80 {lab=VSS}
 N 1120 -80 1350 -80 {lab=VSS}
 N 1350 -80 1500 -80 {lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1240 -360 0 0 {name=MTS L=0.15 W=5 nf=2 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail switch, holds the first stage off until the output stage is released;
+about 100 ohm, 2 to 3 mV at the tail current} 600 -380 0 0 0.2 0.2 {}
+N 440 -390 1200 -390 {lab=TAIL}
+N 1200 -390 1260 -390 {lab=TAIL}
+C {devices/lab_wire.sym} 820 -390 0 0 {name=l5 sig_type=std_logic lab=TAIL}
+N 1160 -360 1220 -360 {lab=REL}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1520 -400 0 1 {name=MF1 L=1 W=8 nf=2 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {F1, 8/1 nf 2: MIR one lvt
 VGS above PG, gm well

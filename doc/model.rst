@@ -544,7 +544,7 @@ Planted fault
 -------------
 
 tests/faults/tail_units_open.patch leaves the drains of the tail units MT4 and
-MT5 off the TAIL net, so the tail carries three of its five NB units. The
+MT5 off the TAILN net, so the tail carries three of its five NB units. The
 figures come from ``signoff sim signoff/abewake.toml model --corner tt,ss_cold
 --samples 0`` on the extraction of a copy of the worktree, patched with ``patch
 -p1`` and built with ``make netlist layout``, beside the run above.

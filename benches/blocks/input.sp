@@ -15,7 +15,8 @@ Rinp inpsrc inp 1k
 Vinn innsrc 0 0.9
 Rinn innsrc inn 1k
 
-Xinput vdd 0 inp inn drv mir pg nb abewake_input
+* Hold the tail switch on, as after release
+Xinput vdd 0 inp inn drv mir pg nb vdd abewake_input
 
 * Load DRV with the second-stage gates (F2 and M6), each with one NB sink
 Xf2 vdd drv f2src 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625

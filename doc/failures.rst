@@ -153,3 +153,11 @@ record were built.
      - The ramp is a staircase of 32 stairs of exact charge, the record steps
        the model every 0.5 ns, and record.py checks that the bench printed its
        figures and wrote its parameter file.
+   * - The first LVS of the redrawn clamp, on a Magic extraction of the cell
+       alone, left the strips of the series devices (PDS, SD, SD2, KK) and
+       the sources on the rails unconnected.
+     - The met1 drops below the row only abutted the lower end of each kit
+       device's strip, and the extraction did not join the clamp's own paint
+       to the device cell across that edge.
+     - Every drop overlaps its strip by 0.2 um, and the cell matches its
+       schematic.

@@ -194,20 +194,21 @@ device sky130_fd_pr__pfet_01v8 XMLD2 $mld $yb w 0.42 l 16 nf 1       ;# ready de
 device sky130_fd_pr__pfet_01v8 XMLD2S $mlds $yb w 0.42 l 0.5 nf 1    ;# switches the load off once ready, latches RDY
 
 # Place the precharge switch and the RDY inverter's PMOS, turned on their sides
+# The inverter's ring clears the switch's ring by 0.28 um and stands above the strap.
 set mpfs 25.3
-set ympfs [expr {$row_a + 0.875}]
+set ympfs [expr {$row_a + 1.05}]
 set mrdyp 24.9
-set ymrdyp [expr {$row_b + 2.25 - 0.875}]
-device_turned sky130_fd_pr__pfet_01v8 XMPFS $mpfs $ympfs 90 w 4 l 0.15 nf 1     ;# wide, so it drops little at the follower's peak current
-device_turned sky130_fd_pr__pfet_01v8 XMRDYP $mrdyp $ymrdyp 90 w 1 l 0.15 nf 1  ;# inverter to RDY, drives the clamp's gates
+set ymrdyp [expr {$row_a + 2.1 + 0.28 + 1.05}]
+device_turned sky130_fd_pr__pfet_01v8 XMPFS $mpfs $ympfs 90 w 4 l 0.5 nf 1      ;# enables the precharge, 0.5 um long because a 0.15 um pfet off across the supply leaks about 200 nA at ff_hot
+device_turned sky130_fd_pr__pfet_01v8 XMRDYP $mrdyp $ymrdyp 90 w 1 l 0.5 nf 1   ;# inverter to RDY, 0.5 um long against its leakage in power-down
 
 # Place the NMOS row of the detectors and the follower
 set mdet1 4.0
 set mdet2 10.35
 set mpf 13.9
 set mrdyn 27.0
-device sky130_fd_pr__nfet_01v8 XMDET1 $mdet1 [expr {$floor_c + 2.87}] w 4 l 1 nf 1  ;# MD's type and size, so the precharge end tracks the diode
-device sky130_fd_pr__nfet_01v8 XMDET2 $mdet2 [expr {$floor_c + 1.87}] w 2 l 1 nf 1  ;# half of MD, trips at twice the precharge detector's current
+device sky130_fd_pr__nfet_01v8 XMDET1 $mdet1 [expr {$floor_c + 2.12}] w 2.5 l 1 nf 1   ;# MD's type and length, 2.5 um wide so the precharge ends near 25 % of the diode current
+device sky130_fd_pr__nfet_01v8 XMDET2 $mdet2 [expr {$floor_c + 1.495}] w 1.25 l 1 nf 1 ;# half of MDET1, trips at twice the precharge detector's current
 device sky130_fd_pr__nfet_01v8 XMPF $mpf [expr {$floor_c + 1.87}] w 2 l 0.5 nf 1    ;# precharge follower, about 100 uA at full drive
 device sky130_fd_pr__nfet_01v8 XMRDYN $mrdyn [expr {$floor_c + 1.12}] w 0.5 l 0.15 nf 1 ;# inverter to RDY
 
@@ -223,7 +224,10 @@ foreach x {1.0 6.0 16.0 21.4} {
     mcon $x [expr {$row_b + 2.165}]
 }
 mcon 23.0 [expr {$row_a + 0.085}]
-mcon 26.0 [expr {$row_b + 2.165}]
+
+# Cover the inverter's ring, which stands above the strap
+rect metal1 [expr {$mrdyp - 1.5}] [expr {$strap - 0.2}] [expr {$mrdyp + 1.5}] [expr {$ymrdyp + 1.05 + 0.08}]
+mcon [expr {$mrdyp + 1.1}] [expr {$ymrdyp + 0.965}]
 via1 [expr {$minvp - 0.395}] $strap
 
 # Tie the preset and switch sources to their rings
@@ -241,8 +245,8 @@ foreach y [list $ya $yb] {
 }
 
 # Tie the turned PMOS sources to VDD
-link [expr {$mvcoff - 0.22}] [expr {$ympfs - 0.22}] [expr {$ceiling + 0.3}]
-rect metal1 [expr {$mrdyp - 0.3}] [expr {$ymrdyp + 0.22}] [expr {$mrdyp}] [expr {$strap}]
+link [expr {$mvcoff - 0.22}] [expr {$ympfs - 0.395}] [expr {$ceiling + 0.3}]
+rect metal1 [expr {$mrdyp - 0.3}] [expr {$ymrdyp + 0.395}] [expr {$mrdyp}] [expr {$strap}]
 
 # Lay the NMOS rail
 rect metal1 0.6 [expr {$floor_c - 0.6}] [expr {$width - 0.3}] [expr {$floor_c + 0.22}]
@@ -250,8 +254,8 @@ foreach x [list $mdet1 $mdet2 $mpf $mrdyn] {
     mcon $x [expr {$floor_c + 0.085}]
 }
 via1 22.72 [expr {$floor_c - 0.2}]
-link [expr {$mdet1 - 0.645}] [expr {$floor_c + 2.87 - 1.7}] [expr {$floor_c - 0.2}]
-link [expr {$mdet2 - 0.645}] [expr {$floor_c + 1.87 - 0.7}] [expr {$floor_c - 0.2}]
+link [expr {$mdet1 - 0.645}] [expr {$floor_c + 2.12 - 0.95}] [expr {$floor_c - 0.2}]
+link [expr {$mdet2 - 0.645}] [expr {$floor_c + 1.495 - 0.325}] [expr {$floor_c - 0.2}]
 
 # Tie the inverter's NMOS source to its ring
 # A via on the source would sit 0.12 um from the drain's via.
@@ -259,13 +263,13 @@ rect metal1 [expr {$mrdyn - 0.935}] [expr {$floor_c + 1.005}] [expr {$mrdyn - 0.
 mcon [expr {$mrdyn - 0.79}] [expr {$floor_c + 1.12}]
 
 # Run the detector tracks
-set track_pd2 23.2
-set track_pdb2 24.0
-set track_rdy 24.8
-set track_rdyb 25.6
-set track_chg 26.4
-set track_nb2 27.2
-set track_pfd 28.0
+set track_pd2 23.3
+set track_pdb2 24.1
+set track_rdy 24.9
+set track_rdyb 25.7
+set track_chg 26.5
+set track_nb2 27.3
+set track_pfd 28.1
 hwire metal1 $track_pd2 8.44 [expr {$mpfs + 2.32 + 0.16}] 0.3
 hwire metal1 $track_pdb2 [expr {$mchgr - 0.16}] [expr {$minvn + 0.395 + 0.16}] 0.3
 hwire metal1 $track_rdy [expr {$mlds - 0.16}] [expr {$mrdyn + 0.22 + 0.16}] 0.3
@@ -288,7 +292,7 @@ via1 [expr {$minvn + 0.395}] $track_pdb2
 # Wire RDY to the load switches, the inverter and the pin
 link $mlds [expr {$ya + 0.53}] [expr {$yb - 0.53}]
 link $mlds [expr {$yb + 0.53}] $track_rdy
-link [expr {$mrdyp + 0.3}] [expr {$ymrdyp - 0.22}] $track_rdy
+link [expr {$mrdyp + 0.3}] [expr {$ymrdyp - 0.395}] $track_rdy
 link [expr {$mrdyn + 0.22}] [expr {$floor_c + 1.12}] $track_rdy
 via1 25.75 $track_rdy
 
@@ -297,7 +301,7 @@ via1 25.75 $track_rdy
 # because its source and drain vias leave no room for a drop between them.
 link 2.85 $yb $track_rdyb
 link [expr {$mrdyp - 0.82}] $ymrdyp $track_rdyb
-link [expr {$mdet2 + 0.645}] [expr {$floor_c + 1.87 - 0.7}] $track_rdyb
+link [expr {$mdet2 + 0.645}] [expr {$floor_c + 1.495 - 0.325}] $track_rdyb
 set corner [expr {$floor_c + 2.24 + 0.35}]
 rect metal1 [expr {$mrdyn - 0.145}] [expr {$floor_c + 1.12 + 0.41}] [expr {$mrdyn + 0.145}] [expr {$corner + 0.16}]
 rect metal1 [expr {$mrdyn - 0.145}] [expr {$corner - 0.16}] [expr {$mrdyn + 1.06}] [expr {$corner + 0.16}]
@@ -305,25 +309,22 @@ link [expr {$mrdyn + 0.9}] $corner $track_rdyb
 
 # Wire CHG to the precharge detector and the follower gate
 link 1.9 $ya $track_chg
-link [expr {$mdet1 + 0.645}] [expr {$floor_c + 2.87 - 1.7}] $track_chg
+link [expr {$mdet1 + 0.645}] [expr {$floor_c + 2.12 - 0.95}] $track_chg
 link $mpf [expr {$floor_c + 1.87 - 1.275}] $track_chg
 
 # Wire NB to the detectors and the follower source
-link $mdet1 [expr {$floor_c + 2.87 - 2.275}] $track_nb2
-link $mdet2 [expr {$floor_c + 1.87 - 1.275}] $track_nb2
+link $mdet1 [expr {$floor_c + 2.12 - 1.525}] $track_nb2
+link $mdet2 [expr {$floor_c + 1.495 - 0.9}] $track_nb2
 link [expr {$mpf + 0.395}] [expr {$floor_c + 1.87 - 0.7}] $track_nb2
 via1 [expr {$mnboff + 0.22}] $track_nb2
 
 # Wire PFD from the precharge switch to the follower drain
 link [expr {$mpf - 0.395}] [expr {$floor_c + 1.87 - 0.7}] $track_pfd
-link 26.5 [expr {$ympfs + 0.22}] $track_pfd
+link 26.5 [expr {$ympfs + 0.395}] $track_pfd
 
 # Widen the unused gate pads
 foreach {x y} [list $mrdyn [expr {$floor_c + 1.12 - 0.525}] $mchgr [expr {$ya - 0.53}]] {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]
-}
-foreach {x y} [list [expr {$mpfs - 2.32}] $ympfs [expr {$mrdyp + 0.82}] $ymrdyp] {
-    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.2}] [expr {$x + 0.115}] [expr {$y + 0.2}]
 }
 
 # Make the pins in port order

@@ -10,7 +10,9 @@ start_cell $cell
 # Lift a terminal to a met3 track in met2
 proc rise {x y track} {
     via1 $x $y
-    vwire metal2 $x [expr {min($y, $track)}] [expr {max($y, $track)}] 0.14
+    if {abs($y - $track) > 0.01} {
+        vwire metal2 $x [expr {min($y, $track)}] [expr {max($y, $track)}] 0.14
+    }
     via2 $x $track
 }
 
@@ -37,10 +39,16 @@ proc strip_link {x1 x2} {
     hwire metal1 $below [expr {$x1 - 0.115}] [expr {$x2 + 0.115}] 0.23
 }
 
+# Strip offset, ring half width and gate via offset of a gate length
+proc strip_offset {l} {return [expr {$l / 2.0 + 0.145}]}
+proc ring_half {l} {return [expr {$l / 2.0 + 0.72}]}
+proc via_offset {l} {return [expr {$l / 2.0 + 0.645}]}
+
 # Set the outline and the row
 # Every guard ring has its bottom bar on y = 3 um, so every strip starts at the same height.
-set width 55.0
-set top 13.3
+# MGD's 16 um finger sets the height, and the tracks run over the row below its gate.
+set width 81.6
+set top 21.5
 set bar 3.0
 set strip [expr {$bar + 0.475}]
 set strip_overlap [expr {$strip + 0.2}]
@@ -48,69 +56,100 @@ set below 2.4
 set vdd_rail 1.75
 
 # Device columns, left to right
-set sinv 3.8
-set spgo 6.2
-set sgn 9.2
-set mgd 12.0
-set sloop 14.8
-set mrbn 17.2
-set mpds 19.6
-set mpd 22.0
-set mf1r 25.2
-set msd 28.2
-set msds2 31.2
-set msds 33.6
-set mkk 36.0
-set mkk2 38.4
-set mkn 40.8
-set mkp 43.8
-set mkr 46.2
-set mrbp 48.6
-set mqu 51.0
-set spg 53.4
+set sinv 3.80
+set spgo 6.20
+set sgn 9.25
+set mgd 11.90
+set sloop 14.55
+set mrbn 17.20
+set mkn 19.85
+set mkbn 22.50
+set mqn 25.30
+set mq2n 28.10
+set msd 31.30
+set msds2 34.35
+set msds 36.80
+set mkk 39.25
+set mkk2 41.70
+set mpds 44.35
+set mpd 47.00
+set mf1r 50.30
+set mqs 53.60
+set mqk 56.05
+set mqk2 58.50
+set mkp 61.75
+set mkr 64.40
+set mrbp 66.80
+set mkbp 69.45
+set mqu 72.10
+set mqp 74.75
+set mq2p 77.55
+set spg 80.20
 
-# Place the holding pull-ups on INV and PGO
+# Each row: name, type, column, W, L
 # The generators centre each device, so its centre sits 0.63 um (nfet) or 0.655 um (pfet)
 # plus half its width above the bottom bar.
-device sky130_fd_pr__pfet_01v8 XSINV $sinv [expr {$bar + 1.155}] w 1 l 0.15 nf 1 botc 0   ;# INV to VDD until ready, M5 and M4 off
-device sky130_fd_pr__pfet_01v8 XSPGO $spgo [expr {$bar + 1.155}] w 1 l 0.15 nf 1 botc 0   ;# PGO to VDD until released, M3 off, minimum size
+set devices [list \
+    XSINV pfet $sinv 1 0.15    XSPGO pfet $spgo 1 0.15 \
+    XSGN nfet $sgn 1 0.15      XMGD nfet $mgd 16 0.5     XSLOOP nfet $sloop 1 0.15 \
+    XMRBN nfet $mrbn 0.5 0.5   XMKN nfet $mkn 0.5 0.15   XMKBN nfet $mkbn 0.5 0.5 \
+    XMQN nfet $mqn 0.5 0.5     XMQ2N nfet $mq2n 0.5 0.5 \
+    XMSD lvt $msd 0.42 0.5     XMSDS2 nfet $msds2 0.42 0.15 XMSDS nfet $msds 0.42 0.15 \
+    XMKK nfet $mkk 0.42 0.15   XMKK2 nfet $mkk2 0.42 0.15 \
+    XMPDS nfet $mpds 1 0.5     XMPD nfet $mpd 1 0.15     XMF1R lvt $mf1r 4 1 \
+    XMQS nfet $mqs 0.42 0.15   XMQK nfet $mqk 0.42 0.15  XMQK2 nfet $mqk2 0.42 0.15 \
+    XMKP pfet $mkp 4 0.5       XMKR pfet $mkr 0.42 0.15  XMRBP pfet $mrbp 1 0.15 \
+    XMKBP pfet $mkbp 1 0.5     XMQU pfet $mqu 0.42 0.15  XMQP pfet $mqp 1 0.5 \
+    XMQ2P pfet $mq2p 1 0.5     XSPG pfet $spg 1 0.15]
 
-# Place the NMOS row
-device sky130_fd_pr__nfet_01v8 XSGN $sgn [expr {$bar + 1.13}] w 1 l 0.15 nf 1 botc 0       ;# GN to VSS until ready, M1 and M2 off
-device sky130_fd_pr__nfet_01v8 XMGD $mgd [expr {$bar + 2.63}] w 4 l 0.5 nf 1 botc 0        ;# GN detector, M2's type and length, wide so it trips near 0.4 V
-device sky130_fd_pr__nfet_01v8 XSLOOP $sloop [expr {$bar + 1.13}] w 1 l 0.15 nf 1 botc 0   ;# LOOP to VSS in power-down, minimum size
-device sky130_fd_pr__nfet_01v8 XMRBN $mrbn [expr {$bar + 0.88}] w 0.5 l 0.15 nf 1 botc 0   ;# inverter to RB
-device sky130_fd_pr__nfet_01v8 XMPDS $mpds [expr {$bar + 1.13}] w 1 l 0.15 nf 1 botc 0     ;# enables the pull-down only once ready
-device sky130_fd_pr__nfet_01v8 XMPD $mpd [expr {$bar + 1.13}] w 1 l 0.15 nf 1 botc 0       ;# pulls PG down from VDD in a few ns
-device sky130_fd_pr__nfet_01v8_lvt XMF1R $mf1r [expr {$bar + 1.13}] w 1 l 1 nf 1 botc 0    ;# F1's type, ends the pull-down where F1 takes over PG
-device sky130_fd_pr__nfet_01v8_lvt XMSD $msd [expr {$bar + 0.84}] w 0.42 l 0.5 nf 1 botc 0 ;# source-demand detector, DRV a threshold below MIR
-device sky130_fd_pr__nfet_01v8 XMSDS2 $msds2 [expr {$bar + 0.84}] w 0.42 l 0.15 nf 1 botc 0 ;# disconnects the detector once released
-device sky130_fd_pr__nfet_01v8 XMSDS $msds [expr {$bar + 0.84}] w 0.42 l 0.15 nf 1 botc 0  ;# keeps the detector off until ready
-device sky130_fd_pr__nfet_01v8 XMKK $mkk [expr {$bar + 0.84}] w 0.42 l 0.15 nf 1 botc 0    ;# keeper, holds the release until power-down
-device sky130_fd_pr__nfet_01v8 XMKK2 $mkk2 [expr {$bar + 0.84}] w 0.42 l 0.15 nf 1 botc 0  ;# disables the keeper until ready
-device sky130_fd_pr__nfet_01v8 XMKN $mkn [expr {$bar + 0.88}] w 0.5 l 0.15 nf 1 botc 0     ;# inverter to KB
-
-# Place the PMOS presets and pull-ups
-device sky130_fd_pr__pfet_01v8 XMKP $mkp [expr {$bar + 1.155}] w 1 l 0.15 nf 1 botc 0      ;# inverter to KB
-device sky130_fd_pr__pfet_01v8 XMKR $mkr [expr {$bar + 0.865}] w 0.42 l 0.15 nf 1 botc 0   ;# presets K high until ready, minimum size
-device sky130_fd_pr__pfet_01v8 XMRBP $mrbp [expr {$bar + 1.155}] w 1 l 0.15 nf 1 botc 0    ;# inverter to RB
-device sky130_fd_pr__pfet_01v8 XMQU $mqu [expr {$bar + 0.865}] w 0.42 l 0.15 nf 1 botc 0   ;# presets Q high until ready, minimum size
-device sky130_fd_pr__pfet_01v8 XSPG $spg [expr {$bar + 1.155}] w 1 l 0.15 nf 1 botc 0      ;# PG to VDD until ready, minimum size
+# Place every device and bring its gate out
+array set gate {}
+array set length {}
+foreach {name type x w l} $devices {
+    switch $type {
+        nfet {set kit sky130_fd_pr__nfet_01v8; set lift 0.63; set pad 0.75}
+        lvt {set kit sky130_fd_pr__nfet_01v8_lvt; set lift 0.63; set pad 0.75}
+        pfet {set kit sky130_fd_pr__pfet_01v8; set lift 0.655; set pad 0.795}
+    }
+    device $kit $name $x [expr {$bar + $lift + $w / 2.0}] w $w l $l nf 1 botc 0
+    set gate($name) [gate_stub $x [expr {$bar + $pad + $w}] [expr {$x - [via_offset $l]}]]
+    set length($name) $l
+}
 puts "$cell: devices placed"
+
+# Terminal columns: gate via, left strip and right strip
+proc g {name} {
+    global devices
+    set x [lindex $devices [expr {[lsearch -exact $devices $name] + 2}]]
+    return [expr {$x - [via_offset [lindex $devices [expr {[lsearch -exact $devices $name] + 4}]]]}]
+}
+proc s {name} {
+    global devices
+    set i [lsearch -exact $devices $name]
+    return [expr {[lindex $devices [expr {$i + 2}]] - [strip_offset [lindex $devices [expr {$i + 4}]]]}]
+}
+proc d {name} {
+    global devices
+    set i [lsearch -exact $devices $name]
+    return [expr {[lindex $devices [expr {$i + 2}]] + [strip_offset [lindex $devices [expr {$i + 4}]]]}]
+}
+proc c {name} {
+    global devices strip
+    set i [lsearch -exact $devices $name]
+    return [expr {$strip + [lindex $devices [expr {$i + 3}]] / 2.0}]
+}
 
 # Join the PMOS wells at each end
 rect nwell [expr {$sinv - 1.055}] [expr {$bar - 0.265}] [expr {$spgo + 1.055}] [expr {$bar + 2.575}]
-rect nwell [expr {$mkp - 1.055}] [expr {$bar - 0.265}] [expr {$spg + 1.055}] [expr {$bar + 2.575}]
+rect nwell [expr {$mkp - [ring_half 0.5] - 0.26}] [expr {$bar - 0.265}] [expr {$spg + 1.055}] [expr {$bar + 2.575}]
 
 # Chain the NMOS guard rings in li
-# MPD, MF1R, MSD, MSDS2, MSDS and MKK have no strip on VSS and take their body through the chain.
-foreach {x1 x2} [list \
-        [expr {$sgn + 0.795}] [expr {$mgd - 0.97}] [expr {$mgd + 0.97}] [expr {$sloop - 0.795}] \
-        [expr {$sloop + 0.795}] [expr {$mrbn - 0.795}] [expr {$mrbn + 0.795}] [expr {$mpds - 0.795}] \
-        [expr {$mpds + 0.795}] [expr {$mpd - 0.795}] [expr {$mpd + 0.795}] [expr {$mf1r - 1.22}] \
-        [expr {$mf1r + 1.22}] [expr {$msd - 0.97}] [expr {$msd + 0.97}] [expr {$msds2 - 0.795}] \
-        [expr {$msds2 + 0.795}] [expr {$msds - 0.795}] [expr {$msds + 0.795}] [expr {$mkk - 0.795}] \
-        [expr {$mkk + 0.795}] [expr {$mkk2 - 0.795}] [expr {$mkk2 + 0.795}] [expr {$mkn - 0.795}]] {
+set nmos {XSGN XMGD XSLOOP XMRBN XMKN XMKBN XMQN XMQ2N XMSD XMSDS2 XMSDS XMKK XMKK2 XMPDS XMPD XMF1R XMQS XMQK XMQK2}
+foreach left [lrange $nmos 0 end-1] right [lrange $nmos 1 end] {
+    set i [lsearch -exact $devices $left]
+    set j [lsearch -exact $devices $right]
+    set x1 [expr {[lindex $devices [expr {$i + 2}]] + [ring_half $length($left)]}]
+    set x2 [expr {[lindex $devices [expr {$j + 2}]] - [ring_half $length($right)]}]
     rect locali $x1 [expr {$bar + 0.55}] $x2 [expr {$bar + 0.75}]
 }
 
@@ -120,157 +159,103 @@ rect metal1 0.3 0.3 [expr {$width - 0.3}] 1.0
 rect metal2 1.6 1.5 [expr {$spg + 0.3}] 2.0
 
 # Tie the NMOS sources and rings to VSS
-foreach x [list [expr {$sgn - 0.22}] [expr {$mgd - 0.395}] [expr {$sloop - 0.22}] [expr {$mrbn - 0.22}] \
-        [expr {$mpds - 0.22}] [expr {$mkk2 + 0.22}] [expr {$mkn - 0.22}]] {
+foreach x [list [s XSGN] [s XMGD] [s XSLOOP] [s XMRBN] [s XMKN] [s XMKBN] [s XMQN] [s XMQ2N] \
+        [d XMKK2] [s XMPDS] [d XMQK2]] {
     vwire metal1 $x 0.65 $strip_overlap 0.23
     mcon $x $bar
 }
 
 # Tie the PMOS sources and rings to VDD
-foreach x [list [expr {$sinv - 0.22}] [expr {$spgo - 0.22}] [expr {$mkp - 0.22}] [expr {$mkr - 0.22}] \
-        [expr {$mrbp - 0.22}] [expr {$mqu - 0.22}] [expr {$spg - 0.22}]] {
+foreach name {XSINV XSPGO XMKP XMKR XMRBP XMKBP XMQU XMQP XMQ2P XSPG} {
+    set x [s $name]
     vwire metal1 $x $vdd_rail $strip_overlap 0.23
     via1 $x $vdd_rail
     mcon $x $bar
 }
 
 # Join the series strips below the row
-strip_link [expr {$mpds + 0.22}] [expr {$mpd - 0.22}]
-strip_link [expr {$msd + 0.395}] [expr {$msds2 - 0.22}]
-strip_link [expr {$msds2 + 0.22}] [expr {$msds - 0.22}]
-strip_link [expr {$mkk + 0.22}] [expr {$mkk2 - 0.22}]
-
-# Drop the other left strips to vias below the row
-foreach x [list [expr {$mf1r - 0.645}] [expr {$msd - 0.395}] [expr {$mkk - 0.22}]] {
-    vwire metal1 $x $below $strip_overlap 0.23
-}
-
-# Bring out the gates
-# The pad sits 0.75 um (nfet) or 0.795 um (pfet) plus the width above the bottom bar.
-set n1 [expr {$bar + 1.75}]
-set n042 [expr {$bar + 1.17}]
-set n05 [expr {$bar + 1.25}]
-set p1 [expr {$bar + 1.795}]
-set p042 [expr {$bar + 1.215}]
-set g_sinv [gate_stub $sinv $p1 [expr {$sinv - 0.72}]]
-set g_spgo [gate_stub $spgo $p1 [expr {$spgo - 0.72}]]
-set g_sgn [gate_stub $sgn $n1 [expr {$sgn - 0.72}]]
-set g_mgd [gate_stub $mgd [expr {$bar + 4.75}] [expr {$mgd - 0.895}]]
-set g_sloop [gate_stub $sloop $n1 [expr {$sloop - 0.72}]]
-set g_mrbn [gate_stub $mrbn $n05 [expr {$mrbn - 0.72}]]
-set g_mpds [gate_stub $mpds $n1 [expr {$mpds - 0.72}]]
-set g_mpd [gate_stub $mpd $n1 [expr {$mpd - 0.72}]]
-set g_mf1r [gate_stub $mf1r $n1 [expr {$mf1r - 1.145}]]
-set g_msd [gate_stub $msd $n042 [expr {$msd - 0.895}]]
-set g_msds2 [gate_stub $msds2 $n042 [expr {$msds2 - 0.72}]]
-set g_msds [gate_stub $msds $n042 [expr {$msds - 0.72}]]
-set g_mkk [gate_stub $mkk $n042 [expr {$mkk - 0.72}]]
-set g_mkk2 [gate_stub $mkk2 $n042 [expr {$mkk2 - 0.72}]]
-set g_mkn [gate_stub $mkn $n05 [expr {$mkn - 0.72}]]
-set g_mkp [gate_stub $mkp $p1 [expr {$mkp - 0.72}]]
-set g_mkr [gate_stub $mkr $p042 [expr {$mkr - 0.72}]]
-set g_mrbp [gate_stub $mrbp $p1 [expr {$mrbp - 0.72}]]
-set g_mqu [gate_stub $mqu $p042 [expr {$mqu - 0.72}]]
-set g_spg [gate_stub $spg $p1 [expr {$spg - 0.72}]]
-
-# Strip centres for the drain vias
-set c1 [expr {$strip + 0.5}]
-set c042 [expr {$strip + 0.21}]
-set c05 [expr {$strip + 0.25}]
-set c4 [expr {$strip + 2.0}]
+# The detector runs DRV, SD, SD2, K and KK to VSS, the pull-down VSS, PDS, PG, QS, Q and QK to VSS.
+strip_link [d XMSD] [s XMSDS2]
+strip_link [d XMSDS2] [s XMSDS]
+strip_link [d XMSDS] [s XMKK]
+strip_link [d XMKK] [s XMKK2]
+strip_link [d XMPDS] [s XMPD]
+strip_link [d XMPD] [s XMF1R]
+strip_link [d XMF1R] [s XMQS]
+strip_link [d XMQS] [s XMQK]
+strip_link [d XMQK] [s XMQK2]
 
 # Track heights
-set y_gn 6.2
-set y_pd 6.9
-set y_rb 7.6
-set y_rdy 8.3
-set y_pg 9.0
-set y_q 9.7
-set y_mir 10.4
-set y_k 11.1
-set y_kb 11.8
-set pin_y [expr {$top - 0.5}]
+set y_mir 9.0
+set y_pg 9.7
+set y_q 10.4
+set y_q2 11.1
+set y_qb 11.8
+set y_rel 12.5
+set y_relb 13.2
+set y_k 13.9
+set y_rb 14.6
+set y_rdy 15.3
+set y_gn 16.0
+set y_pd 16.7
 
-# Wire GN
-rise [expr {$sgn + 0.22}] $c1 $y_gn
-rise [expr {$mgd - 0.895}] $g_mgd $y_gn
-track $y_gn [expr {$sgn + 0.22}] [expr {$mgd - 0.895}]
-
-# Wire PD
-set pd_pin [expr {$mgd + 1.24}]
-rise [expr {$sloop - 0.72}] $g_sloop $y_pd
-via2 $pd_pin $y_pd
-track $y_pd $pd_pin [expr {$sloop - 0.72}]
-
-# Wire RB
-rise [expr {$sgn - 0.72}] $g_sgn $y_rb
-rise [expr {$mrbn + 0.22}] $c05 $y_rb
-rise [expr {$mrbp + 0.22}] $c1 $y_rb
-track $y_rb [expr {$sgn - 0.72}] [expr {$mrbp + 0.22}]
-
-# Wire RDY to every gate that waits for it
-foreach {x y} [list [expr {$sinv - 0.72}] $g_sinv [expr {$mrbn - 0.72}] $g_mrbn [expr {$mpds - 0.72}] $g_mpds \
-        [expr {$msds - 0.72}] $g_msds [expr {$mkk2 - 0.72}] $g_mkk2 [expr {$mkr - 0.72}] $g_mkr \
-        [expr {$mrbp - 0.72}] $g_mrbp [expr {$mqu - 0.72}] $g_mqu [expr {$spg - 0.72}] $g_spg] {
-    rise $x $y $y_rdy
+# Wire each net to its track, gates first
+# Each entry: net, track, terminals as {column height}
+set nets [list \
+    MIR $y_mir [list [g XMSD] $gate(XMSD) [g XMF1R] $gate(XMF1R)] \
+    PG $y_pg [list [d XMPD] [c XMPD] [d XSPG] [c XSPG]] \
+    Q $y_q [list [g XMQP] $gate(XMQP) [d XMQS] [c XMQS] [d XMQU] [c XMQU] [g XMQN] $gate(XMQN)] \
+    Q2 $y_q2 [list [g XMPD] $gate(XMPD) [g XMQS] $gate(XMQS) [d XMQ2N] [c XMQ2N] [d XMQ2P] [c XMQ2P]] \
+    QB $y_qb [list [g XMQ2N] $gate(XMQ2N) [g XMQK] $gate(XMQK) [g XMQ2P] $gate(XMQ2P) \
+        [d XMQN] [c XMQN] [d XMQP] [c XMQP]] \
+    REL $y_rel [list [g XSPGO] $gate(XSPGO) [g XMKBN] $gate(XMKBN) [d XMKN] [c XMKN] \
+        [g XMKK] $gate(XMKK) [g XMPDS] $gate(XMPDS) [g XMQK2] $gate(XMQK2) [d XMKP] [c XMKP] \
+        [g XMKBP] $gate(XMKBP) [g XMQU] $gate(XMQU) [g XSPG] $gate(XSPG)] \
+    RELB $y_relb [list [g XMSDS2] $gate(XMSDS2) [d XMKBN] [c XMKBN] [d XMKBP] [c XMKBP]] \
+    K $y_k [list [d XMGD] $y_k [g XMKN] $gate(XMKN) [d XMSDS] [c XMSDS] [g XMKP] $gate(XMKP) \
+        [d XMKR] [c XMKR]] \
+    RB $y_rb [list [g XSGN] $gate(XSGN) [d XMRBN] [c XMRBN] [d XMRBP] [c XMRBP]] \
+    RDY $y_rdy [list [g XSINV] $gate(XSINV) [g XMRBN] $gate(XMRBN) [g XMSDS] $gate(XMSDS) \
+        [g XMKK2] $gate(XMKK2) [g XMKR] $gate(XMKR) [g XMRBP] $gate(XMRBP)] \
+    GN $y_gn [list [d XSGN] [c XSGN] [g XMGD] $gate(XMGD)] \
+    PD $y_pd [list [g XSLOOP] $gate(XSLOOP)]]
+foreach {net y terminals} $nets {
+    set xs {}
+    foreach {x height} $terminals {
+        rise $x $height $y
+        lappend xs $x
+    }
+    set x_min [tcl::mathfunc::min {*}$xs]
+    set x_max [tcl::mathfunc::max {*}$xs]
+    if {$net eq "PD"} {set x_min [expr {$sloop - 2.2}]}
+    track $y $x_min $x_max
 }
-track $y_rdy [expr {$sinv - 0.72}] [expr {$spg - 0.72}]
-
-# Wire PG
-rise [expr {$mpd + 0.22}] $c1 $y_pg
-rise [expr {$mf1r - 0.645}] $below $y_pg
-rise [expr {$spg + 0.22}] $c1 $y_pg
-track $y_pg [expr {$mpd + 0.22}] [expr {$spg + 0.22}]
-
-# Wire Q
-rise [expr {$mpd - 0.72}] $g_mpd $y_q
-rise [expr {$mf1r + 0.645}] $c1 $y_q
-rise [expr {$mqu + 0.22}] $c042 $y_q
-track $y_q [expr {$mpd - 0.72}] [expr {$mqu + 0.22}]
-
-# Wire MIR
-rise [expr {$mf1r - 1.145}] $g_mf1r $y_mir
-rise [expr {$msd - 0.895}] $g_msd $y_mir
-track $y_mir [expr {$mf1r - 1.145}] [expr {$msd - 0.895}]
-
-# Wire K
-rise [expr {$mgd + 0.395}] $c4 $y_k
-rise [expr {$msds2 - 0.72}] $g_msds2 $y_k
-rise [expr {$msds + 0.22}] $c042 $y_k
-rise [expr {$mkk - 0.22}] $below $y_k
-rise [expr {$mkn - 0.72}] $g_mkn $y_k
-rise [expr {$mkp - 0.72}] $g_mkp $y_k
-rise [expr {$mkr + 0.22}] $c042 $y_k
-track $y_k [expr {$mgd + 0.395}] [expr {$mkr + 0.22}]
-
-# Wire KB
-rise [expr {$spgo - 0.72}] $g_spgo $y_kb
-rise [expr {$mkk - 0.72}] $g_mkk $y_kb
-rise [expr {$mkn + 0.22}] $c05 $y_kb
-rise [expr {$mkp + 0.22}] $c1 $y_kb
-track $y_kb [expr {$spgo - 0.72}] [expr {$mkp + 0.22}]
 
 # Lift the single drains of INV, PGO and LOOP and the DRV source
-via1 [expr {$sinv + 0.22}] $c1
-via1 [expr {$spgo + 0.22}] $c1
-via1 [expr {$sloop + 0.22}] $c1
-via1 [expr {$msd - 0.395}] $below
+via1 [d XSINV] [c XSINV]
+via1 [d XSPGO] [c XSPGO]
+via1 [d XSLOOP] [c XSLOOP]
+via1 [s XMSD] [c XMSD]
 
 # Tie VSS to its rail
 via1 1.0 0.65
 
 # Make the pins in port order
+# PD is brought up left of SLOOP, clear of the GN and K columns.
+set pd_pin [expr {$sloop - 2.2}]
+via2 $pd_pin $y_pd
 pin VDD 2.5 0.6 $top $vdd_rail
 pin VSS 1.0 0.6 $top 0.65
-pin PG [expr {$mpd + 0.22}] 0.6 $top $c1
-pin PGO [expr {$spgo + 0.22}] 0.6 $top $c1
-pin INV [expr {$sinv + 0.22}] 0.6 $top $c1
-pin GN [expr {$sgn + 0.22}] 0.6 $top $c1
-pin LOOP [expr {$sloop + 0.22}] 0.6 $top $c1
+pin PG [d XMPD] 0.6 $top $y_pg
+pin PGO [d XSPGO] 0.6 $top [c XSPGO]
+pin INV [d XSINV] 0.6 $top [c XSINV]
+pin GN [d XSGN] 0.6 $top $y_gn
+pin LOOP [d XSLOOP] 0.6 $top [c XSLOOP]
 pin PD $pd_pin 0.6 $top $y_pd
-pin RDY [expr {$mpds - 0.72}] 0.6 $top $g_mpds
-pin DRV [expr {$msd - 0.395}] 0.6 $top $below
-pin MIR [expr {$mf1r - 1.145}] 0.6 $top $g_mf1r
+pin RDY [g XMRBN] 0.6 $top $y_rdy
+pin DRV [s XMSD] 0.6 $top [c XMSD]
+pin MIR [g XMF1R] 0.6 $top $y_mir
+pin REL [d XMKN] 0.6 $top $y_rel
 
 # Fix the outline, check and write the cell
 finish_cell $cell $width $top

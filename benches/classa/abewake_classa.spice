@@ -35,12 +35,13 @@ XMS10 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad='int((nf+1)/2) * W/
 * top level, wired as netlist/abewake.spice without the estimated wire loads
 * The clamp is kept whole. Its INV switch is tied to VDD and its GN and LOOP switches
 * to VSS, the levels they force in power-down, because the class-A stage has none of
-* those nodes; the three switches then carry no current. The input's tail switch is
-* driven from PDB, so the first stage starts with the bias.
+* those nodes; the three switches then carry no current. With GN held low the release
+* waits for the source-demand detector alone, and the input's tail switch takes REL
+* from the clamp as in the class-AB cell.
 .subckt abewake VDD VSS INP INN OUT IBIAS PD
-xbias VDD VSS IBIAS PD PDB NB PB VC abewake_bias
-xinput VDD VSS INP INN DRV MIR PG NB PDB abewake_input
+xbias VDD VSS IBIAS PD PDB NB PB VC RDY abewake_bias
+xinput VDD VSS INP INN DRV MIR PG NB REL abewake_input
 xoutput VDD VSS DRV OUT PGO NB abewake_classa_output
 xmiller DRV COMP OUT VSS abewake_miller
-xclamp VDD VSS PG PGO VDD VSS VSS PD PDB abewake_clamp
+xclamp VDD VSS PG PGO VDD VSS VSS PD RDY DRV MIR REL abewake_clamp
 .ends

@@ -42,28 +42,28 @@ C {sky130_fd_pr/pfet3_01v8.sym} 700 -880 0 0 {name=MKR L=0.15 W=0.42 nf=1 body=V
 T {presets K until
 ready; minimum size} 680 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 700 -760 0 0 {name=MGD L=0.5 W=16 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {GN detector, M2's type and
-length; wide, so it trips while
-M2 still carries little} 540 -420 0 0 0.2 0.2 {}
+T {MGD: GN detector, M2's type
+and length; wide, so it trips
+while M2 still carries little} 560 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 860 -700 0 0 {name=MSDS L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {keeps the source-demand
-detector off until ready} 820 -820 0 0 0.2 0.2 {}
+T {MSDS: keeps the source-demand
+detector off until ready} 800 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 860 -580 0 0 {name=MSDS2 L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {disconnects the detector
-once released, so it
-never loads DRV} 560 -460 0 0 0.2 0.2 {}
+T {MSDS2: disconnects the detector
+once released, so it never
+loads DRV} 800 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 860 -460 0 0 {name=MSD L=0.5 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {source-demand detector: with
-DRV a threshold below MIR the
-first stage asks for source
+T {MSD: source-demand detector;
+with DRV a threshold below MIR
+the first stage asks for source
 current and GN stays low, so the
-release goes ahead without GN} 800 -340 0 0 0.2 0.2 {}
+release goes ahead without GN} 800 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1040 -700 0 0 {name=MKK L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {keeper, holds the release
-until the next power-down} 1020 -510 0 0 0.2 0.2 {}
+T {MKK: keeper, holds the release
+until the next power-down} 1080 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1040 -580 0 0 {name=MKK2 L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {disables the keeper until
-ready, so the preset wins} 1020 -450 0 0 0.2 0.2 {}
+T {MKK2: disables the keeper
+until ready, so the preset wins} 1080 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1240 -880 0 0 {name=MKP L=0.5 W=4 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {MKP, MKN: inverter to REL; the
 strong pfet puts its threshold
@@ -81,31 +81,32 @@ C {sky130_fd_pr/pfet3_01v8.sym} 1740 -880 0 0 {name=SPG L=0.15 W=1 nf=1 body=VDD
 T {PG to VDD until released,
 load off; minimum size} 1740 -1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1740 -700 0 0 {name=MPD L=0.15 W=1 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {pulls PG down from VDD in
-a few ns, where the F1 sinks
-alone need about 80 ns} 1540 -400 0 0 0.2 0.2 {}
+T {MPD: pulls PG down from VDD
+in a few ns, where the F1
+sinks alone need about 80 ns} 1640 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1740 -580 0 0 {name=MPDS L=0.5 W=1 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {enables the pull-down once
-released; 0.5 um long, it stands
-off the supply in power-down} 1540 -340 0 0 0.2 0.2 {}
+T {MPDS: enables the pull-down
+once released; 0.5 um long, it
+stands off the supply in
+power-down} 1640 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1900 -820 0 0 {name=MQS L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {disconnects MF1R once the
-pull-down has ended, so it
-never loads PG} 1860 -1040 0 0 0.2 0.2 {}
+T {MQS: disconnects MF1R once
+the pull-down has ended, so
+it never loads PG} 1880 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1900 -700 0 0 {name=MF1R L=1 W=4 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {F1's type; conducts once PG
-is a threshold below MIR,
-where F1 takes PG over,
-and ends the pull-down} 1860 -400 0 0 0.2 0.2 {}
+T {MF1R: F1's type; conducts once
+PG is a threshold below MIR,
+where F1 takes PG over, and
+ends the pull-down} 1880 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 2060 -880 0 0 {name=MQU L=0.15 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {presets Q until released;
 minimum size} 2040 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2060 -720 0 0 {name=MQK L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {keeper of the ended
-pull-down} 2100 -700 0 0 0.2 0.2 {}
+T {MQK: keeper of the
+ended pull-down} 2160 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2060 -600 0 0 {name=MQK2 L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {enables that keeper
-once released} 2100 -580 0 0 0.2 0.2 {}
+T {MQK2: enables that
+keeper once released} 2160 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 2240 -880 0 0 {name=MQP L=0.5 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {MQP, MQN: inverter to QB} 2240 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2240 -760 0 0 {name=MQN L=0.5 W=0.5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -170,3 +170,13 @@ record were built.
        to the device cell across that edge.
      - Every drop overlaps its strip by 0.2 um, and the cell matches its
        schematic.
+   * - The class-A comparison circuit still instantiated the bias without RDY
+       and the clamp with its first port list, and on the input branch its
+       tail switch was driven from PDB, which released the first stage ahead
+       of the output stage.
+     - benches/classa/abewake_classa.spice is written by hand and was left
+       behind when the bias gained RDY and the clamp gained REL.
+     - The bias takes RDY, the clamp its final ports, and the input takes REL
+       from the clamp. GN stays tied low, so the release waits for the
+       source-demand detector, and the class-A wake-up at tt settles in
+       0.418 us on the schematic.

@@ -253,3 +253,21 @@ record were built.
      - The ramp is a staircase of 32 stairs of exact charge, the record steps
        the model every 0.5 ns, and record.py checks that the bench printed its
        figures and wrote its parameter file.
+   * - The first LVS of the redrawn clamp, on a Magic extraction of the cell
+       alone, left the strips of the series devices (PDS, SD, SD2, KK) and
+       the sources on the rails unconnected.
+     - The met1 drops below the row only abutted the lower end of each kit
+       device's strip, and the extraction did not join the clamp's own paint
+       to the device cell across that edge.
+     - Every drop overlaps its strip by 0.2 um, and the cell matches its
+       schematic.
+   * - The class-A comparison circuit still instantiated the bias without RDY
+       and the clamp with its first port list, and on the input branch its
+       tail switch was driven from PDB, which released the first stage ahead
+       of the output stage.
+     - benches/classa/abewake_classa.spice is written by hand and was left
+       behind when the bias gained RDY and the clamp gained REL.
+     - The bias takes RDY, the clamp its final ports, and the input takes REL
+       from the clamp. GN stays tied low, so the release waits for the
+       source-demand detector, and the class-A wake-up at tt settles in
+       0.418 us on the schematic.

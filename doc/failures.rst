@@ -196,6 +196,24 @@ the blocks were drawn. The figures below come from those runs.
      - The ready detector is half the precharge detector (1.25 um), so ready
        lies about 25 mV above the precharge's end, and the tail switch keeps
        the first stage off. OUT stays within 1.6 mV.
+   * - The follower's margin at ff_cold fell from 64.2 to 61.6 deg on the
+       schematic once the clamp was in.
+     - The GN detector MGD (16/0.5) put about 80 fF of gate capacitance on
+       GN, which carries a pole of the sinking path.
+     - MGD's gate is fed through the pass device MGS, which opens once the
+       output stage is released, and MGDP then holds it at VSS. The margin is
+       64.1 deg again, and 62.6 deg on the extraction.
+   * - gain_error read 8.7 % at ff_hot on the extraction.
+     - The DC sweep found operating points in which the clamp never
+       released: once RDY had turned MKR off, K had no driver, and with the
+       first stage off neither detector saw anything. At other points Q sat
+       near PG with the pull-down half on, because PG at ff_hot lay close to
+       the threshold of Q's inverter.
+     - The weak NB-mirrored sinks MKW and MQW (0.42/8, about 60 nA) pull K
+       and Q down, so each has one state once the bias is up, and MQN
+       (0.42/1) puts the inverter's threshold above PG. The transient release
+       still comes from the detectors, within about 0.1 us, well before these
+       sinks would act. gain_error reads 1.06 % at ff_hot on the schematic.
 
 Model failures
 --------------

@@ -19,29 +19,32 @@ module abewake #(
     real drv_balance_v, drv_follow_pct, offset_mv, out_min_v, out_max_v;
     real idd_active_ua, idd_pd_na, out_leak_na, hold_leak_mv_per_ms;
     real pd_out_step_mv, pd_hold_step_mv, load_pf;
+    real rel_held_ns, rel_demand_ns, sink_arm_ns, m3_quiescent_ua;
 
-    localparam int KEYS = 19;
+    localparam int KEYS = 23;
     string key_names [KEYS] = '{"restart_ns", "itail_ua", "gm1_us", "cc_pf", "gm_out_us",
                                 "source_peak_ua", "sink_peak_ua", "drv_balance_v",
                                 "drv_follow_pct", "offset_mv", "out_min_v", "out_max_v",
                                 "idd_active_ua", "idd_pd_na", "out_leak_na",
                                 "hold_leak_mv_per_ms", "pd_out_step_mv", "pd_hold_step_mv",
-                                "load_pf"};
+                                "load_pf", "rel_held_ns", "rel_demand_ns", "sink_arm_ns",
+                                "m3_quiescent_ua"};
     real key_values [KEYS];
     bit key_found [KEYS];
 
     // the same in SI units
     real step_s, itail, gm1, cc, gm, source_peak, sink_peak, follow, offset;
-    real idd_active, idd_pd, out_droop, hold_droop, load;
+    real idd_active, idd_pd, out_droop, hold_droop, load, m3_quiescent;
 
     // state: u is the level that Cc holds for OUT, y the output
     real u, y;
-    real u_sleep, y_sleep, t_sleep, t_release;
-    bit asleep, settled;
+    real u_sleep, y_sleep, t_sleep, t_release, t_arm, release_wait;
+    bit asleep, settled, sink_cold, arming;
 
-    // exact step of each region: 3 first-stage regions by 3 output-stage regions
-    real phi [0:35];
-    real psi [0:35];
+    // exact step of each region: 3 first-stage regions by 3 output-stage regions, with
+    // both output halves and with M3 alone
+    real phi [0:71];
+    real psi [0:71];
     real step_u, step_y, step_level, step_current;
     int region;
 
@@ -141,6 +144,10 @@ module abewake #(
         pd_out_step_mv      = key_values[16];
         pd_hold_step_mv     = key_values[17];
         load_pf             = key_values[18];
+        rel_held_ns         = key_values[19];
+        rel_demand_ns       = key_values[20];
+        sink_arm_ns         = key_values[21];
+        m3_quiescent_ua     = key_values[22];
 
         // reject values the equations cannot use
         if (restart_ns < 0.0)      $fatal(1, "abewake: %s: restart_ns must not be negative", file);
@@ -158,6 +165,11 @@ module abewake #(
         if (idd_active_ua < 0.0)   $fatal(1, "abewake: %s: idd_active_ua must not be negative", file);
         if (idd_pd_na < 0.0)       $fatal(1, "abewake: %s: idd_pd_na must not be negative", file);
         if (load_pf <= 0.0)        $fatal(1, "abewake: %s: load_pf must be positive", file);
+        if (rel_held_ns < 0.0)     $fatal(1, "abewake: %s: rel_held_ns must not be negative", file);
+        if (rel_demand_ns < 0.0)   $fatal(1, "abewake: %s: rel_demand_ns must not be negative", file);
+        if (sink_arm_ns < 0.0)     $fatal(1, "abewake: %s: sink_arm_ns must not be negative", file);
+        if (m3_quiescent_ua < 0.0)
+            $fatal(1, "abewake: %s: m3_quiescent_ua must not be negative", file);
     endtask
 
     // exp(M h) of the 4 x 4 matrix m into e, by Taylor series with scaling and squaring
@@ -220,9 +232,10 @@ module abewake #(
     task automatic build_steps();
         int r;
 
+        for (int half = 0; half < 2; half++)
         for (int first = 0; first < 3; first++)
             for (int second = 0; second < 3; second++) begin
-                r = 3 * first + second;
+                r = 9 * half + 3 * first + second;
                 for (int i = 0; i < 16; i++)
                     m[i] = 0.0;
 
@@ -235,11 +248,19 @@ module abewake #(
                     m[3] = ((first == 1) ? itail : -itail) / cc;
 
                 // C_load dOUT/dt: the output stage's current, or its peak either way
-                if (second == 0) begin
+                // With the sinking half cold, M3 alone gives its quiescent current plus half
+                // the stage's gm, up to its peak, and nothing once it is off.
+                if (half == 0 && second == 0) begin
                     m[4] = gm / load;
                     m[5] = -gm / load;
-                end else
+                end else if (half == 0)
                     m[7] = ((second == 1) ? source_peak : -sink_peak) / load;
+                else if (second == 0) begin
+                    m[4] = gm / 2.0 / load;
+                    m[5] = -gm / 2.0 / load;
+                    m[7] = m3_quiescent / load;
+                end else if (second == 1)
+                    m[7] = source_peak / load;
 
                 // DRV follows a share k of each move of OUT and leaves the rest on Cc,
                 // and its own capacitance takes 1 - k of the pair current
@@ -273,8 +294,13 @@ module abewake #(
         // pick the region from the state at the start of the step
         step_current = gm1 * (VIN + offset - y);
         region = (step_current > itail) ? 3 : (step_current < -itail) ? 6 : 0;
-        step_current = gm * (u - y);
-        region += (step_current > source_peak) ? 1 : (step_current < -sink_peak) ? 2 : 0;
+        if (sink_cold) begin
+            step_current = m3_quiescent + gm / 2.0 * (u - y);
+            region += 9 + ((step_current > source_peak) ? 1 : (step_current < 0.0) ? 2 : 0);
+        end else begin
+            step_current = gm * (u - y);
+            region += (step_current > source_peak) ? 1 : (step_current < -sink_peak) ? 2 : 0;
+        end
 
         u = phi[4 * region] * step_u + phi[4 * region + 1] * step_y
           + psi[4 * region] * VIN + psi[4 * region + 1];
@@ -290,9 +316,18 @@ module abewake #(
             u = step_level;
             y = step_level;
             settled = 1'b1;
-        end else if (u == step_u && y == step_y)
+            sink_cold = 1'b0;
+        end else if (u == step_u && y == step_y && !sink_cold)
             settled = 1'b1;
         OUT = y;
+
+        // the sinking half returns sink_arm_ns after DRV has risen to balance
+        if (sink_cold && !arming && u <= y) begin
+            arming = 1'b1;
+            t_arm = $realtime;
+        end
+        if (sink_cold && arming && $realtime - t_arm >= sink_arm_ns - STEP_NS / 2.0)
+            sink_cold = 1'b0;
 
         // supply: quiescent current plus what M3 delivers to the load
         step_current = load * (y - step_y) / step_s;
@@ -348,6 +383,7 @@ module abewake #(
         idd_active  = idd_active_ua * 1e-6;
         idd_pd      = idd_pd_na * 1e-9;
         load        = load_pf * 1e-12;
+        m3_quiescent = m3_quiescent_ua * 1e-6;
         out_droop   = out_leak_na * 1e-9 / load;
         hold_droop  = hold_leak_mv_per_ms;
         build_steps();
@@ -357,6 +393,8 @@ module abewake #(
         u = 0.0;
         y = 0.0;
         asleep = 1'b0;
+        sink_cold = 1'b0;
+        arming = 1'b0;
 
         // active at time zero: settled at VIN, as an operating point starts
         wait (PD !== 1'bx);
@@ -398,6 +436,24 @@ module abewake #(
                     continue;
                 end
                 IDD = idd_active;
+
+                // ordered release after ready: at once when the held state asks for more
+                // source current than the output stage's linear range, with the sinking half
+                // still cold, or else once GN is active
+                sink_cold = (gm * (u - y) > source_peak);
+                arming = 1'b0;
+                release_wait = sink_cold ? rel_demand_ns : rel_held_ns;
+                if (release_wait > 0.0)
+                    fork
+                        wait (PD !== 1'b0);
+                        #(release_wait);
+                    join_any
+                disable fork;
+                if (PD !== 1'b0) begin
+                    sink_cold = 1'b0;
+                    start_sleep();
+                    continue;
+                end
             end
 
             // active: step the loop, and wait on VIN and PD once settled

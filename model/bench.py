@@ -27,7 +27,9 @@ DECKS = {
     "bias": ("benches/blocks/bias.sp", ["nb_restart_ns", "ready_ns"], False),
     "input": ("benches/blocks/input.sp", ["tail_ua", "gm1_eff_us"], False),
     "output": ("benches/blocks/output.sp",
-               ["gm_out_us", "source_peak_ua", "sink_peak_ua", "drv_balance_v"], False),
+               ["gm_out_us", "source_peak_ua", "sink_peak_ua", "drv_balance_v", "m3_ua"], False),
+    "release": ("benches/blocks/release.sp", ["rel_held_ns", "rel_demand_ns", "sink_arm_ns"],
+                False),
     "devices": ("benches/devices.sp", ["cc_pf"], False),
     "dc": ("model/dc.sp", ["offset_mv", "idd_active_ua", "idd_pd_na", "out_min_v", "out_max_v"],
            True),
@@ -307,6 +309,10 @@ def main():
         "pd_out_step_mv": sleep["pd_out_step_mv"],
         "pd_hold_step_mv": sleep["pd_hold_step_mv"],
         "load_pf": load * 1e12,
+        "rel_held_ns": figures["release"]["rel_held_ns"],
+        "rel_demand_ns": figures["release"]["rel_demand_ns"],
+        "sink_arm_ns": figures["release"]["sink_arm_ns"],
+        "m3_quiescent_ua": output["m3_ua"],
     }
     params_path = folder / "abewake.params"
     write_params(params_path, corner, params)

@@ -80,10 +80,14 @@ def approach_v(t_ns, y0, u0, params, follow):
 
     OUT ramps at the peak current into the load until gm (u - OUT) falls to that peak,
     then closes exponentially with C_load / (k gm). DRV follows a share k of OUT, so u
-    moves by the rest of each move of OUT."""
+    moves by the rest of each move of OUT. A rise that starts beyond the linear range is
+    released with the sinking half cold, so M3 alone closes it with half the gm (the cases
+    give M3 no quiescent current)."""
     rising = u0 > y0
     peak = (params["source_peak_ua"] if rising else params["sink_peak_ua"]) * 1e-6
     gm = params["gm_out_us"] * 1e-6
+    if rising and gm * (u0 - y0) > peak:
+        gm = gm / 2.0
     load = params["load_pf"] * 1e-12
     sign = 1.0 if rising else -1.0
     rate = peak / load
@@ -122,6 +126,49 @@ def approach_case(binary, name):
            f"worst {worst * 1e3:.4f} mV from the closed form over both edges (0.5 mV allowed), "
            f"OUT {'held' if still else 'moved'} in the restart, IDD half-way "
            f"{values['rise_restart_idd_ua']:.3f} uA (ramp {ramp:.3f})")
+
+
+def cold_sink_v(t_ns, y0, params):
+    """OUT t_ns after the release from y0 toward u = 1.0 with the sinking half cold.
+
+    M3 alone gives Iq + gm / 2 (u - OUT), at most its peak, so OUT ramps, then closes on
+    u + 2 Iq / gm with C_load / (gm / 2) and passes u. sink_arm_ns after that crossing the
+    sinking half returns, and OUT falls back to u with C_load / gm."""
+    gm = params["gm_out_us"] * 1e-6
+    quiescent = params["m3_quiescent_ua"] * 1e-6
+    peak = params["source_peak_ua"] * 1e-6
+    load = params["load_pf"] * 1e-12
+    target = 1.0 + 2.0 * quiescent / gm
+    limit = 1.0 - (peak - quiescent) / (gm / 2.0)
+    ramp_s = max(0.0, (limit - y0) / (peak / load))
+    tau_half = load / (gm / 2.0)
+    start = max(y0, limit)
+
+    def cold(t):
+        if t < ramp_s:
+            return y0 + peak / load * t
+        return target - (target - start) * math.exp(-(t - ramp_s) / tau_half)
+
+    crossing = ramp_s + tau_half * math.log((target - start) / (target - 1.0))
+    armed = crossing + params["sink_arm_ns"] * 1e-9
+    t = t_ns * 1e-9
+    if t < armed:
+        return cold(t)
+    return 1.0 + (cold(armed) - 1.0) * math.exp(-(t - armed) * gm / load)
+
+
+def cold_sink_case(binary):
+    params = read_params("cold_sink")
+    needed = [f"rise_{k}_v" for k in range(len(AFTER_NS))]
+    values = run_check(binary, "cold_sink", "approach", needed)
+    if values is None:
+        return
+    worst = max(abs(values[f"rise_{k}_v"] - cold_sink_v(after, 0.2, params))
+                for k, after in enumerate(AFTER_NS))
+    peak = max(values[f"rise_{k}_v"] for k in range(len(AFTER_NS)))
+    report("cold_sink", worst < 0.5e-3 and peak > 1.0,
+           f"worst {worst * 1e3:.4f} mV from the closed form of the cold rise and the sink's "
+           f"return (0.5 mV allowed), highest sample {peak:.4f} V")
 
 
 def windup_case(binary, name):
@@ -251,17 +298,19 @@ def wake_cases(binary):
     tau_ns = load / gm * 1e9
     restart = params["restart_ns"]
 
-    # emptied: ramp from 0 V at the source peak, then the exponential to 1 mV
-    limit = params["source_peak_ua"] * 1e-6 / gm
+    # emptied: released after the source-demand wait with the sinking half cold, a ramp
+    # from 0 V at the source peak, then the exponential to 1 mV with M3's half of gm
+    limit = params["source_peak_ua"] * 1e-6 / (gm / 2.0)
     ramp_ns = (1.0 - limit) / (params["source_peak_ua"] * 1e-6 / load) * 1e9
-    emptied_ns = restart + ramp_ns + tau_ns * math.log(limit / 1e-3)
+    emptied_ns = (restart + params["rel_demand_ns"] + ramp_ns
+                  + 2.0 * tau_ns * math.log(limit / 1e-3))
     quiescent = ((params["idd_active_ua"] + params["idd_pd_na"] * 1e-3) / 2.0 * restart
                  + params["idd_active_ua"] * (emptied_ns - restart)) * 1e-15
     energy_pj = 1.8 * (quiescent + load * (1.0 - 1e-3)) * 1e12
     wake_case(binary, "wake", "emptied", emptied_ns, energy_pj)
 
-    # held: the 5 mV step that PD left decays from the release on
-    held_ns = restart + tau_ns * math.log(params["pd_out_step_mv"] / 1.0)
+    # held: the 5 mV step that PD left decays from the release once GN is active
+    held_ns = restart + params["rel_held_ns"] + tau_ns * math.log(params["pd_out_step_mv"] / 1.0)
     wake_case(binary, "wake", "held", held_ns)
 
     # held within 1 mV: a wake-up of 0
@@ -351,6 +400,7 @@ def main():
     # output stage: both edges, each at its own peak current
     approach_case(check, "rise_fast")
     approach_case(check, "fall_fast")
+    cold_sink_case(check)
 
     # first stage: the tail into Cc, with OUT still and during a current-limited rise
     windup_case(check, "windup")

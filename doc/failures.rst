@@ -271,3 +271,14 @@ record were built.
        from the clamp. GN stays tied low, so the release waits for the
        source-demand detector, and the class-A wake-up at tt settles in
        0.418 us on the schematic.
+   * - After the ordered release was drawn, the model woke in 0.147 us against
+       the extraction's 0.187 us at tt (21.2 %), and overshot by 0.11 V
+       against 0.21 V.
+     - The model released both output halves at ready. On the extraction the
+       clamp releases on source demand with M6 off, so M3 drives OUT alone
+       past its level until INV and GN come back, and with the load held the
+       release waits for GN.
+     - The model waits rel_held_ns or rel_demand_ns after ready and keeps the
+       sinking half cold until sink_arm_ns after DRV is back at balance, all
+       from benches/blocks/release.sp. The wake-up error is at most 11.2 % over
+       the five corners.

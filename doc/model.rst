@@ -58,17 +58,34 @@ linear ranges the loop is wu / s / (1 + s / p2), with wu = gm1 / Cc and the
 output pole p2 = k gm / C_load.
 
 OUT stays within the swing of the DC deck, and u stays where DRV lies between
-VSS and VDD. In each of the nine regions (each stage linear, or limited in
-either direction) the equations are linear, so the model steps them every
+VSS and VDD. In each of the eighteen regions (each stage linear, or limited in
+either direction, with the sinking half active or cold) the equations are linear, so the model steps them every
 0.1 ns (parameter STEP_NS) with the region's exact transition, computed once by
 a matrix exponential. Once OUT and u lie within 1 nV of the target (parameter
 SETTLED_V), the model waits for VIN or PD to change instead of stepping.
 
 After PD falls, nothing moves for restart_ns while IDD ramps from the
-power-down current to the active current, as the bias lines come back. Both
-stages then act from the held state, which is not reset to OUT, because DRV and
-COMP float on Cc through power-down. IDD is the active current plus the load's
-charging current while OUT rises.
+power-down current to the active current, as the bias lines come back and the
+bias block's ready signal RDY rises. The clamp then releases the output stage in
+order, and the model follows that order from its held state:
+
+- With the load held, DRV lies near balance. GN becomes active rel_held_ns
+  after ready, and both stages start together with both output halves.
+- With the load emptied, the held level asks for more source current than the
+  output stage's linear range (gm (u - OUT) above I_source), which is where the
+  source-demand detector releases at once. The stages start rel_demand_ns
+  after ready, with the sinking half cold, because M6 is off and INV and GN
+  have not come up.
+
+While the sinking half is cold, M3 alone drives OUT::
+
+    C_load dOUT/dt = clamp(I_q + gm / 2 (u - OUT), 0, +I_source)
+
+where I_q is M3's quiescent current. OUT therefore rises past u until the
+sinking half returns, sink_arm_ns after u has fallen to OUT (DRV back at
+balance). From then on the stage is the push-pull one above. The state is not
+reset to OUT at release, because DRV and COMP float on Cc through power-down.
+IDD is the active current plus the load's charging current while OUT rises.
 
 When PD rises, the clamp's charge steps OUT by pd_out_step_mv and u by
 pd_hold_step_mv. Asleep, OUT droops at out_leak_na / load_pf and u falls at
@@ -99,11 +116,25 @@ The model bench writes the file at each corner from the figures below.
      - meaning
      - testbench and figure
    * - restart_ns
-     - release to the return of both stages
-     - benches/blocks/bias.sp, nb_restart_ns: release to NB within 1 % of its
-       active level. The clamp lets the output gates go at PD's edge, so the
-       bias sets the restart. A clamp that holds them longer sets it instead,
-       at the time it lets them go.
+     - release to ready
+     - benches/blocks/bias.sp, ready_ns: release to RDY at 0.9 V
+   * - rel_held_ns
+     - ready to the release with the load held
+     - benches/blocks/release.sp, rel_held_ns: output and clamp blocks, DRV at
+       MIR, ready to REL at 0.9 V, which the GN detector sets
+   * - rel_demand_ns
+     - ready to the release with the load emptied
+     - benches/blocks/release.sp, rel_demand_ns: DRV 0.9 V below MIR, ready to
+       M3 at half its peak current, which covers the source-demand detector and
+       PGO's fall
+   * - sink_arm_ns
+     - return of the cold sinking half
+     - benches/blocks/release.sp, sink_arm_ns: DRV stepped from 0.9 V below to
+       150 mV above MIR after that release, step to GN at 90 % of its settled
+       level
+   * - m3_quiescent_ua
+     - M3's current at balance, the cold half's offset
+     - benches/blocks/output.sp, m3_ua
    * - itail_ua
      - tail current
      - benches/blocks/input.sp, tail_ua
@@ -155,7 +186,9 @@ The model bench writes the file at each corner from the figures below.
      - the Cload line of benches/wake.sp
 
 The block testbenches include the leaf schematics, so their parameters come
-from the schematic of each block even where the cell is drawn. dc.sp and
+from the schematic of each block even where the cell is drawn. The release
+testbench holds NB, PB and VC from its own bias, drives PD and RDY with 2 ns
+edges and loads the clamp's nets with their wiring from netlist/abewake.spice. dc.sp and
 sleep.sp simulate the cell, the extraction in a sign-off run.
 
 To run the model yourself, compile it with your testbench and name the file::
@@ -167,8 +200,8 @@ Model bench
 -----------
 
 The model bench (``[[bench]] model`` in signoff/abewake.toml, model/bench.py)
-runs at each corner. It writes its own copies of the bias, input and output
-block testbenches and of benches/devices.sp with the corner's header, and of
+runs at each corner. It writes its own copies of the bias, input, output and
+release block testbenches and of benches/devices.sp with the corner's header, and of
 model/dc.sp, model/sleep.sp, the loop, slew, wake and held wake testbenches with
 the cell's netlist as well. Its copies of the two wake testbenches also write
 OUT with wrdata, and the wake copy integrates the supply power (VDD plus the
@@ -199,7 +232,7 @@ in both load states and prints:
 - cc_mim_pf, cc_wiring_ff and every parameter.
 
 The bench exits non-zero on any ngspice error, missing figure or unparsed value.
-The tables give the figures of ``signoff sim signoff/abewake.toml model
+The tables give the figures of ``signoff sim -j 2 signoff/abewake.toml model
 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` on the extraction, one
 run, about 40 s a corner on two cores.
 
@@ -213,71 +246,71 @@ run, about 40 s a corner on two cores.
      - ff_cold
      - ff_hot
    * - model_wake_us
-     - 0.316
-     - 0.341
-     - 0.346
-     - 0.294
-     - 0.303
+     - 0.166
+     - 0.210
+     - 0.204
+     - 0.154
+     - 0.157
    * - transistor_wake_us
-     - 0.376
-     - 0.401
-     - 0.391
-     - 0.383
-     - 0.345
+     - 0.187
+     - 0.211
+     - 0.215
+     - 0.162
+     - 0.164
    * - wake_error_pct (at most 15)
-     - 16.0
-     - 14.9
-     - 11.6
-     - 23.4
-     - 12.4
+     - 11.2
+     - 0.5
+     - 5.2
+     - 5.3
+     - 4.0
    * - held_model_wake_us
-     - 0.252
-     - 0.267
-     - 0.270
-     - 0.240
-     - 0.241
+     - 0.140
+     - 0.190
+     - 0.164
+     - 0.118
+     - 0.102
    * - held_transistor_wake_us
-     - 0.394
-     - 0.418
-     - 0.411
-     - 0.402
-     - 0.379
+     - 0.199
+     - 0.246
+     - 0.234
+     - 0.171
+     - 0.163
    * - emptied_waveform_error_mv
-     - 100.1
-     - 100.5
-     - 17.0
-     - 77.1
-     - 82.0
+     - 13.0
+     - 178.6
+     - 15.5
+     - 6.5
+     - 9.2
    * - held_waveform_error_mv
-     - 139.0
-     - 119.1
-     - 17.5
-     - 16.5
-     - 28.0
+     - 42.8
+     - 9.5
+     - 25.8
+     - 62.2
+     - 56.5
    * - waveform_error_mv (at most 10)
-     - 139.0
-     - 119.1
-     - 17.5
-     - 77.1
-     - 82.0
+     - 42.8
+     - 178.6
+     - 25.8
+     - 62.2
+     - 56.5
    * - model_energy_pj
-     - 45.7
-     - 42.4
-     - 45.1
-     - 47.6
-     - 51.5
+     - 35.7
+     - 34.8
+     - 36.6
+     - 38.8
+     - 41.8
    * - transistor_energy_pj
-     - 48.0
-     - 41.1
-     - 42.2
-     - 57.2
-     - 50.9
+     - 38.0
+     - 31.6
+     - 34.5
+     - 41.8
+     - 43.9
    * - energy_error_pct
+     - -6.0
+     - 10.3
+     - 6.0
+     - -7.3
      - -4.7
-     - 3.1
-     - 6.8
-     - -16.7
-     - 1.2
 
 .. list-table:: The model's equations against the amplifier's loop and slew testbenches
    :header-rows: 1
@@ -289,47 +322,47 @@ run, about 40 s a corner on two cores.
      - ff_cold
      - ff_hot
    * - model_fu_mhz
-     - 8.27
+     - 8.26
      - 7.18
      - 6.55
-     - 10.24
-     - 9.27
+     - 10.22
+     - 9.26
    * - loop_ugbw_mhz (benches/loop.sp)
-     - 12.22
-     - 10.58
-     - 9.45
-     - 15.37
-     - 13.60
+     - 8.90
+     - 7.82
+     - 6.95
+     - 11.10
+     - 9.80
    * - model_pm_deg
-     - 68.4
-     - 69.6
+     - 68.3
+     - 69.5
      - 69.8
-     - 66.7
-     - 66.7
+     - 66.5
+     - 66.6
    * - loop_pm_deg (benches/loop.sp)
-     - 72.3
-     - 77.1
-     - 77.3
-     - 65.7
-     - 66.0
+     - 65.6
+     - 69.2
+     - 69.4
+     - 60.5
+     - 60.8
    * - model_rise_v_per_us, model_fall_v_per_us
      - 12.4
      - 10.9
      - 11.2
      - 14.0
-     - 14.4
+     - 14.3
    * - slew_rise_v_per_us (benches/slew.sp)
-     - 8.75
-     - 7.13
-     - 6.90
-     - 10.55
-     - 10.22
+     - 8.01
+     - 6.56
+     - 6.29
+     - 9.66
+     - 9.28
    * - slew_fall_v_per_us (benches/slew.sp)
-     - 7.65
-     - 6.38
-     - 5.99
-     - 9.57
-     - 9.02
+     - 8.40
+     - 7.04
+     - 6.66
+     - 10.42
+     - 9.92
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -341,17 +374,41 @@ run, about 40 s a corner on two cores.
      - ff_cold
      - ff_hot
    * - restart_ns
-     - 207.1
-     - 213.6
-     - 212.4
-     - 202.9
-     - 202.6
+     - 38.6
+     - 66.2
+     - 51.3
+     - 27.4
+     - 20.0
+   * - rel_held_ns
+     - 53.9
+     - 65.9
+     - 50.8
+     - 52.6
+     - 42.1
+   * - rel_demand_ns
+     - 12.0
+     - 12.0
+     - 12.2
+     - 11.9
+     - 11.7
+   * - sink_arm_ns
+     - 12.4
+     - 13.6
+     - 14.1
+     - 11.1
+     - 11.7
+   * - m3_quiescent_ua
+     - 35.7
+     - 32.4
+     - 34.7
+     - 37.7
+     - 40.2
    * - itail_ua
-     - 20.56
-     - 20.15
-     - 20.67
-     - 20.59
-     - 21.10
+     - 20.54
+     - 20.12
+     - 20.64
+     - 20.58
+     - 21.09
    * - gm1_us
      - 92.4
      - 89.0
@@ -389,123 +446,97 @@ run, about 40 s a corner on two cores.
      - 1.435
      - 1.526
    * - drv_follow_pct
-     - 91.1
-     - 88.5
+     - 90.5
+     - 88.3
      - 88.0
-     - 93.3
-     - 91.8
+     - 92.3
+     - 91.1
    * - offset_mv
      - 0.151
      - 0.175
-     - 0.159
+     - 0.158
      - 0.141
      - 0.140
    * - idd_active_ua
-     - 93.6
+     - 93.5
      - 87.3
-     - 92.6
-     - 96.3
-     - 101.3
+     - 92.5
+     - 96.2
+     - 101.4
    * - idd_pd_na
-     - 0.180
-     - 0.169
-     - 0.268
-     - 0.180
-     - 0.321
+     - 0.237
+     - 0.218
+     - 0.386
+     - 0.237
+     - 0.498
    * - out_leak_na
+     - 0.024
      - 0.021
-     - 0.018
-     - 0.081
-     - 0.019
-     - 0.151
+     - 0.074
+     - 0.023
+     - 0.145
    * - hold_leak_mv_per_ms
-     - -6.5
-     - -4.8
-     - -19.2
-     - -7.2
-     - -38.1
+     - -8.5
+     - -6.3
+     - -15.4
+     - -10.1
+     - -34.2
    * - pd_out_step_mv
-     - 11.6
-     - 12.0
-     - 13.2
-     - 10.9
-     - 11.5
+     - 9.1
+     - 10.0
+     - 10.8
+     - 8.0
+     - 8.6
    * - pd_hold_step_mv
-     - -0.15
-     - -2.10
-     - 0.05
-     - -0.38
-     - 2.56
-   * - out_min_v, out_max_v
-     - 0.000, 1.800
-     - 0.000, 1.620
-     - 0.000, 1.620
-     - 0.000, 1.980
-     - 0.000, 1.980
+     - -6.4
+     - -11.7
+     - -9.6
+     - -3.8
+     - -1.2
 
-The model's margin lies within 8 deg of the loop testbench's at every corner,
-but its fu is 31 to 33 % lower. The likely cause is the F1 diode loop's
-under-damped mode near 24 MHz (doc/stability.rst), which lifts the amplifier's
-gain toward the crossing, while gm1 is taken at 1 Hz. This has not been traced
-by a run. Itail / Cc lies above the slew testbench's rates, which are mean
-slopes from 20 to 80 % at a noise gain of 2 and so mostly linear settling.
+out_min_v and out_max_v are 0 V and VDD at every corner.
 
-Note that the held level drifts faster than the plan assumed. At ff_hot u
-rises by 38 mV per ms (hold_leak_mv_per_ms of -38.1) while OUT on the load falls
-by 30 mV per ms, so COMP falls by 68 mV per ms, about 100 pA out of Cc and DRV.
-The first stage's off tail units are a likely path (DRV through the pair and
-the degeneration to TAIL), but the path has not been traced.
+The model's fu lies 6 to 9 % below the loop testbench's and its margin within
+6 deg. Itail / Cc lies above the slew testbench's rates, which are mean slopes
+from 20 to 80 % at a noise gain of 2 and so mostly linear settling.
 
 Where the model holds
 ---------------------
 
-The model gets the held state right: the step of about 12 mV that PD injects
-into OUT, the droop of OUT and of the held level, and the charge that DRV shares
-with Cc when the load is emptied, which leaves u 0.07 to 0.12 V below VIN at
-release. It gets the final level (the offset), and the supply energy of a
-wake-up within 17 % (within 7 % at four corners). It moves with the tail
-current in the same direction as the transistors (below).
+With the load emptied, the model has the transistors' shape: a rise driven by
+M3 alone, the wind-up, an overshoot to 1.195 V at tt against 1.213 V, and the
+fall when the sinking half returns. It gets the wake-up time within 11.2 % at
+every corner and the supply energy of a wake-up within 10.3 %. It gets the held
+state (the step that PD injects, the droop, the share of an emptied load) and
+the final level.
 
-It departs from the extraction in the first 0.4 us after release, for four
-reasons that it does not model.
+It departs from the extraction in three ways that you must allow for.
 
-- The output stage does not come back whole. On the extraction at tt OUT rises
-  through 0.5 V 184 ns after release, driven by M3 alone, and M2's gate GN
-  reaches its active level only at about 232 ns. OUT overshoots to 1.29 V and
-  then dips to 0.60 V when GN arrives. With the load held, OUT is thrown by
-  about 0.7 V. The model's output stage returns at once after the restart, so
-  it overshoots only by its wind-up (to 1.11 V at tt) and does not move a held
-  load.
-- The restart comes from the bias block alone (207 ns at tt), in which NB
-  carries none of the cell's wiring. The whole-cell restart deck of the earlier
-  model bench put NB within 1 % of its level 225 ns after release at tt and
-  238 ns at ff_cold on the extraction, so the model restarts 18 to 35 ns
-  early.
-- The F1 diode loop's mode near 24 MHz rings on the extraction for about
-  100 ns after the dip, most at ff_cold, where the transistors settle at
-  0.383 us against the model's 0.294 us. The model settles as the two-pole loop
-  of the block figures.
-- The clamped output characteristic overstates the current between balance
-  and the peak. At tt, 0.5 V of drive toward the source gives 360 uA in the
-  model against 247 uA in the output block (its DC sweep, read at that point).
-  The model's rise is therefore faster (OUT through 0.5 V 6 ns after the
-  restart at tt) and its wind-up smaller than the transistors'.
+- Timing of the edges. At ss_cold the model's release comes about 10 ns ahead
+  of the transistors', so its fall when the sinking half returns lies about
+  15 ns early (OUT 1.01 V at 0.15 us against 1.21 V). The release testbench
+  drives RDY with a 2 ns edge and DRV through 1 kohm, while in the cell RDY
+  rises over about 10 ns and DRV floats on Cc, which slows the source-demand
+  detector. The fall is steep, so a sample near it differs by up to 0.18 V.
+- The first stage's start with the load held. On the extraction OUT dips by
+  about 65 mV at tt and 20 to 70 mV at the other corners when REL starts the
+  tail and the PG pull-down, and M2 sinks alone for a few ns before PGO comes.
+  The model starts both halves together and moves a held OUT only by the charge
+  that PD left (about 15 mV), so its held wake-up is 14 to 38 % short.
+- The inner loops. The model settles as the two-pole loop of the block figures
+  and leaves out the F1 and replica loops.
 
-Both the restart and the inner loop are being reworked (an NB precharge with an
-ordered release of GN and PGO, and a damped F1 loop), and the model is to be
-fitted again from the same block testbenches once they land. Until then, use
-the model for the held state, the duty cycle's energy and the value that you
-sample 0.45 us or more after release, where both lie within 1 mV of their
-final values at every corner, and the transistor testbenches for anything in
-the first 0.45 us.
+Use the model for the timing and energy of the duty cycle, the held state, and
+any sample taken once both lie within 1 mV, which is from 0.25 us after release
+at every corner (the longest held_transistor_wake_us is 0.246 us). Use the
+transistor testbenches for the shape of the first 0.25 us.
 
 Missed rows
 -----------
 
-model_wake misses at tt and ff_cold, and model_waveform at every corner. Both
-stand in signoff/pending. Three structures of the model were run at the five
-corners with ``signoff sim signoff/abewake.toml model --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``.
+model_wake is met at every corner. model_waveform is missed at every corner
+and stands in signoff/pending. Each attempt was run with ``signoff sim
+signoff/abewake.toml model --samples 0`` on the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -515,39 +546,34 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``.
      - wake_error_pct, worst
      - waveform_error_mv, worst
      - note
-   * - 1. three states: u, DRV with its own capacitance and Rz between DRV and
-       COMP, OUT
-     - 22.1 (ff_cold), 3.5 at best
-     - 138.7 (tt)
-     - margin 90 to 98 deg against the loop testbench's 66 to 77 deg, because
-       Rz's zero stands alone without the amplifier's further poles
-   * - 2. two states, u and OUT; DRV's share of OUT only when the load is
-       emptied
-     - 24.8 (ff_cold)
-     - 138.9 (tt)
-     - with the tail fault the model became slower at tt (0.283 to 0.300 us)
-       while the transistors became faster
-   * - 3. two states with DRV's share of OUT in the equations (the model above)
-     - 23.4 (ff_cold), 11.6 at best
-     - 139.0 (tt)
-     - moves with the tail fault as the transistors do
+   * - 1. both stages and both output halves at ready (restart_ns), the model
+       before this release
+     - 21.2 (tt)
+     - 41.6 (tt)
+     - tt only; the model rose 13 ns early and overshot by 0.11 V against 0.21 V
+   * - 2. ordered release, with rel_demand_ns timed to REL (3.9 ns at tt) and
+       the sinking half cold on source demand
+     - 15.6 (tt)
+     - 42.8 (tt)
+     - tt only; overshoot 1.19 V, but the rise about 15 ns early
+   * - 3. the same, with rel_demand_ns timed to M3 at half its peak current
+       (12.0 ns at tt), the model above
+     - 11.2 (tt)
+     - 178.6 (ss_cold)
+     - five corners; emptied 6.5 to 15.5 mV except ss_cold, held 9.5 to 62.2 mV
 
-The first two runs used a sleep deck that emptied the load with the wake
-testbench's switch. Its off current raised out_leak_na at ff_hot from 0.151 to
-0.42 nA, which the present deck avoids. With the third structure the change
-moved the worst wake_error_pct from 23.1 to 23.4 % and left the worst waveform
-error at 139 mV. The rows stay open until the restart and the inner loop are
-reworked, since every remaining difference comes from the four departures
-above.
+The held error comes from the dip at the first stage's start, which no block
+testbench times, and the ss_cold error from the edge timing above.
 
 Planted fault
 -------------
 
 tests/faults/tail_units_open.patch leaves the drains of the tail units MT4 and
 MT5 off the TAILN net, so the tail carries three of its five NB units. The
-figures come from ``signoff sim signoff/abewake.toml model --corner tt,ss_cold
---samples 0`` on the extraction of a copy of the worktree, patched with ``patch
--p1`` and built with ``make netlist layout``, beside the run above.
+figures come from ``signoff sim -j 2 signoff/abewake.toml model --corner
+tt,ss_cold --samples 0`` on the extraction of a copy of the worktree, patched
+with ``git apply`` and built with ``make netlist layout``, beside the five-corner
+run above.
 
 .. list-table::
    :header-rows: 1
@@ -558,61 +584,64 @@ figures come from ``signoff sim signoff/abewake.toml model --corner tt,ss_cold
      - ss_cold
      - ss_cold, patched
    * - itail_ua
-     - 20.56
-     - 12.44
-     - 20.15
-     - 12.21
+     - 20.54
+     - 12.43
+     - 20.12
+     - 12.20
    * - gm1_us
      - 92.4
      - 74.1
      - 89.0
      - 72.4
    * - model_wake_us
-     - 0.316
-     - 0.299
-     - 0.341
-     - 0.324
+     - 0.166
+     - 0.178
+     - 0.210
+     - 0.220
    * - transistor_wake_us
-     - 0.376
-     - 0.347
-     - 0.401
-     - 0.373
+     - 0.187
+     - 0.222
+     - 0.211
+     - 0.262
+   * - held_model_wake_us
+     - 0.140
+     - 0.139
+     - 0.190
+     - 0.192
+   * - held_transistor_wake_us
+     - 0.199
+     - 0.232
+     - 0.246
+     - 0.284
    * - model overshoot, load emptied (V)
-     - 1.114
-     - 1.082
-     - 1.144
-     - 1.098
+     - 1.195
+     - 1.162
+     - 1.196
+     - 1.162
    * - transistor overshoot, load emptied (V)
-     - 1.288
-     - 1.183
-     - 1.300
-     - 1.190
-   * - transistor dip as GN arrives (V)
-     - 0.601
-     - 0.908
-     - 0.738
-     - 0.925
+     - 1.213
+     - 1.170
+     - 1.207
+     - 1.161
    * - waveform_error_mv
-     - 139.0
-     - 191.2
-     - 119.1
-     - 172.0
+     - 42.8
+     - 28.4
+     - 178.6
+     - 11.8
    * - wake_error_pct
-     - 16.0
-     - 13.8
-     - 14.9
-     - 12.9
+     - 11.2
+     - 19.8
+     - 0.5
+     - 16.1
 
 The overshoots are the highest OUT after release, read from the traces that the
-bench writes (model_emptied.dat, wake_out.dat). Both wake-ups become faster with
-the smaller tail: the transistors' by 28 to 29 ns and the model's by 17 ns. So
-in both the wind-up, which shrinks with Itail / Cc, weighs more than the linear
-settling, which slows with gm1. The transistors gain more, because their
-smaller overshoot also shrinks the dip when GN arrives, which the model does not
-have. The waveform error grows, since the model's overshoot falls by 0.03 to
-0.05 V and the transistors' by 0.11 V. The patched run gives slew_fall of
-4.79 V/us at ss_cold, below the 5 V/us that the fault_circuit_model entry of
-signoff/abewake.toml expects to fail.
+bench writes (model_emptied.dat, wake_out.dat). With the smaller tail both
+wake-ups become slower and both overshoots smaller, so the model moves with the
+fault in the same direction as the transistors. The transistors slow by 35 to
+51 ns and the model by 10 to 12 ns, because the transistors' linear settling,
+which slows with gm1 and the tail, is longer than the model's two-pole loop.
+With the load held the transistors slow by 33 to 38 ns while the model stays
+within 2 ns, because its held wake-up leaves out the first stage's start.
 
 Tests
 -----
@@ -636,8 +665,11 @@ closed-form answers:
   within 1 nV and 1 %,
 - a 0.1 V step in the linear loop against the last 1 mV crossing of the
   second-order step response, within 1 %,
-- model/wake_tb.sv with the load emptied (restart, ramp and exponential, and
-  the energy) and held (the 5 mV step at PD decaying), and a held load that PD
+- the cold sinking half: M3 alone with 20 uA of quiescent current ramps OUT
+  from 0.2 V, closes on u + 2 I_q / gm with half the stage's gm and passes u,
+  and the sinking half returns sink_arm_ns after the crossing, within 0.5 mV,
+- model/wake_tb.sv with the load emptied (restart, the source-demand wait, ramp
+  and exponential with M3's half of gm, and the energy) and held (the wait for GN, then the 5 mV step at PD decaying), and a held load that PD
   leaves within 1 mV, which must give a wake-up of 0.
 
 A missing parameter file, a missing key, a garbled value and a value that the
@@ -663,50 +695,9 @@ steps at delays of 0.3, 0.4 and 2 us. Each corner's maximum and rms error go to
 build/model_record/CORNER.csv, and benches/plots/plot_record.py plots them in
 doc/abewake_record.png.
 
-The table gives the maximum and rms error in mV from one run of ``make
-model-record``, which took 1044 s on two cores (195 s of it in the model
-benches).
-
-.. list-table::
-   :header-rows: 1
-
-   * - delay, us
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - 0.2
-     - 1078, 925
-     - 1078, 924
-     - 1078, 930
-     - 1078, 925
-     - 1078, 931
-   * - 0.3
-     - 0.131, 0.093
-     - 0.304, 0.107
-     - 0.673, 0.300
-     - 0.185, 0.153
-     - 0.074, 0.035
-   * - 0.4
-     - 0.151, 0.151
-     - 0.175, 0.175
-     - 0.164, 0.163
-     - 0.141, 0.141
-     - 0.140, 0.140
-   * - 0.5 to 2.0
-     - 0.151, 0.151
-     - 0.175, 0.175
-     - 0.159, 0.159
-     - 0.141, 0.141
-     - 0.140, 0.140
-
-A sample taken within the restart reads the held output only. At 0.2 us the
-restart (203 to 214 ns) has not ended at any corner, so the loop never runs,
-the load leaks away over the record and the error approaches the input itself.
-At 0.3 us the model has nearly settled, and from 0.5 us on the error is the
-offset. Note that the model leaves out the excursion of the output on release
-with a charged load. With the load held through 5 us of power-down, the
-extraction moves OUT by about 0.7 V at tt and settles 0.38 to 0.42 us after
-release (held_transistor_wake_us above), so read the record's figures below
-0.45 us as optimistic.
+``make model-record`` was not run again after the ordered release was added to
+the model, so its figures are not given here. Its last run, with the model that
+restarted after NB's return (203 to 214 ns), read the offset alone from 0.4 us
+after release at every corner. With the present restart the model settles
+within 0.21 us with the load emptied, so rerun the target before you quote a
+record figure.

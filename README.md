@@ -182,7 +182,8 @@ Every deck feeds its inputs through a source impedance with real edges (INP thro
 | benches/blocks/bias.sp | bias block alone, with power-down and release | reference and unit currents, NB restart time |
 | benches/blocks/input.sp | input stage at balance, loaded by the second-stage gates | tail current, gain, mirror pole and F1 loop peaking |
 | benches/blocks/output.sp | output stage open loop | quiescent, source and sink currents |
-| model/bench.py | command bench: restart, DC and sleep decks of model/, the loop, slew and wake benches, and the model's wake-up in Icarus | model_wake_us, transistor_wake_us, wake_error_pct and the model's parameters |
+| benches/blocks/release.sp | output and clamp blocks released after ready, load held and emptied | rel_held_ns, rel_demand_ns, sink_arm_ns |
+| model/bench.py | command bench: block, release, DC and sleep decks, the loop, slew and wake benches, and the model's wake-up in Icarus | model_wake_us, transistor_wake_us, wake_error_pct and the model's parameters |
 
 The block testbenches and the replica testbench include netlists made from the schematics, so they simulate the schematic even where the cell is drawn. benches/crossings.toml adds the four crossing corners to signoff/abewake.toml for `make crossings`.
 
@@ -214,11 +215,11 @@ Each track carries about 0.15 fF per um, so the spacing adds 4.9 fF to each node
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built, with its reason. At this revision it holds step_settle, model_wake and model_waveform.
+signoff/pending lists every row and part not met or not built, with its reason. At this revision it holds step_settle and model_waveform.
 
 abewake has no logic, so there is no logic testbench, OpenROAD flow or logic fault.
 
-The model meets model_wake at every corner, but its wake-up comes from a restart delay and the slew rates of the slew testbench, while the transistors' wake-up is driven by the charge held on Cc (doc/model.rst). The model therefore gives the wake-up time of the amplifier as drawn, and not its waveform or how the time moves with the tail current.
+The model meets model_wake at every corner with the ordered release of the clamp (at most 11.2 %, at tt, from `signoff sim -j 2 signoff/abewake.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`), and moves with the planted tail fault as the transistors do. Its waveform misses the project's 10 mV row, because its release comes about 10 ns early at ss_cold and it leaves out the dip at the first stage's start with the load held (doc/model.rst).
 
 ## Files
 

@@ -104,11 +104,11 @@ The last plot compares the real-number model with the extraction at ss_hot, the 
 
 ## Real-number model
 
-model/abewake.sv is a real-number model of the follower for Icarus Verilog 13 (`iverilog -g2012`), for the chip simulations of the channel. Its ports are PD (logic), VIN, VDD, OUT and IDD (real, in V and A). After you release PD it waits the restart delay, slews at the rising or falling rate, and settles as a two-pole loop with the unity-gain frequency and phase margin of the corner. In power-down it holds OUT on the load, which droops with the measured leak, and IDD gives the active or power-down current plus the load's charging current.
+model/abewake.sv is a real-number model of the follower for Icarus Verilog 13 (`iverilog -g2012`), for the chip simulations of the channel. Its ports are PD (logic), VIN, VDD, OUT and IDD (real, in V and A). After you release PD it waits for the bias block's ready signal and the clamp's ordered release, starts from the level that the Miller capacitor held through power-down, winds up and slews as the first stage and the output stage allow, with the sinking half cold after a rise from an emptied load, and settles as a two-pole loop with the unity-gain frequency and phase margin of the corner. In power-down it holds OUT on the load, which droops with the measured leak, and IDD gives the active or power-down current plus the load's charging current.
 
 The parameters are measured at each corner by the model bench of signoff/abewake.toml from decks on the extracted cell and written to a file that you name with `+params=FILE`. A missing file, a missing key or a value that does not parse stops the simulation with `$fatal`. To get the file of a corner, run `signoff sim signoff/abewake.toml model --corner ss_cold --samples 0` and take abewake.params from its run folder under build/signoff/abewake.sim.model/. doc/model.rst lists the keys, the decks behind them and the figures of each corner.
 
-The model's wake-up time lies within 15 % of the transistors' at every corner (at most 8.1 %, in the table above). Note that it reaches this with a different waveform. On the transistors the charge held on Cc drives the output back to its level within about 40 ns once the bias has restarted, with an overshoot of about 0.27 V, while the model waits a longer restart delay and then slews at the slew testbench's rate without overshoot. Use the model for the timing and energy of the duty cycle, and the transistor testbenches for anything that depends on the shape of the edge. The planted fault with two tail units open shows the limit: the transistors' wake-up became faster while the model's became slower (doc/model.rst).
+The model's wake-up time from an emptied load lies within 11.2 % of the transistors' at every corner (0.154 to 0.210 us against 0.162 to 0.215 us on the extraction), and it overshoots as they do (1.195 V against 1.213 V at tt for VIN of 1.0 V). Its waveform misses the project's 10 mV row. Its release at ss_cold comes about 10 ns early, so a sample near the fall that ends the overshoot can differ by up to 0.18 V. With a held load the transistors' OUT dips by 20 to 70 mV when the first stage starts, which the model leaves out. Use the model for the timing and energy of the duty cycle and for samples taken 0.25 us or more after release, and the transistor testbenches for the shape of the first 0.25 us. The planted fault with two tail units open makes both the transistors' and the model's wake-up slower (doc/model.rst).
 
 ## Integration notes
 

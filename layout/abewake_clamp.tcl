@@ -47,7 +47,7 @@ proc via_offset {l} {return [expr {$l / 2.0 + 0.645}]}
 # Set the outline and the row
 # Every guard ring has its bottom bar on y = 3 um, so every strip starts at the same height.
 # MGD's 16 um finger sets the height, and the tracks run over the row below its gate.
-set width 81.6
+set width 86.5
 set top 21.5
 set bar 3.0
 set strip [expr {$bar + 0.475}]
@@ -59,39 +59,42 @@ set vdd_rail 1.75
 set sinv 3.80
 set spgo 6.20
 set sgn 9.25
-set mgd 11.90
-set sloop 14.55
-set mrbn 17.20
-set mkn 19.85
-set mkbn 22.50
-set mqn 25.30
-set mq2n 28.10
-set msd 31.30
-set msds2 34.35
-set msds 36.80
-set mkk 39.25
-set mkk2 41.70
-set mpds 44.35
-set mpd 47.00
-set mf1r 50.30
-set mqs 53.60
-set mqk 56.05
-set mqk2 58.50
-set mkp 61.75
-set mkr 64.40
-set mrbp 66.80
-set mkbp 69.45
-set mqu 72.10
-set mqp 74.75
-set mq2p 77.55
-set spg 80.20
+set mgs 11.70
+set mgdp 14.15
+set mgd 16.80
+set sloop 19.45
+set mrbn 22.10
+set mkn 24.75
+set mkbn 27.40
+set mqn 30.20
+set mq2n 33.00
+set msd 36.20
+set msds2 39.25
+set msds 41.70
+set mkk 44.15
+set mkk2 46.60
+set mpds 49.25
+set mpd 51.90
+set mf1r 55.20
+set mqs 58.50
+set mqk 60.95
+set mqk2 63.40
+set mkp 66.65
+set mkr 69.30
+set mrbp 71.70
+set mkbp 74.35
+set mqu 77.00
+set mqp 79.65
+set mq2p 82.45
+set spg 85.10
 
 # Each row: name, type, column, W, L
 # The generators centre each device, so its centre sits 0.63 um (nfet) or 0.655 um (pfet)
 # plus half its width above the bottom bar.
 set devices [list \
     XSINV pfet $sinv 1 0.15    XSPGO pfet $spgo 1 0.15 \
-    XSGN nfet $sgn 1 0.15      XMGD nfet $mgd 16 0.5     XSLOOP nfet $sloop 1 0.15 \
+    XSGN nfet $sgn 1 0.15      XMGS nfet $mgs 0.42 0.15  XMGDP nfet $mgdp 0.42 0.15 \
+    XMGD nfet $mgd 16 0.5      XSLOOP nfet $sloop 1 0.15 \
     XMRBN nfet $mrbn 0.5 0.5   XMKN nfet $mkn 0.5 0.15   XMKBN nfet $mkbn 0.5 0.5 \
     XMQN nfet $mqn 0.5 0.5     XMQ2N nfet $mq2n 0.5 0.5 \
     XMSD lvt $msd 0.42 0.5     XMSDS2 nfet $msds2 0.42 0.15 XMSDS nfet $msds 0.42 0.15 \
@@ -144,7 +147,7 @@ rect nwell [expr {$sinv - 1.055}] [expr {$bar - 0.265}] [expr {$spgo + 1.055}] [
 rect nwell [expr {$mkp - [ring_half 0.5] - 0.26}] [expr {$bar - 0.265}] [expr {$spg + 1.055}] [expr {$bar + 2.575}]
 
 # Chain the NMOS guard rings in li
-set nmos {XSGN XMGD XSLOOP XMRBN XMKN XMKBN XMQN XMQ2N XMSD XMSDS2 XMSDS XMKK XMKK2 XMPDS XMPD XMF1R XMQS XMQK XMQK2}
+set nmos {XSGN XMGS XMGDP XMGD XSLOOP XMRBN XMKN XMKBN XMQN XMQ2N XMSD XMSDS2 XMSDS XMKK XMKK2 XMPDS XMPD XMF1R XMQS XMQK XMQK2}
 foreach left [lrange $nmos 0 end-1] right [lrange $nmos 1 end] {
     set i [lsearch -exact $devices $left]
     set j [lsearch -exact $devices $right]
@@ -159,7 +162,7 @@ rect metal1 0.3 0.3 [expr {$width - 0.3}] 1.0
 rect metal2 1.6 1.5 [expr {$spg + 0.3}] 2.0
 
 # Tie the NMOS sources and rings to VSS
-foreach x [list [s XSGN] [s XMGD] [s XSLOOP] [s XMRBN] [s XMKN] [s XMKBN] [s XMQN] [s XMQ2N] \
+foreach x [list [s XSGN] [d XMGDP] [s XMGD] [s XSLOOP] [s XMRBN] [s XMKN] [s XMKBN] [s XMQN] [s XMQ2N] \
         [d XMKK2] [s XMPDS] [d XMQK2]] {
     vwire metal1 $x 0.65 $strip_overlap 0.23
     mcon $x $bar
@@ -174,7 +177,10 @@ foreach name {XSINV XSPGO XMKP XMKR XMRBP XMKBP XMQU XMQP XMQ2P XSPG} {
 }
 
 # Join the series strips below the row
+# GN and GD join the detector's pass device here, so GN carries no track.
 # The detector runs DRV, SD, SD2, K and KK to VSS, the pull-down VSS, PDS, PG, QS, Q and QK to VSS.
+strip_link [d XSGN] [s XMGS]
+strip_link [d XMGS] [s XMGDP]
 strip_link [d XMSD] [s XMSDS2]
 strip_link [d XMSDS2] [s XMSDS]
 strip_link [d XMSDS] [s XMKK]
@@ -196,7 +202,7 @@ set y_relb 13.2
 set y_k 13.9
 set y_rb 14.6
 set y_rdy 15.3
-set y_gn 16.0
+set y_gd 16.0
 set y_pd 16.7
 
 # Wire each net to its track, gates first
@@ -208,16 +214,16 @@ set nets [list \
     Q2 $y_q2 [list [g XMPD] $gate(XMPD) [g XMQS] $gate(XMQS) [d XMQ2N] [c XMQ2N] [d XMQ2P] [c XMQ2P]] \
     QB $y_qb [list [g XMQ2N] $gate(XMQ2N) [g XMQK] $gate(XMQK) [g XMQ2P] $gate(XMQ2P) \
         [d XMQN] [c XMQN] [d XMQP] [c XMQP]] \
-    REL $y_rel [list [g XSPGO] $gate(XSPGO) [g XMKBN] $gate(XMKBN) [d XMKN] [c XMKN] \
+    REL $y_rel [list [g XSPGO] $gate(XSPGO) [g XMGDP] $gate(XMGDP) [g XMKBN] $gate(XMKBN) [d XMKN] [c XMKN] \
         [g XMKK] $gate(XMKK) [g XMPDS] $gate(XMPDS) [g XMQK2] $gate(XMQK2) [d XMKP] [c XMKP] \
         [g XMKBP] $gate(XMKBP) [g XMQU] $gate(XMQU) [g XSPG] $gate(XSPG)] \
-    RELB $y_relb [list [g XMSDS2] $gate(XMSDS2) [d XMKBN] [c XMKBN] [d XMKBP] [c XMKBP]] \
+    RELB $y_relb [list [g XMGS] $gate(XMGS) [g XMSDS2] $gate(XMSDS2) [d XMKBN] [c XMKBN] [d XMKBP] [c XMKBP]] \
     K $y_k [list [d XMGD] $y_k [g XMKN] $gate(XMKN) [d XMSDS] [c XMSDS] [g XMKP] $gate(XMKP) \
         [d XMKR] [c XMKR]] \
     RB $y_rb [list [g XSGN] $gate(XSGN) [d XMRBN] [c XMRBN] [d XMRBP] [c XMRBP]] \
     RDY $y_rdy [list [g XSINV] $gate(XSINV) [g XMRBN] $gate(XMRBN) [g XMSDS] $gate(XMSDS) \
         [g XMKK2] $gate(XMKK2) [g XMKR] $gate(XMKR) [g XMRBP] $gate(XMRBP)] \
-    GN $y_gn [list [d XSGN] [c XSGN] [g XMGD] $gate(XMGD)] \
+    GD $y_gd [list [s XMGDP] [c XMGDP] [g XMGD] $gate(XMGD)] \
     PD $y_pd [list [g XSLOOP] $gate(XSLOOP)]]
 foreach {net y terminals} $nets {
     set xs {}
@@ -231,8 +237,9 @@ foreach {net y terminals} $nets {
     track $y $x_min $x_max
 }
 
-# Lift the single drains of INV, PGO and LOOP and the DRV source
+# Lift the single drains of INV, GN, PGO and LOOP and the DRV source
 via1 [d XSINV] [c XSINV]
+via1 [d XSGN] [c XSGN]
 via1 [d XSPGO] [c XSPGO]
 via1 [d XSLOOP] [c XSLOOP]
 via1 [s XMSD] [c XMSD]
@@ -249,7 +256,7 @@ pin VSS 1.0 0.6 $top 0.65
 pin PG [d XMPD] 0.6 $top $y_pg
 pin PGO [d XSPGO] 0.6 $top [c XSPGO]
 pin INV [d XSINV] 0.6 $top [c XSINV]
-pin GN [d XSGN] 0.6 $top $y_gn
+pin GN [d XSGN] 0.6 $top [c XSGN]
 pin LOOP [d XSLOOP] 0.6 $top [c XSLOOP]
 pin PD $pd_pin 0.6 $top $y_pd
 pin RDY [g XMRBN] 0.6 $top $y_rdy

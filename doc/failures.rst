@@ -180,3 +180,17 @@ record were built.
        from the clamp. GN stays tied low, so the release waits for the
        source-demand detector, and the class-A wake-up at tt settles in
        0.418 us on the schematic.
+   * - DC analyses (the sweep of the gain testbench, the operating points of
+       the loop testbenches) found a second operating point in which the
+       clamp never releases, and the gain error read 8.7 % at ff_hot. A
+       second such point left Q near PG with the pull-down half on at ff_hot.
+     - Once RDY has turned MKR off, K floats high, because with the first
+       stage off neither detector sees anything. Q had no path of its own to
+       VSS, and the inverter to QB (MQN, 0.5/0.5) switched below PG at
+       ff_hot.
+     - Two weak sinks mirrored from NB, MKW on K and MQW on Q (0.42/8, about
+       60 nA each), pull K and Q down when no detector fires, so K still
+       falls within about 0.3 us. MQN is 0.42/1, so the inverter's threshold
+       stands above PG at every corner and Q flips once MF1R trips. NB is at
+       VSS in power-down, so the sinks are off there. The gain error on the
+       extraction is 1.01 % at ff_hot.

@@ -47,7 +47,8 @@ proc via_offset {l} {return [expr {$l / 2.0 + 0.645}]}
 # Set the outline and the row
 # Every guard ring has its bottom bar on y = 3 um, so every strip starts at the same height.
 # MGD's 16 um finger sets the height, and the tracks run over the row below its gate.
-set width 86.5
+# The two weak NB sinks are 8 um long, so they stand in a ring of their own right of the PMOS.
+set width 107.6
 set top 21.5
 set bar 3.0
 set strip [expr {$bar + 0.475}]
@@ -87,6 +88,8 @@ set mqu 77.00
 set mqp 79.65
 set mq2p 82.45
 set spg 85.10
+set mkw 92.10
+set mqw 102.40
 
 # Each row: name, type, column, W, L
 # The generators centre each device, so its centre sits 0.63 um (nfet) or 0.655 um (pfet)
@@ -96,14 +99,15 @@ set devices [list \
     XSGN nfet $sgn 1 0.15      XMGS nfet $mgs 0.42 0.15  XMGDP nfet $mgdp 0.42 0.15 \
     XMGD nfet $mgd 16 0.5      XSLOOP nfet $sloop 1 0.15 \
     XMRBN nfet $mrbn 0.5 0.5   XMKN nfet $mkn 0.5 0.15   XMKBN nfet $mkbn 0.5 0.5 \
-    XMQN nfet $mqn 0.5 0.5     XMQ2N nfet $mq2n 0.5 0.5 \
+    XMQN nfet $mqn 0.42 1     XMQ2N nfet $mq2n 0.5 0.5 \
     XMSD lvt $msd 0.42 0.5     XMSDS2 nfet $msds2 0.42 0.15 XMSDS nfet $msds 0.42 0.15 \
     XMKK nfet $mkk 0.42 0.15   XMKK2 nfet $mkk2 0.42 0.15 \
     XMPDS nfet $mpds 1 0.5     XMPD nfet $mpd 1 0.15     XMF1R lvt $mf1r 4 1 \
     XMQS nfet $mqs 0.42 0.15   XMQK nfet $mqk 0.42 0.15  XMQK2 nfet $mqk2 0.42 0.15 \
     XMKP pfet $mkp 4 0.5       XMKR pfet $mkr 0.42 0.15  XMRBP pfet $mrbp 1 0.15 \
     XMKBP pfet $mkbp 1 0.5     XMQU pfet $mqu 0.42 0.15  XMQP pfet $mqp 1 0.5 \
-    XMQ2P pfet $mq2p 1 0.5     XSPG pfet $spg 1 0.15]
+    XMQ2P pfet $mq2p 1 0.5     XSPG pfet $spg 1 0.15 \
+    XMKW nfet $mkw 0.42 8      XMQW nfet $mqw 0.42 8]
 
 # Place every device and bring its gate out
 array set gate {}
@@ -146,9 +150,9 @@ proc c {name} {
 rect nwell [expr {$sinv - 1.055}] [expr {$bar - 0.265}] [expr {$spgo + 1.055}] [expr {$bar + 2.575}]
 rect nwell [expr {$mkp - [ring_half 0.5] - 0.26}] [expr {$bar - 0.265}] [expr {$spg + 1.055}] [expr {$bar + 2.575}]
 
-# Chain the NMOS guard rings in li
+# Chain the NMOS guard rings in li, and the two weak sinks apart
 set nmos {XSGN XMGS XMGDP XMGD XSLOOP XMRBN XMKN XMKBN XMQN XMQ2N XMSD XMSDS2 XMSDS XMKK XMKK2 XMPDS XMPD XMF1R XMQS XMQK XMQK2}
-foreach left [lrange $nmos 0 end-1] right [lrange $nmos 1 end] {
+foreach left [concat [lrange $nmos 0 end-1] XMKW] right [concat [lrange $nmos 1 end] XMQW] {
     set i [lsearch -exact $devices $left]
     set j [lsearch -exact $devices $right]
     set x1 [expr {[lindex $devices [expr {$i + 2}]] + [ring_half $length($left)]}]
@@ -163,7 +167,7 @@ rect metal2 1.6 1.5 [expr {$spg + 0.3}] 2.0
 
 # Tie the NMOS sources and rings to VSS
 foreach x [list [s XSGN] [d XMGDP] [s XMGD] [s XSLOOP] [s XMRBN] [s XMKN] [s XMKBN] [s XMQN] [s XMQ2N] \
-        [d XMKK2] [s XMPDS] [d XMQK2]] {
+        [d XMKK2] [s XMPDS] [d XMQK2] [s XMKW] [s XMQW]] {
     vwire metal1 $x 0.65 $strip_overlap 0.23
     mcon $x $bar
 }
@@ -204,13 +208,15 @@ set y_rb 14.6
 set y_rdy 15.3
 set y_gd 16.0
 set y_pd 16.7
+set y_nb 17.4
 
 # Wire each net to its track, gates first
 # Each entry: net, track, terminals as {column height}
 set nets [list \
     MIR $y_mir [list [g XMSD] $gate(XMSD) [g XMF1R] $gate(XMF1R)] \
     PG $y_pg [list [d XMPD] [c XMPD] [d XSPG] [c XSPG]] \
-    Q $y_q [list [g XMQP] $gate(XMQP) [d XMQS] [c XMQS] [d XMQU] [c XMQU] [g XMQN] $gate(XMQN)] \
+    Q $y_q [list [g XMQP] $gate(XMQP) [d XMQS] [c XMQS] [d XMQU] [c XMQU] [g XMQN] $gate(XMQN) \
+        [d XMQW] [c XMQW]] \
     Q2 $y_q2 [list [g XMPD] $gate(XMPD) [g XMQS] $gate(XMQS) [d XMQ2N] [c XMQ2N] [d XMQ2P] [c XMQ2P]] \
     QB $y_qb [list [g XMQ2N] $gate(XMQ2N) [g XMQK] $gate(XMQK) [g XMQ2P] $gate(XMQ2P) \
         [d XMQN] [c XMQN] [d XMQP] [c XMQP]] \
@@ -219,12 +225,13 @@ set nets [list \
         [g XMKBP] $gate(XMKBP) [g XMQU] $gate(XMQU) [g XSPG] $gate(XSPG)] \
     RELB $y_relb [list [g XMGS] $gate(XMGS) [g XMSDS2] $gate(XMSDS2) [d XMKBN] [c XMKBN] [d XMKBP] [c XMKBP]] \
     K $y_k [list [d XMGD] $y_k [g XMKN] $gate(XMKN) [d XMSDS] [c XMSDS] [g XMKP] $gate(XMKP) \
-        [d XMKR] [c XMKR]] \
+        [d XMKR] [c XMKR] [d XMKW] [c XMKW]] \
     RB $y_rb [list [g XSGN] $gate(XSGN) [d XMRBN] [c XMRBN] [d XMRBP] [c XMRBP]] \
     RDY $y_rdy [list [g XSINV] $gate(XSINV) [g XMRBN] $gate(XMRBN) [g XMSDS] $gate(XMSDS) \
         [g XMKK2] $gate(XMKK2) [g XMKR] $gate(XMKR) [g XMRBP] $gate(XMRBP)] \
     GD $y_gd [list [s XMGDP] [c XMGDP] [g XMGD] $gate(XMGD)] \
-    PD $y_pd [list [g XSLOOP] $gate(XSLOOP)]]
+    PD $y_pd [list [g XSLOOP] $gate(XSLOOP)] \
+    NB $y_nb [list [g XMKW] $gate(XMKW) [g XMQW] $gate(XMQW)]]
 foreach {net y terminals} $nets {
     set xs {}
     foreach {x height} $terminals {
@@ -263,6 +270,7 @@ pin RDY [g XMRBN] 0.6 $top $y_rdy
 pin DRV [s XMSD] 0.6 $top [c XMSD]
 pin MIR [g XMF1R] 0.6 $top $y_mir
 pin REL [d XMKN] 0.6 $top $y_rel
+pin NB [g XMKW] 0.6 $top $y_nb
 
 # Fix the outline, check and write the cell
 finish_cell $cell $width $top

@@ -5,7 +5,7 @@ xbias VDD VSS IBIAS PD PDB NB PB VC RDY abewake_bias
 xinput VDD VSS INP INN DRV MIR PG NB REL abewake_input
 xoutput VDD VSS DRV MIR OUT PGO INV GN LOOP NB PB VC abewake_output
 xmiller DRV COMP OUT VSS abewake_miller
-xclamp VDD VSS PG PGO INV GN LOOP PD RDY DRV MIR REL abewake_clamp
+xclamp VDD VSS PG PGO INV GN LOOP PD RDY DRV MIR REL NB abewake_clamp
 
 * wire loads of the drawn cell, each net's total from its extraction
 * Couplings to other signal nets are lumped to VSS, except COMP to OUT, which adds to Cc

@@ -6,8 +6,8 @@ S {}
 E {}
 C {devices/iopin.sym} 40 -960 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 40 -120 0 1 {name=p2 lab=VSS}
-C {devices/iopin.sym} 2100 -620 0 0 {name=p3 lab=PG}
-C {devices/iopin.sym} 1920 -820 0 0 {name=p4 lab=PGO}
+C {devices/iopin.sym} 2260 -620 0 0 {name=p3 lab=PG}
+C {devices/iopin.sym} 2080 -820 0 0 {name=p4 lab=PGO}
 C {devices/iopin.sym} 500 -830 0 0 {name=p5 lab=INV}
 C {devices/iopin.sym} 540 -760 0 0 {name=p6 lab=GN}
 C {devices/iopin.sym} 320 -300 0 0 {name=p7 lab=LOOP}
@@ -15,12 +15,13 @@ C {devices/ipin.sym} 40 -240 0 0 {name=p8 lab=PD}
 C {devices/ipin.sym} 40 -820 0 0 {name=p9 lab=RDY}
 C {devices/ipin.sym} 1100 -400 0 0 {name=p10 lab=DRV}
 C {devices/ipin.sym} 40 -560 0 0 {name=p11 lab=MIR}
-C {devices/iopin.sym} 1610 -940 0 0 {name=p12 lab=REL}
+C {devices/iopin.sym} 1770 -940 0 0 {name=p12 lab=REL}
+C {devices/ipin.sym} 40 -440 0 0 {name=p13 lab=NB}
 T {abewake_clamp} 20 -1240 0 0 0.6 0.6 {}
 T {ordered release: holds INV, GN and the first stage until RDY, then releases PGO, PG and REL once GN is active or the first stage asks for source current, latched until power-down; a fast PG pull-down ends where F1 takes over and is latched off} 20 -1180 0 0 0.3 0.3 {}
-L 2 -120 -1280 2900 -1280 {}
-L 2 2900 -1280 2900 -20 {}
-L 2 -120 -20 2900 -20 {}
+L 2 -120 -1280 3240 -1280 {}
+L 2 3240 -1280 3240 -20 {}
+L 2 -120 -20 3240 -20 {}
 L 2 -120 -1280 -120 -20 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 200 -240 0 0 {name=SLOOP L=0.15 W=1 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {LOOP to VSS in power-down,
@@ -72,57 +73,71 @@ until the next power-down} 1380 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1340 -580 0 0 {name=MKK2 L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {MKK2: disables the keeper
 until ready, so the preset wins} 1380 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1540 -880 0 0 {name=MKP L=0.5 W=4 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 -700 0 0 {name=MKW L=8 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MKW: weak sink, about 60 nA
+from NB; K still falls in about
+0.3 us if neither detector
+fires, so the operating point
+has one state} 1510 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 -880 0 0 {name=MKP L=0.5 W=4 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {MKP, MKN: inverter to REL; the
 strong pfet puts its threshold
 high, so K trips early; MKP 0.5 um
-long against leakage in power-down} 1460 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1540 -760 0 0 {name=MKN L=0.15 W=0.5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1680 -880 0 0 {name=MKBP L=0.5 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+long against leakage in power-down} 1620 -1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 -760 0 0 {name=MKN L=0.15 W=0.5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1840 -880 0 0 {name=MKBP L=0.5 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {MKBP, MKBN:
-inverter to RELB} 1680 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1680 -760 0 0 {name=MKBN L=0.5 W=0.5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1860 -880 0 0 {name=SPGO L=0.15 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+inverter to RELB} 1840 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1840 -760 0 0 {name=MKBN L=0.5 W=0.5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2020 -880 0 0 {name=SPGO L=0.15 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {PGO to VDD until released,
-M3 off; minimum size} 1840 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2040 -880 0 0 {name=SPG L=0.15 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+M3 off; minimum size} 2000 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2200 -880 0 0 {name=SPG L=0.15 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {PG to VDD until released,
-load off; minimum size} 2040 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 -700 0 0 {name=MPD L=0.15 W=1 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+load off; minimum size} 2200 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2200 -700 0 0 {name=MPD L=0.15 W=1 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {MPD: pulls PG down from VDD
 in a few ns, where the F1
-sinks alone need about 80 ns} 1940 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2040 -580 0 0 {name=MPDS L=0.5 W=1 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+sinks alone need about 80 ns} 2100 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2200 -580 0 0 {name=MPDS L=0.5 W=1 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {MPDS: enables the pull-down
 once released; 0.5 um long, it
 stands off the supply in
-power-down} 1940 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2200 -820 0 0 {name=MQS L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+power-down} 2100 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2360 -820 0 0 {name=MQS L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {MQS: disconnects MF1R once
 the pull-down has ended, so
-it never loads PG} 2180 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2200 -700 0 0 {name=MF1R L=1 W=4 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+it never loads PG} 2340 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2360 -700 0 0 {name=MF1R L=1 W=4 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {MF1R: F1's type; conducts once
 PG is a threshold below MIR,
 where F1 takes PG over, and
-ends the pull-down} 2180 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2360 -880 0 0 {name=MQU L=0.15 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+ends the pull-down} 2340 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2520 -880 0 0 {name=MQU L=0.15 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {presets Q until released;
-minimum size} 2340 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2360 -720 0 0 {name=MQK L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+minimum size} 2500 -1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2520 -720 0 0 {name=MQK L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {MQK: keeper of the
-ended pull-down} 2460 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2360 -600 0 0 {name=MQK2 L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+ended pull-down} 2800 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2520 -600 0 0 {name=MQK2 L=0.15 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {MQK2: enables that
-keeper once released} 2460 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2540 -880 0 0 {name=MQP L=0.5 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {MQP, MQN: inverter to QB} 2540 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2540 -760 0 0 {name=MQN L=0.5 W=0.5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2720 -880 0 0 {name=MQ2P L=0.5 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+keeper once released} 2800 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2700 -700 0 0 {name=MQW L=8 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MQW: the same for Q,
+so the pull-down
+always ends} 2700 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2880 -880 0 0 {name=MQP L=0.5 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MQP, MQN: inverter to QB;
+the weak nfet puts its
+threshold above PG at
+every corner, so Q flips
+once MF1R trips} 2880 -1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2880 -760 0 0 {name=MQN L=1 W=0.42 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 3060 -880 0 0 {name=MQ2P L=0.5 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {MQ2P, MQ2N: inverter
 to Q2, drives the
-pull-down} 2720 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2720 -760 0 0 {name=MQ2N L=0.5 W=0.5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+pull-down} 3060 -1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 3060 -760 0 0 {name=MQ2N L=0.5 W=0.5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -880 0 0 {name=l1 sig_type=std_logic lab=RDY}
 C {devices/lab_pin.sym} 180 -760 0 0 {name=l2 sig_type=std_logic lab=RDY}
 C {devices/lab_pin.sym} 420 -880 0 0 {name=l3 sig_type=std_logic lab=RDY}
@@ -132,57 +147,61 @@ C {devices/lab_pin.sym} 1140 -700 0 0 {name=l6 sig_type=std_logic lab=RDY}
 C {devices/lab_pin.sym} 1140 -460 0 0 {name=l7 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 1320 -700 0 0 {name=l8 sig_type=std_logic lab=REL}
 C {devices/lab_pin.sym} 1320 -580 0 0 {name=l9 sig_type=std_logic lab=RDY}
-C {devices/lab_pin.sym} 1840 -880 0 0 {name=l10 sig_type=std_logic lab=REL}
-C {devices/lab_pin.sym} 2020 -880 0 0 {name=l11 sig_type=std_logic lab=REL}
-C {devices/lab_pin.sym} 2020 -580 0 0 {name=l12 sig_type=std_logic lab=REL}
-C {devices/lab_pin.sym} 2180 -700 0 0 {name=l13 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 2340 -880 0 0 {name=l14 sig_type=std_logic lab=REL}
-C {devices/lab_pin.sym} 2340 -600 0 0 {name=l15 sig_type=std_logic lab=REL}
+C {devices/lab_pin.sym} 2000 -880 0 0 {name=l10 sig_type=std_logic lab=REL}
+C {devices/lab_pin.sym} 2180 -880 0 0 {name=l11 sig_type=std_logic lab=REL}
+C {devices/lab_pin.sym} 2180 -580 0 0 {name=l12 sig_type=std_logic lab=REL}
+C {devices/lab_pin.sym} 2340 -700 0 0 {name=l13 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 2500 -880 0 0 {name=l14 sig_type=std_logic lab=REL}
+C {devices/lab_pin.sym} 2500 -600 0 0 {name=l15 sig_type=std_logic lab=REL}
 C {devices/lab_pin.sym} 220 -730 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 460 -670 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -730 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1360 -550 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1560 -730 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1700 -730 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2060 -550 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2380 -570 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2560 -730 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2740 -730 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 -730 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1860 -730 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 -550 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2540 -570 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2900 -730 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3080 -730 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 320 -820 0 0 {name=l26 sig_type=std_logic lab=RB}
 C {devices/lab_wire.sym} 1100 -820 0 0 {name=l27 sig_type=std_logic lab=K}
 C {devices/lab_wire.sym} 1180 -640 0 0 {name=l28 sig_type=std_logic lab=SD2}
 C {devices/lab_wire.sym} 1180 -540 0 0 {name=l29 sig_type=std_logic lab=SD}
 C {devices/lab_wire.sym} 1360 -640 0 0 {name=l30 sig_type=std_logic lab=KK}
-C {devices/lab_wire.sym} 1730 -820 0 0 {name=l31 sig_type=std_logic lab=RELB}
-C {devices/lab_wire.sym} 2060 -640 0 0 {name=l32 sig_type=std_logic lab=PDS}
-C {devices/lab_wire.sym} 2220 -760 0 0 {name=l33 sig_type=std_logic lab=QS}
-C {devices/lab_wire.sym} 2300 -850 0 0 {name=l34 sig_type=std_logic lab=Q}
-C {devices/lab_wire.sym} 2380 -660 0 0 {name=l35 sig_type=std_logic lab=QK}
-C {devices/lab_wire.sym} 2630 -820 0 0 {name=l36 sig_type=std_logic lab=QB}
-C {devices/lab_wire.sym} 2400 -500 0 0 {name=l37 sig_type=std_logic lab=Q2}
+C {devices/lab_wire.sym} 1890 -820 0 0 {name=l31 sig_type=std_logic lab=RELB}
+C {devices/lab_wire.sym} 2220 -640 0 0 {name=l32 sig_type=std_logic lab=PDS}
+C {devices/lab_wire.sym} 2380 -760 0 0 {name=l33 sig_type=std_logic lab=QS}
+C {devices/lab_wire.sym} 2460 -850 0 0 {name=l34 sig_type=std_logic lab=Q}
+C {devices/lab_wire.sym} 2540 -660 0 0 {name=l35 sig_type=std_logic lab=QK}
+C {devices/lab_wire.sym} 2970 -820 0 0 {name=l36 sig_type=std_logic lab=QB}
+C {devices/lab_wire.sym} 2560 -500 0 0 {name=l37 sig_type=std_logic lab=Q2}
 C {devices/lab_pin.sym} 880 -620 0 0 {name=l38 sig_type=std_logic lab=REL}
 C {devices/lab_pin.sym} 920 -590 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 840 -760 0 0 {name=l40 sig_type=std_logic lab=GD}
+C {devices/lab_pin.sym} 1480 -700 0 0 {name=l41 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1520 -670 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2680 -700 0 0 {name=l43 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 2720 -670 0 1 {name=l44 sig_type=std_logic lab=VSS}
 N 40 -960 220 -960 {lab=VDD}
 N 220 -960 460 -960 {lab=VDD}
 N 460 -960 1020 -960 {lab=VDD}
-N 1020 -960 1560 -960 {lab=VDD}
-N 1560 -960 1700 -960 {lab=VDD}
-N 1700 -960 1880 -960 {lab=VDD}
-N 1880 -960 2060 -960 {lab=VDD}
-N 2060 -960 2380 -960 {lab=VDD}
-N 2380 -960 2560 -960 {lab=VDD}
-N 2560 -960 2740 -960 {lab=VDD}
+N 1020 -960 1720 -960 {lab=VDD}
+N 1720 -960 1860 -960 {lab=VDD}
+N 1860 -960 2040 -960 {lab=VDD}
+N 2040 -960 2220 -960 {lab=VDD}
+N 2220 -960 2540 -960 {lab=VDD}
+N 2540 -960 2900 -960 {lab=VDD}
+N 2900 -960 3080 -960 {lab=VDD}
 N 220 -960 220 -910 {lab=VDD}
 N 460 -960 460 -910 {lab=VDD}
 N 1020 -960 1020 -910 {lab=VDD}
-N 1560 -960 1560 -910 {lab=VDD}
-N 1700 -960 1700 -910 {lab=VDD}
-N 1880 -960 1880 -910 {lab=VDD}
-N 2060 -960 2060 -910 {lab=VDD}
-N 2380 -960 2380 -910 {lab=VDD}
-N 2560 -960 2560 -910 {lab=VDD}
-N 2740 -960 2740 -910 {lab=VDD}
+N 1720 -960 1720 -910 {lab=VDD}
+N 1860 -960 1860 -910 {lab=VDD}
+N 2040 -960 2040 -910 {lab=VDD}
+N 2220 -960 2220 -910 {lab=VDD}
+N 2540 -960 2540 -910 {lab=VDD}
+N 2900 -960 2900 -910 {lab=VDD}
+N 3080 -960 3080 -910 {lab=VDD}
 N 40 -120 220 -120 {lab=VSS}
 N 220 -120 220 -210 {lab=VSS}
 N 40 -240 180 -240 {lab=PD}
@@ -211,65 +230,69 @@ N 1180 -820 1180 -730 {lab=K}
 N 1180 -820 1360 -820 {lab=K}
 N 1360 -820 1360 -730 {lab=K}
 N 1360 -820 1520 -820 {lab=K}
-N 1520 -880 1520 -820 {lab=K}
-N 1520 -820 1520 -760 {lab=K}
+N 1520 -820 1520 -730 {lab=K}
+N 1520 -820 1680 -820 {lab=K}
+N 1680 -880 1680 -820 {lab=K}
+N 1680 -820 1680 -760 {lab=K}
 N 1180 -670 1180 -610 {lab=SD2}
 N 1180 -550 1180 -490 {lab=SD}
 N 1100 -400 1180 -400 {lab=DRV}
 N 1180 -400 1180 -430 {lab=DRV}
 N 1360 -670 1360 -610 {lab=KK}
-N 1560 -850 1560 -820 {lab=REL}
-N 1560 -820 1560 -790 {lab=REL}
-N 1560 -820 1610 -820 {lab=REL}
-N 1610 -820 1660 -820 {lab=REL}
-N 1610 -820 1610 -940 {lab=REL}
-N 1660 -880 1660 -820 {lab=REL}
-N 1660 -820 1660 -760 {lab=REL}
-N 1700 -850 1700 -820 {lab=RELB}
-N 1700 -820 1700 -790 {lab=RELB}
-N 1700 -820 1760 -820 {lab=RELB}
-N 1760 -820 1760 -520 {lab=RELB}
-N 1760 -520 1100 -520 {lab=RELB}
+N 1720 -850 1720 -820 {lab=REL}
+N 1720 -820 1720 -790 {lab=REL}
+N 1720 -820 1770 -820 {lab=REL}
+N 1770 -820 1820 -820 {lab=REL}
+N 1770 -820 1770 -940 {lab=REL}
+N 1820 -880 1820 -820 {lab=REL}
+N 1820 -820 1820 -760 {lab=REL}
+N 1860 -850 1860 -820 {lab=RELB}
+N 1860 -820 1860 -790 {lab=RELB}
+N 1860 -820 1920 -820 {lab=RELB}
+N 1920 -820 1920 -520 {lab=RELB}
+N 1920 -520 1100 -520 {lab=RELB}
 N 1100 -520 1100 -580 {lab=RELB}
 N 1100 -580 1140 -580 {lab=RELB}
 N 1100 -520 720 -520 {lab=RELB}
 N 720 -520 720 -700 {lab=RELB}
 N 720 -700 740 -700 {lab=RELB}
-N 1880 -850 1880 -820 {lab=PGO}
-N 1880 -820 1920 -820 {lab=PGO}
-N 2060 -850 2060 -790 {lab=PG}
-N 2060 -790 2060 -730 {lab=PG}
-N 2060 -790 2100 -790 {lab=PG}
-N 2100 -790 2100 -650 {lab=PG}
-N 2100 -650 2100 -620 {lab=PG}
-N 2100 -650 2220 -650 {lab=PG}
-N 2220 -650 2220 -670 {lab=PG}
-N 2060 -670 2060 -610 {lab=PDS}
-N 2220 -790 2220 -730 {lab=QS}
-N 2220 -850 2380 -850 {lab=Q}
-N 2380 -850 2380 -800 {lab=Q}
-N 2380 -800 2380 -750 {lab=Q}
-N 2380 -800 2520 -800 {lab=Q}
-N 2520 -880 2520 -800 {lab=Q}
-N 2520 -800 2520 -760 {lab=Q}
-N 2380 -690 2380 -630 {lab=QK}
-N 2560 -850 2560 -820 {lab=QB}
-N 2560 -820 2560 -790 {lab=QB}
-N 2560 -820 2600 -820 {lab=QB}
-N 2600 -820 2700 -820 {lab=QB}
-N 2700 -880 2700 -820 {lab=QB}
-N 2700 -820 2700 -760 {lab=QB}
-N 2600 -820 2600 -540 {lab=QB}
-N 2600 -540 2300 -540 {lab=QB}
-N 2300 -540 2300 -720 {lab=QB}
-N 2300 -720 2340 -720 {lab=QB}
-N 2740 -850 2740 -820 {lab=Q2}
-N 2740 -820 2740 -790 {lab=Q2}
-N 2740 -820 2800 -820 {lab=Q2}
-N 2800 -820 2800 -500 {lab=Q2}
-N 2800 -500 2160 -500 {lab=Q2}
-N 2160 -500 2000 -500 {lab=Q2}
-N 2000 -500 2000 -700 {lab=Q2}
-N 2000 -700 2020 -700 {lab=Q2}
-N 2160 -500 2160 -820 {lab=Q2}
-N 2160 -820 2180 -820 {lab=Q2}
+N 2040 -850 2040 -820 {lab=PGO}
+N 2040 -820 2080 -820 {lab=PGO}
+N 2220 -850 2220 -790 {lab=PG}
+N 2220 -790 2220 -730 {lab=PG}
+N 2220 -790 2260 -790 {lab=PG}
+N 2260 -790 2260 -650 {lab=PG}
+N 2260 -650 2260 -620 {lab=PG}
+N 2260 -650 2380 -650 {lab=PG}
+N 2380 -650 2380 -670 {lab=PG}
+N 2220 -670 2220 -610 {lab=PDS}
+N 2380 -790 2380 -730 {lab=QS}
+N 2380 -850 2540 -850 {lab=Q}
+N 2540 -850 2540 -800 {lab=Q}
+N 2540 -800 2540 -750 {lab=Q}
+N 2540 -800 2720 -800 {lab=Q}
+N 2720 -800 2720 -730 {lab=Q}
+N 2720 -800 2860 -800 {lab=Q}
+N 2860 -880 2860 -800 {lab=Q}
+N 2860 -800 2860 -760 {lab=Q}
+N 2540 -690 2540 -630 {lab=QK}
+N 2900 -850 2900 -820 {lab=QB}
+N 2900 -820 2900 -790 {lab=QB}
+N 2900 -820 2940 -820 {lab=QB}
+N 2940 -820 3040 -820 {lab=QB}
+N 3040 -880 3040 -820 {lab=QB}
+N 3040 -820 3040 -760 {lab=QB}
+N 2940 -820 2940 -540 {lab=QB}
+N 2940 -540 2460 -540 {lab=QB}
+N 2460 -540 2460 -720 {lab=QB}
+N 2460 -720 2500 -720 {lab=QB}
+N 3080 -850 3080 -820 {lab=Q2}
+N 3080 -820 3080 -790 {lab=Q2}
+N 3080 -820 3140 -820 {lab=Q2}
+N 3140 -820 3140 -500 {lab=Q2}
+N 3140 -500 2320 -500 {lab=Q2}
+N 2320 -500 2160 -500 {lab=Q2}
+N 2160 -500 2160 -700 {lab=Q2}
+N 2160 -700 2180 -700 {lab=Q2}
+N 2320 -500 2320 -820 {lab=Q2}
+N 2320 -820 2340 -820 {lab=Q2}

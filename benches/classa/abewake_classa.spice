@@ -43,5 +43,5 @@ xbias VDD VSS IBIAS PD PDB NB PB VC RDY abewake_bias
 xinput VDD VSS INP INN DRV MIR PG NB REL abewake_input
 xoutput VDD VSS DRV OUT PGO NB abewake_classa_output
 xmiller DRV COMP OUT VSS abewake_miller
-xclamp VDD VSS PG PGO VDD VSS VSS PD RDY DRV MIR REL abewake_clamp
+xclamp VDD VSS PG PGO VDD VSS VSS PD RDY DRV MIR REL NB abewake_clamp
 .ends

@@ -42,7 +42,7 @@ Vrdy rdysrc 0 pwl(0 0 {trdy} 0 {trdy + 2n} {vdd})
 Rrdy rdysrc rdy 1k
 
 xoutput vdd 0 drv mir out pgo inv gn loop nb pb vc abewake_output
-xclamp vdd 0 pg pgo inv gn loop pd rdy drv mir rel abewake_clamp
+xclamp vdd 0 pg pgo inv gn loop pd rdy drv mir rel nb abewake_clamp
 
 * Load PG with the gates of the four load devices
 XPG1 vdd pg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1

@@ -10,24 +10,24 @@ xclamp VDD VSS PG PGO INV GN LOOP PD RDY DRV MIR REL NB abewake_clamp
 * wire loads of the drawn cell, each net's total from its extraction
 * Couplings to other signal nets are lumped to VSS, except COMP to OUT, which adds to Cc
 * and so stays between its own nets.
-CwNB NB VSS 58f
-CwPB PB VSS 21f
+CwNB NB VSS 88f
+CwPB PB VSS 22f
 CwVC VC VSS 16f
-CwPD PD VSS 39f
-CwPDB PDB VSS 30f
-CwRDY RDY VSS 20f
-CwREL REL VSS 20f
-CwIBIAS IBIAS VSS 24f
-CwPG PG VSS 46f
+CwPD PD VSS 60f
+CwPDB PDB VSS 16f
+CwRDY RDY VSS 42f
+CwREL REL VSS 55f
+CwIBIAS IBIAS VSS 26f
+CwPG PG VSS 59f
 CwPGO PGO VSS 18f
-CwDRV DRV VSS 48f
-CwMIR MIR VSS 85f
+CwDRV DRV VSS 65f
+CwMIR MIR VSS 171f
 CwCOMP COMP VSS 4f
 CwCOMPOUT COMP OUT 69f
 CwINV INV VSS 15f
 CwGN GN VSS 22f
-CwLOOP LOOP VSS 28f
-CwINP INP VSS 29f
-CwINN INN VSS 31f
-CwOUT OUT VSS 57f
+CwLOOP LOOP VSS 29f
+CwINP INP VSS 33f
+CwINN INN VSS 35f
+CwOUT OUT VSS 61f
 .ends

@@ -4,15 +4,32 @@ Design review
 The design review of abewake read the plan before any design work and worked
 concrete cases through it at the worst corner. Findings 1 to 9 come from that review.
 Finding 10 comes from a second reading of the plan and the specification, and
-findings 11 to 14 from a reading of the first circuit after it landed. Each
-finding is a case that failed, with the fix that the design now carries and the
-testbench or row that covers it.
+findings 11 to 14 from a reading of the first circuit after it landed. Findings
+15 to 29 come from the review of the drawn amplifier and its model, which read
+the drawn cell and the model with runs on the extraction, and then the plan's
+sections on the wake-up, the inner loops, the model, the second bias range and
+the load range. Each finding is a case that failed, with the fix that the
+design now carries and the testbench or row that covers it. Findings 25 to 27
+concern the second bias range, which is not built.
 
-The results are from ``make test`` (``signoff run`` on signoff/abewake.toml and
-signoff/abewake_drawn.toml) on the extracted layout, at the five corners tt,
-ss_cold, ss_hot, ff_cold and ff_hot, unless the row names another run. The
-replica and input testbenches open their loops in netlists derived from the
-schematic, so their figures are schematic figures.
+The results of findings 1 to 14 are from one run of ``make test`` (``signoff
+run`` on signoff/abewake.toml and signoff/abewake_drawn.toml), made before
+CMIR2 was added to MIR, on the extracted layout at the five corners tt,
+ss_cold, ss_hot, ff_cold and ff_hot, unless the row names another run.
+
+The results of findings 15 to 29 are from runs on the extracted layout at this
+revision, one for each testbench, with
+``signoff sim -j 2 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``
+and, for the 30 mismatch samples at tt,
+``signoff sim -j 2 signoff/abewake.toml BENCH --corner tt``. A result names
+the testbench of its run. The held_wake run, for example, is the first command
+with BENCH set to held_wake, and the offset run is the second with BENCH set
+to offset.
+
+The block testbenches (bias, input and output) and the replica and F1
+testbenches include netlists made from the schematic, so their figures are
+schematic figures. The replica and F1 netlists are derived from
+build/abewake.spice and carry its wire loads (Cw).
 
 .. list-table::
    :header-rows: 1
@@ -185,3 +202,186 @@ schematic, so their figures are schematic figures.
      - runs again, with the figures of finding 9. The target exits with
        status 1, because signoff sim also holds the typical-only
        active_power row at ff_hot (200.6 uW)
+   * - 15
+     - The restart was not ordered. At tt on the extraction PGO became active
+       159 ns after release and GN 232 ns after it, so OUT overshot by
+       0.29 V, dipped by 0.41 V and rang. With the load held through a 5 us
+       power-down OUT was thrown by 0.70 V (0.72 V at ff, 1.98 V, 0 C,
+       passives high).
+     - throws a held output
+     - Ordered restart. RDY from the bias block releases INV and GN. REL
+       follows when the GN detector MGD sees GN active, through the pass
+       device MGS, or when the source-demand detector MSD sees DRV a
+       threshold below MIR. REL releases PGO, closes the tail switch MTS and
+       starts the PG pull-down MPD, which MF1R ends and a latch holds off.
+       The weak NB-mirrored sinks MKW and MQW (about 60 nA) give the clamp
+       one operating point and release it within about 0.5 us where neither
+       detector fires, as at the first release after power-on.
+     - row held_wake_excursion (at most 20 mV) and row startup at every
+       corner, overshoot_mv printed by the wake testbench
+     - held_wake_excursion missed: 63.0 to 75.7 mV, worst at tt (held_wake
+       run), in signoff/pending after three attempts. The first stage's
+       start at REL and a few ns of M2 sinking before PGO returns still move
+       the held OUT. startup met, 0.84 us at worst (ss_cold, startup run).
+       Wake overshoot 197 to 235 mV at VIN 1.0 V (wake run)
+   * - 16
+     - A 10 mV step in the active follower settled to 1 % in about 100 ns at
+       tt, against about 36 ns for the follower's own fu and margin, with a
+       24 MHz mode of Q near 1.7. f1_loop_peaking read 0.14 dB while a step
+       into MIR overshot by 86 %.
+     - slows the small step, unseen by the rows
+     - Each loop was broken to trace the mode to the lead that MIR gives the
+       sinking path. CMIR2 (26 x 26 um) beside CMIR puts 2.2 pF on MIR, and
+       the F1 loop has its own broken-loop row (doc/stability.rst).
+     - rows step_settle (at most 60 ns, extraction) and f1_phase_margin (at
+       least 55 deg) at every corner
+     - f1_phase_margin met, 67.7 deg at worst (ff_cold, f1loop run).
+       step_settle missed at ss_cold, ss_hot and ff_hot, 66.2 ns at worst
+       (ff_hot, step run), in signoff/pending. See doc/stability.rst
+   * - 17
+     - The NB line could not restart faster than the reference charged it.
+       The pin's 1 pF, about 0.31 pF of NB gates and the wiring need about
+       0.86 pC from 4.65 uA, so NB came within 1 % at 207 ns at tt and
+       0.23 us at ss_cold, which alone breaks a 0.25 us wake-up.
+     - misses the 0.25 us wake-up
+     - After release the follower MPF precharges NB from VDD. The detector
+       MDET1 (2.5/1, MD's type) stops it near 25 % of the diode current at
+       tt, and the ready detector MDET2 (1.25/1) trips at twice that
+       current, which only IBIAS brings, so a late reference holds RDY back.
+     - rows nb_restart (at most 60 ns), wake_settle_tight (at most 0.25 us),
+       and late_bias_settle and late_bias_early (reference back 1 us after
+       release) at every corner
+     - nb_restart missed at ss, 92.6 ns at ss_hot and 91.8 ns at ss_cold,
+       met at tt (56.2 ns), ff_cold (8.9 ns) and ff_hot (9.4 ns) (bias
+       run), in signoff/pending. wake_settle_tight met, 0.211 us at worst
+       (ss_cold), late_bias_settle met, 0.219 us at worst (ff_cold), and
+       late_bias_early met, 1.72 mV at worst (ff_hot) (wake run)
+   * - 18
+     - With VIN - OUT beyond the pair's linear range the tail moved COMP at
+       Itail / Cc = 12.7 V/us for the 20 ns of the rise, about 0.28 V, so an
+       ordered restart still left 0.11 to 0.19 V of overshoot with the load
+       discharged.
+     - costs wake margin
+     - Budgeted and modelled. The model moves u at Itail / Cc beyond the
+       linear range, also after release. No row holds the overshoot.
+     - overshoot_mv printed by the wake testbench at every corner
+     - 197 to 235 mV at VIN 1.0 V, worst at ff_hot (wake run)
+   * - 19
+     - The model met model_wake by cancelling errors. 0.25 us after release
+       the model was 0.9 V from its final value where the transistors were
+       0.31 V. The model reset its held state to OUT at release, its
+       testbench never ran an active phase before the release, and the
+       planted tail fault made the transistors faster (0.376 to 0.347 us)
+       and the model slower (0.370 to 0.443 us).
+     - hides a failure
+     - The model keeps u through power-down, models the wind-up and the
+       output stage's current limit, and takes its parameters from block
+       testbenches. Its testbench follows the sequence of the wake testbench
+       (doc/model.rst).
+     - rows model_wake (within 15 %) and model_waveform (at most 10 mV) at
+       every corner, and the planted tail fault
+     - model_wake met, 6.07 % at worst (ff_hot). model_waveform missed,
+       174.5 mV at worst (ss_hot), in signoff/pending (model run). The
+       planted fault was not among these runs
+   * - 20
+     - The model's parameters came mostly from testbenches of the whole
+       amplifier. fu, margin and slew rates were read from the loop and slew
+       testbenches, while the specification takes them from block
+       testbenches.
+     - departs from the specification
+     - Parameters from the bias, input, output, release and device
+       testbenches, combined by the model's equations, with the loop and
+       slew figures of the whole amplifier printed beside them as a check
+       (doc/model.rst).
+     - the model bench's log at every corner
+     - printed at every corner (model run): fu 6.55 to 10.22 MHz and margin
+       66.5 to 69.8 deg in the model, against 6.80 to 10.77 MHz and 62.6 to
+       70.6 deg from the loop testbench. Slew rates 10.9 to 14.3 V/us in the
+       model, against 6.26 to 10.42 V/us from the slew testbench
+   * - 21
+     - The datasheet's load range was an interpolation. At 10 pF on the
+       extraction the margin was 48.4 deg at ss, 1.62 V, 85 C with low
+       passives, 52.2 deg at ff, 1.62 V, 85 C, and 54.7 deg at ff_hot, and
+       55 deg held only to about 6 pF at the first.
+     - misstates the datasheet
+     - The load range comes from a sweep over all nine corners.
+     - ``make plots`` (load range over the nine corners)
+     - see doc/crossings.rst and the datasheet
+   * - 22
+     - The datasheet's minimum and maximum left out the crossings that its
+       own operating conditions include. The crossings gave 59.2 deg of
+       margin and 0.222 mV of follower error, against a stated 65.7 deg and
+       0.2 mV.
+     - misstates the datasheet
+     - Characteristics over the nine corners, each with its run named.
+     - ``make crossings`` and ``make plots``
+     - see doc/crossings.rst and the datasheet
+   * - 23
+     - The estimated wire loads were 3 to 24 times below the extraction (MIR
+       6 fF estimated against 85 fF drawn, LOOP 4 against 28 fF, COMP 3
+       against 73 fF, 69 fF of it to OUT beside Cc), so the two loop rows
+       that run on the schematic saw too little capacitance.
+     - overstates the inner-loop margins
+     - The Cw of netlist/abewake.spice are the extracted totals of this
+       revision (MIR 171 fF, DRV 65 fF, LOOP 29 fF, COMP to OUT 69 fF), and
+       the netlists derived for the replica and F1 testbenches carry them.
+     - rows replica_phase_margin and f1_phase_margin at every corner, on the
+       schematic
+     - met: replica loop 76.4 deg at worst (ff_cold, replica run), F1 loop
+       67.7 deg at worst (ff_cold, f1loop run)
+   * - 24
+     - The input pair's source wiring was not symmetric as stated. SB ran
+       about 17.8 um further than SA, and SA lay beside DRV in both rows
+       (DRV to SA 2.82 fF, to SB 0.60 fF).
+     - costs offset
+     - The SA and SB tracks are swapped in one row, and RDB is turned.
+     - LVS of the drawn cell and the row offset, 30 samples at tt
+     - offset met, 6.03 mV as abs(mean) + 3 sigma on the extraction (offset
+       run). LVS was not among these runs
+   * - 25
+     - In the second bias range at a fixed degeneration, fu cannot reach
+       15 MHz at the slow corners within its power. Rdeg is about 4.8 to
+       5.0 kohm at ss, so at k = 2.5 fu reaches 13.2 MHz at ss_hot and
+       14.3 MHz at ss_cold, and 15 MHz would need k of 4.8 (about 780 uW).
+     - second bias range only
+     - not built: second bias range
+     - nothing
+     - not built
+   * - 26
+     - In the second bias range the tail leaves saturation at ss_cold. With
+       the whole tail in one side at an input of 0.81 V, 53.8 uA through
+       4.81 kohm drops 0.26 V, and VGS plus that drop exceeds 0.81 V.
+     - second bias range only
+     - not built: second bias range
+     - nothing
+     - not built
+   * - 27
+     - A change of range in power-down leaves the held charge of the old
+       range. DRV at balance falls by 60 to 100 mV in the second range, so
+       the first release after a change moves OUT by about 65 to 110 mV with
+       the load held.
+     - second bias range only
+     - not built: second bias range
+     - nothing
+     - not built
+   * - 28
+     - Released together, the output gates still returned at different
+       times. PGO reached M3's threshold in about 4 ns and GN reached M2's
+       in 18 to 20 ns, so M3 acted alone and moved a held OUT by 50 to
+       70 mV.
+     - throws a held output
+     - The ordered restart of finding 15 releases GN first and PGO once GN
+       is active or the first stage asks for source current.
+     - row held_wake_excursion (at most 20 mV) at every corner
+     - missed: 63.0 to 75.7 mV, worst at tt (held_wake run), in
+       signoff/pending after three attempts (finding 15)
+   * - 29
+     - A waveform row sampled at fixed delays stops biting once the wake-up
+       is short. With a 0.25 us wake-up every sample at 0.25 to 0.5 us falls
+       after both have settled.
+     - hides a failure
+     - model_waveform samples at 0.7, 0.85 and 1.0 times the transistors'
+       own wake-up time, with the load emptied and with it held.
+     - row model_waveform at every corner
+     - missed: 42.6 to 174.5 mV, worst at ss_hot (model run), in
+       signoff/pending

@@ -33,6 +33,92 @@ after the follower has settled at 1.0 V, and prints the time from the step to
 the last 0.1 mV excursion of OUT from its final value (settle_ns, row
 step_settle, at most 60 ns) and the overshoot in percent.
 
+Figures at this revision
+------------------------
+
+The table gives every corner of the runs at this revision, one run for each
+testbench. The loop, step and steps figures are from the extraction, and the
+replica and F1 figures from the netlists derived from build/abewake.spice, which
+carries the wire loads extracted at this revision (171 fF on MIR).
+
+.. list-table:: ``signoff sim -j 2 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``
+   :header-rows: 1
+
+   * - figure, bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - follower margin (deg), loop
+     - 67.2
+     - 70.6
+     - 70.6
+     - 62.6
+     - 62.7
+   * - unity-gain frequency (MHz), loop
+     - 8.68
+     - 7.63
+     - 6.80
+     - 10.77
+     - 9.54
+   * - replica margin (deg), replica
+     - 77.2
+     - 77.7
+     - 77.5
+     - 76.4
+     - 76.6
+   * - F1 margin (deg), f1loop
+     - 70.0
+     - 71.2
+     - 72.2
+     - 67.7
+     - 68.9
+   * - F1 unity-gain frequency (MHz), f1loop
+     - 8.23
+     - 7.64
+     - 6.54
+     - 9.92
+     - 8.47
+   * - step settling (ns), step
+     - 39.7
+     - 63.4
+     - 65.8
+     - 53.9
+     - 66.2
+   * - step overshoot (%), step
+     - 0.65
+     - 0.05
+     - 0.38
+     - 5.0
+     - 4.6
+   * - LOOP overshoot (%), steps
+     - 27.2
+     - 26.0
+     - 25.5
+     - 28.7
+     - 28.4
+   * - MIR overshoot (%), steps
+     - 28.7
+     - 28.6
+     - 25.6
+     - 31.4
+     - 28.2
+
+Every margin row and both step-overshoot rows are met. The clamp's GN detector
+MGD is fed through the pass device MGS, because its gate on GN cost 2.6 deg of
+the follower's margin at ff_cold on the schematic (doc/failures.rst).
+
+step_settle is missed at ss_cold, ss_hot and ff_hot, by 3.4 to 6.2 ns, and
+stands in signoff/pending. At the slow corners the last part of the step is
+set by the integrator, gm1,eff / (2 pi Cc) of about 7.0 MHz at ss_hot (gm1_us
+and cc_pf of the model run), and at ff_hot by the follower's overshoot of
+4.6 %. When CMIR2 was added, shorter degeneration resistors (1.41 x 12 um)
+with the same capacitors brought every corner under 60 ns on the schematic
+(52, 37, 44, 49 and 57 ns), but they raised the unity-gain frequency enough to
+leave the follower 53.0 deg of margin at the crossing of slow devices with low
+passives (ss, 1.62 V, 85 C, res and cap low), against 56.9 deg without them.
+
 Small-step settling
 -------------------
 
@@ -88,7 +174,8 @@ CMIR2, a 26 x 26 um MIM capacitor beside CMIR, brings the capacitance on MIR to
 2.2 pF, 1.4 times Cc. The sweep below, on copies of build/abewake.spice through
 the step, loop and F1 testbenches, sets that size. The column for the largest
 settling time gives the worst of the five corners, and a single square
-capacitor stands for the pair.
+capacitor stands for the pair. The sweep ran before the ordered restart was
+drawn, with the wire loads extracted at that time (85 fF on MIR).
 
 .. list-table:: MIR capacitor sweep on the schematic with the wire loads
    :header-rows: 1
@@ -142,9 +229,12 @@ them.
 Figures before and after CMIR2
 ------------------------------
 
-Each figure below is the worst of the five corners unless a corner is named.
-The step, loop and steps figures are from the extraction, the broken-loop
-figures from the netlists derived from the schematic.
+Both columns below were run when CMIR2 was added, before the ordered restart
+and the wire loads of this revision. Each figure is the worst of the five
+corners unless a corner is named. The step, loop and steps figures are from the
+extraction, the broken-loop figures from the netlists derived from the
+schematic. The same figures at this revision are given under `Figures at this
+revision`_.
 
 .. list-table:: ``signoff sim signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``
    :header-rows: 1
@@ -193,25 +283,22 @@ The unity-gain frequency falls because the lift is gone, not because the
 integrator is slower, and the slew rows gain from it: slew_fall at ss_hot rose
 from 5.99 to 6.68 V/us, while slew_rise there fell from 6.90 to 6.29 V/us.
 
-step_settle is still missed at ss_cold, ss_hot and ff_hot, by up to 6.8 ns
-(signoff/pending). At the slow corners the last part of the step is set by
-the integrator, gm1,eff / (2 pi Cc) of about 6.9 MHz at ss_hot, and at ff_hot
-by the follower's overshoot of about 4 %. Shorter degeneration resistors
-(1.41 x 12 um) with the same capacitors bring every corner under 60 ns on the
-schematic (52, 37, 44, 49 and 57 ns), but they raise the unity-gain frequency
-enough to leave the follower 53.0 deg of margin at the crossing of slow
-devices with low passives (ss, 1.62 V, 85 C, res and cap low), against
-56.9 deg without them. The drawn amplifier with CMIR2 has 56.2 deg at that
-crossing on the extraction (``signoff sim benches/crossings.toml loop --corner
-ss_rc_low``), down from 59.2 deg with CMIR alone.
+With CMIR2, step_settle was still missed at ss_cold, ss_hot and ff_hot, by up
+to 6.8 ns. The drawn amplifier with CMIR2 had 56.2 deg of margin at the
+crossing of slow devices with low passives on the extraction (``signoff sim
+benches/crossings.toml loop --corner ss_rc_low``), down from 59.2 deg with
+CMIR alone.
 
-The wake-up gains from the same change, because the ring no longer follows the
-restart. The wake testbench gives 0.272 to 0.322 us over the five corners on
+The wake-up gained from the same change, because the ring no longer followed
+the restart. The wake testbench gave 0.272 to 0.322 us over the five corners on
 the extraction, against 0.401 us at ss_cold with CMIR alone. The real-number
-model moves the other way. It takes fu from the crossover of the loop
+model moved the other way. It took fu from the crossover of the loop
 testbench, which the lead had lifted, so its wake-up rose from 0.370 to
 0.423 us at tt while the transistors' fell from 0.376 to 0.298 us, and
-model_wake now reads 33.8 to 46.3 % against its 15 % (signoff/pending).
+model_wake read 33.8 to 46.3 % against its 15 %. The model has since been
+fitted to the ordered restart (doc/model.rst). At this revision the wake
+testbench gives 0.135 to 0.211 us on the extraction, and model_wake reads 1.3
+to 6.1 % (wake and model runs).
 
 Bounds of the step rows
 -----------------------

@@ -108,6 +108,8 @@ crossings: netlist layout
 	echo "crossings: every row met"
 
 # datasheet plots in doc/, from runs on the cell of signoff/abewake.toml
+# The model bench's exit status is not taken, because model_waveform stands in signoff/pending;
+# plot_model.py stops if the run wrote no figures.
 # Debian's matplotlib serves /usr/bin/python3, so the scripts run with that Python.
 PLOT_PYTHON := /usr/bin/python3
 PLOTS := wake model loop loadrange slew gain noise offset pdcurrent
@@ -120,7 +122,7 @@ plots: netlist layout layout-plot plot-tools
 	signoff sim -j 2 benches/plots.toml plot_noise --corner tt --samples 0
 	signoff sim -j 2 benches/plots.toml plot_pdcurrent --corner tt,ff_hot --at temp=0,15,30,45,60,75,85 --samples 0
 	signoff sim -j 2 signoff/abewake.toml offset --corner tt
-	signoff sim -j 2 signoff/abewake.toml model --corner ss_hot --samples 0
+	@signoff sim -j 2 signoff/abewake.toml model --corner ss_hot --samples 0 || echo "plots: a row of the model bench is missed (signoff/pending); its plot is drawn from the run"
 	@for plot in $(PLOTS); do $(PLOT_PYTHON) benches/plots/plot_$$plot.py || exit 1; done
 
 # install Debian's matplotlib for the plot scripts

@@ -74,57 +74,64 @@ The matching groups are drawn as follows.
 
 ## Results
 
-Every figure below comes from one run of `make test` made before CMIR2 was added to MIR, which calls `signoff run` on signoff/abewake.toml and signoff/abewake_drawn.toml over the five corners. CMIR2 moved the loop, slew, step and wake-up figures, and doc/stability.rst gives them over the five corners after it. The source column says whether a figure comes from the extracted layout or the schematic. The mismatch figures are 30 fixed-seed samples at tt. The worst value over the corners is given, with the corner where it occurs.
+Every figure below comes from the runs of this revision on the extracted layout, one `signoff sim -j 2 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` for each testbench, and `signoff sim -j 2 signoff/abewake.toml BENCH --corner tt` with its 30 fixed-seed mismatch samples for the mismatch rows. The source column says whether a figure comes from the extraction or the schematic. The worst value over the corners is given, with the corner where it occurs.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| wake_settle, release to the last 1 mV excursion | at most 2 us | 0.401 us | ss_cold | extraction | met |
-| wake_settle_fast (stretch) | at most 1 us | 0.401 us | ss_cold | extraction | met |
-| function_typical, follower error after wake-up, VIN 0.8, 1.0, 1.1 V | at most 10 mV | 0.154 mV | tt, VIN 0.8 V | extraction | met |
+| wake_settle, release to the last 1 mV excursion | at most 2 us | 0.211 us | ss_cold | extraction | met |
+| wake_settle_fast (stretch) | at most 1 us | 0.211 us | ss_cold | extraction | met |
+| function_typical, follower error after wake-up, VIN 0.8, 1.0, 1.1 V | at most 10 mV | 0.153 mV | tt, VIN 0.8 V | extraction | met |
 | function, the same at every corner | at most 10 mV | 0.175 mV | ss_cold, VIN 1.0 V | extraction | met |
-| startup, first release after power-on | at most 2 us | 0.434 us | ss_hot | extraction | met |
-| phase_margin, follower into 5 pF | at least 55 deg | 65.7 deg | ff_cold | extraction | met |
-| unity_gain_bandwidth | at least 3 MHz | 9.45 MHz | ss_hot | extraction | met |
-| slew_rise | at least 5 V/us | 6.90 V/us | ss_hot | extraction | met |
-| slew_fall | at least 5 V/us | 5.99 V/us | ss_hot | extraction | met |
+| startup, first release after power-on | at most 2 us | 0.842 us | ss_cold | extraction | met |
+| phase_margin, follower into 5 pF | at least 55 deg | 62.6 deg | ff_cold | extraction | met |
+| unity_gain_bandwidth | at least 3 MHz | 6.80 MHz | ss_hot | extraction | met |
+| slew_rise | at least 5 V/us | 6.26 V/us | ss_hot | extraction | met |
+| slew_fall | at least 5 V/us | 6.67 V/us | ss_hot | extraction | met |
 | gain_error | under 2 % | 1.11 % | ss_hot | extraction | met |
-| offset, abs(mean) + 3 sigma | at most 10 mV | 7.17 mV | tt, 30 samples | extraction | met |
-| active_power | at most 200 uW | 168.4 uW | tt | extraction | met |
-| powerdown_current (stretch), VDD and IBIAS | at most 100 nA | 0.262 nA | ff_hot | extraction | met |
-| model_wake, model against transistors | within 15 % | 8.11 % | ss_hot | model and extraction | met |
-| wake_settle in abewake_drawn | at most 2 us | 0.401 us | ss_cold | extraction | met |
+| offset, abs(mean) + 3 sigma | at most 10 mV | 6.03 mV | tt, 30 samples | extraction | met |
+| active_power | at most 200 uW | 168.3 uW | tt | extraction | met |
+| powerdown_current (stretch), VDD and IBIAS | at most 100 nA | 0.464 nA | ff_hot | extraction | met |
+| model_wake, model against transistors | within 15 % | 6.07 % | ff_hot | model and extraction | met |
+| wake_settle in abewake_drawn, the same testbench on the same extraction | at most 2 us | 0.211 us | ss_cold | extraction | met |
 
-The specification states the offset on the schematic. Once the layout key is set, signoff simulates the extraction for every row, so the row above is the extracted figure. The schematic gives 5.86 mV (sigma 1.78 mV) with `signoff sim signoff/abewake.toml offset --corner tt --schematic` at this revision. The extraction gives sigma 2.33 mV. The hand-drawn sheets netlist the same devices in another order than the earlier typed-out ones, so the schematic's fixed seeds now fall on other devices, which moved the schematic figure from 5.92 mV. The cause of the difference has not been traced. Note that the extracted netlist numbers its devices anew and splits multi-finger devices into fingers, so a seed does not draw the same mismatch for a device in both netlists.
+The specification states the offset on the schematic. Once the layout key is set, signoff simulates the extraction for every row, so the row above is the extracted figure over the row's 30 samples. Over 300 fixed-seed samples at tt the extraction gives 6.09 mV (mean 0.28 mV, sigma 1.94 mV, `signoff sim -j 2 signoff/abewake.toml offset --corner tt --samples 300`) and the schematic 6.35 mV (mean 0.06 mV, sigma 2.10 mV, the same with `--schematic`). The schematic reads 0.26 mV higher, most of it in sigma, and the cause has not been traced. Note that the extracted netlist numbers its devices anew and splits multi-finger devices into fingers, so a seed does not draw the same mismatch for a device in both netlists, and the figures of the two netlists are compared as distributions only.
 
 The project adds rows of its own to the same configuration.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| powerdown_bias_current, current at IBIAS late in power-down, either way | at most 10 nA | 0.240 nA | ss_cold | extraction | met |
-| replica_phase_margin, replica loop broken at the gate of M7 | at least 55 deg | 73.8 deg | ff_cold | schematic | met |
-| f1_loop_peaking, impedance at MIR above its 1 MHz value | at most 1 dB | 0.14 dB | ff_cold | schematic | met |
-| replica_step_overshoot, 100 nA step into LOOP | at most 45 % | 29.4 % | ff_cold | extraction | met |
-| f1_step_overshoot, 100 nA step into MIR | at most 100 % | 86.2 % | ff_cold | extraction | met |
+| powerdown_bias_current, current at IBIAS late in power-down, either way | at most 10 nA | 0.255 nA | ss_cold | extraction | met |
+| nb_restart, release to NB within 1 % (bias testbench) | at most 60 ns | 92.6 ns | ss_hot | schematic | missed, pending |
+| wake_settle_tight | at most 0.25 us | 0.211 us | ss_cold | extraction | met |
+| late_bias_settle, reference back 1 us after release: its return to the last 1 mV excursion | at most 0.25 us | 0.219 us | ff_cold | extraction | met |
+| late_bias_early, the same: largest OUT before the reference returns | at most 50 mV | 1.72 mV | ff_hot | extraction | met |
+| held_wake_excursion, load held through 5 us of power-down | at most 20 mV | 75.7 mV | tt | extraction | missed, pending |
+| replica_phase_margin, replica loop broken at the gate of M7 | at least 55 deg | 76.4 deg | ff_cold | schematic | met |
+| f1_phase_margin, F1 loop broken at the gate of F1 | at least 55 deg | 67.7 deg | ff_cold | schematic | met |
+| f1_loop_peaking, impedance at MIR above its 1 MHz value | at most 1 dB | 0 dB | every corner | schematic | met |
+| replica_step_overshoot, 100 nA step into LOOP | at most 45 % | 28.7 % | ff_cold | extraction | met |
+| f1_step_overshoot, 100 nA step into MIR | at most 100 % | 31.4 % | ff_cold | extraction | met |
+| step_settle, 10 mV step to within 0.1 mV | at most 60 ns | 66.2 ns | ff_hot | extraction | missed, pending |
 | loop_op_error, OUT - INP at the loop testbench's operating point | within 10 mV | 0.175 mV | ss_cold | extraction | met |
 | replica_op_error, the same in the replica testbench | within 10 mV | 0.159 mV | ff_hot | schematic | met |
+| f1_op_error, the same in the F1 loop testbench | within 10 mV | 0.159 mV | ff_hot | schematic | met |
 | replica_op_drain, VDD - V(X) at the M6r drain | 150 to 700 mV | 286 mV | ss_cold | schematic | met |
 | replica_op_gate, the M7 gate | 0.4 to 1.2 V | 0.629 V | ff_hot | schematic | met |
-| active_power_mismatch | at most 200 uW | 179.3 uW | tt, 30 samples | extraction | met |
-| wake_settle_mismatch | at most 2 us | 0.411 us | tt, 30 samples | extraction | met |
-| phase_margin_mismatch | at least 55 deg | 68.5 deg | tt, 30 samples | extraction | met |
-| replica_phase_margin_mismatch | at least 55 deg | 73.8 deg | tt, 30 samples | schematic | met |
-
-The rows step_settle, f1_phase_margin and f1_op_error came with CMIR2 and are not in the table. The last `make test` misses step_settle at ss_cold, ss_hot and ff_hot, with 66.8 ns at worst (ss_hot) against at most 60 ns, and doc/stability.rst gives the F1 margin, 68.3 deg at worst (ff_cold).
+| model_waveform, model against transistors at 0.7, 0.85 and 1.0 times the wake-up | at most 10 mV | 174.5 mV | ss_hot | model and extraction | missed, pending |
+| active_power_mismatch | at most 200 uW | 181.9 uW | tt, 30 samples | extraction | met |
+| wake_settle_mismatch | at most 2 us | 0.194 us | tt, 30 samples | extraction | met |
+| phase_margin_mismatch | at least 55 deg | 62.6 deg | tt, 30 samples | extraction | met |
+| replica_phase_margin_mismatch | at least 55 deg | 76.3 deg | tt, 30 samples | schematic | met |
 
 The replica and F1 loops are opened in netlists derived from the schematic, which an extraction does not allow, so the drawn amplifier is held by the two step rows instead. Their bounds of 45 % and 100 % lie just under the overshoots that the schematic showed at ff_cold with CLOOP shrunk until the replica loop had 55 deg and CMIR shrunk until the peaking at MIR reached 1 dB (doc/stability.rst).
 
-Figures at 1.8 V and 27 C from the same run, on the extraction: settled supply current 93.6 uA (VDD and IBIAS), wake-up 0.376 us, unity-gain bandwidth 12.2 MHz and phase margin 72.3 deg.
+Figures at 1.8 V and 27 C from the same runs, on the extraction: settled supply current 93.5 uA (VDD and IBIAS), wake-up 0.162 us with an overshoot of 205 mV past the final value, unity-gain bandwidth 8.68 MHz and phase margin 67.2 deg. With the load held, OUT settles 0.179 us after release.
 
-After a 5 ms power-down at ff_hot (`make long-sleep`, outside CI, on the extraction) the wake-up takes 0.386 us at VIN 1.0 V, against 0.345 us after the 5 us power-down of the wake testbench at the same corner in the `make test` run, so the long power-down costs about 41 ns. The follower error is then 0.140 mV. The target ends with status 1, because `signoff sim` holds every row of the wake testbench at ff_hot, including active_power, which the specification states at typical only (200.6 uW at ff_hot).
+LONG_SLEEP_PARAGRAPH
 
-The corner crossings (slow devices at 1.98 V and 0 C, fast devices at 1.62 V and 85 C, and the passives set against the transistors) met every row that their testbenches print, on the schematic and on the extraction, in their last run before CMIR2 was added (doc/crossings.rst). The thinnest is the follower's margin with slow devices and low passives, 56.2 deg on the extraction with CMIR2 (doc/stability.rst).
+CROSSINGS_PARAGRAPH
 
-Note that the active power at ff_hot comes to 198.5, 200.6 and 201.3 uW at VIN 0.8, 1.0 and 1.1 V in the same run. The specification's power row holds at typical only, where it is 168.4 uW.
+Note that the active power at ff_hot comes to 198.6, 200.7 and 201.3 uW at VIN 0.8, 1.0 and 1.1 V in the same runs. The specification's power row holds at typical only, where it is 168.3 uW.
 
 ## Ports
 

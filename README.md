@@ -2,7 +2,7 @@
 
 abewake is a duty-cycled class-AB buffer for SKY130 that drives the ADC of a wearable biopotential chip. It is used as a unity-gain follower into the ADC's 5 pF sampling capacitor. The amplifier is switched off between conversions and, after power-down is released, settles that load to within 1 mV in well under the specification's 2 us, so the channel can sleep for most of each sample period.
 
-The amplifier is a two-stage Miller design with a push-pull common-source output of the ICL7610 kind (Integrated circuits, chapter IS: output stages and the analysis of a bipolar operational amplifier, section IS.3.3.2). The first stage is an nfet_01v8_lvt pair with a level-shifted PMOS mirror load. The second stage drives the PMOS output device M3 through a matched follower and the NMOS output device M2 through an inverter and two mirrors, so both devices source or sink many times their quiescent current. A replica loop sets the quiescent current by device ratios. In power-down the clamp turns both output devices off at their own gates and leaves the compensation node floating on the Miller capacitor, which keeps the charge of the last active phase. On release the second stage therefore starts from its own operating point instead of recharging the compensation network.
+The amplifier is a two-stage Miller design with a push-pull common-source output of the ICL7610 kind (Integrated circuits, chapter IS: output stages and the analysis of a bipolar operational amplifier, section IS.3.3.2). The first stage is an nfet_01v8_lvt pair with a level-shifted PMOS mirror load. The second stage drives the PMOS output device M3 through a matched follower and the NMOS output device M2 through an inverter and two mirrors, so both devices source or sink many times their quiescent current. A replica loop sets the quiescent current by device ratios. In power-down the clamp turns both output devices off at their own gates and leaves the compensation node floating on the Miller capacitor, which keeps the charge of the last active phase. On release the second stage therefore starts from its own operating point instead of recharging the compensation network, and the bias block and the clamp bring the amplifier back in a fixed order (Wake-up, below).
 
 Every block is built from transistors, resistors and capacitors of the sky130A PDK. The leaf blocks are xschem schematics, the top level is hand-written SPICE, and every testbench is a plain ngspice deck. The whole amplifier and its capacitors are drawn in Magic Tcl, checked (DRC, LVS) and extracted, and every row of the specification is judged on the extracted cell. A real-number SystemVerilog model (model/abewake.sv, doc/model.rst) carries the wake-up, slewing and settling of each corner into chip simulations in Icarus Verilog.
 
@@ -10,7 +10,7 @@ The datasheet, doc/datasheet.md, is the user guide: pins, operating conditions, 
 
 ## Sign-off
 
-`signoff` is the sign-off command that this project needs. It runs the testbenches at each corner, holds their figures to the locked limits, checks and extracts the layout and plants the faults. Only a last line of SIGNOFF PASS is signed off. The last `make test` at this revision ends with SIGNOFF PASS for signoff/abewake_drawn.toml and SIGNOFF FAIL for signoff/abewake.toml. In the latter, step_settle and model_waveform are missed and stand in signoff/pending with their reasons, and model_wake is met although signoff/pending still lists it, so its pending entry fails as well.
+`signoff` is the sign-off command that this project needs. It runs the testbenches at each corner, holds their figures to the locked limits, checks and extracts the layout and plants the faults. Only a last line of SIGNOFF PASS is signed off. At this revision four rows of the project are missed and stand in signoff/pending with their reasons (nb_restart, held_wake_excursion, step_settle and model_waveform), so signoff/abewake.toml can end at best with SIGNOFF OPEN. Every row of the specification is met in the runs of the Results section.
 
 ## Block diagram
 
@@ -19,14 +19,15 @@ The datasheet, doc/datasheet.md, is the user guide: pins, operating conditions, 
    |     |
  +-v-----v-+ NB, PB, VC, PDB
  |  bias   |------------------------------------+
- +---------+                                    |
+ +----+----+                                    |
+      | RDY                                     |
  INP --+-----------+ DRV     +--------------+   |
        |  input    |--+----->|  output      |---+----> OUT
  INN --+ pair,load,|  |  MIR | F2, M3, M6,  |   |
-       |  F1       |--|----->| mirrors, M2, |   |
-       +-----^-----+  |      | replica loop |   |
-             | PG     |      +------^-------+   |
-       +-----+--------|-------------+ PGO, INV, |
+       |  F1, MTS  |--|----->| mirrors, M2, |   |
+       +--^--^-----+  |      | replica loop |   |
+      REL |  | PG     |      +------^-------+   |
+       +--+--+--------|-------------+ PGO, INV, |
        |  clamp       |               GN, LOOP  |
        +--------------|-------------------------+
                   +---v----+
@@ -34,9 +35,32 @@ The datasheet, doc/datasheet.md, is the user guide: pins, operating conditions, 
                   +--------+
 ```
 
+## Wake-up
+
+When PD is released, the bias block, the clamp and a switch in the input stage's tail bring the amplifier back in a fixed order. Each step is started by what the one before it has done, and none waits on a delay of fixed length.
+
+1. The follower MPF precharges NB and the IBIAS pin from VDD until the detector MDET1, of MD's type, sees about 25 % of the diode current at tt. IBIAS brings the rest. RDY rises when MDET2, half as wide, trips at twice that current ratio, which only IBIAS can bring, so a reference that returns late holds everything back. The replica loop starts with PD.
+2. RDY releases INV and GN. The sinking half comes up to its quiescent point while DRV keeps the level that it held on Cc.
+3. REL rises once the detector MGD sees GN active, or at once if MSD sees DRV a threshold below MIR (the first stage asks for source current, as after an emptied load). REL releases PGO, closes the tail switch MTS and pulls PG down until MF1R sees F1 take it over. Until then the first stage is off, so DRV cannot wind while the output stage is held.
+4. REL and the end of the pull-down are latched until the next power-down. Two weak sinks mirrored from NB (MKW and MQW, about 60 nA) give both latches one operating point, and release the clamp within about 0.5 us where neither detector fires. That happens at the first release after power-on, when DRV and MIR start from VSS (startup row).
+
+| figure | tt | worst | run |
+|---|---|---|---|
+| release to RDY, bias testbench | 40.4 ns | 70.2 ns, ss_cold | `signoff sim -j 2 signoff/abewake.toml bias --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, schematic |
+| release to NB within 1 % | 56.2 ns | 92.6 ns, ss_hot | the same |
+| wake-up, load emptied | 0.162 us | 0.211 us, ss_cold | `signoff sim -j 2 signoff/abewake.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, extraction |
+| overshoot past the final value | 205 mV | 235 mV, ff_hot | the same |
+| reference back 1 us late: its return to settled | 0.196 us | 0.219 us, ff_cold | the same |
+| the same: OUT before the reference returns | 1.52 mV | 1.72 mV, ff_hot | the same |
+| load held through 5 us: largest move of OUT | 75.7 mV | 75.7 mV, tt | `signoff sim -j 2 signoff/abewake.toml held_wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, extraction |
+
+The overshoot with the load emptied is the first stage's wind-up during the rise, which the design budgets rather than removes. With the load held, OUT moves by 63 to 76 mV against the project's 20 mV row: the first stage's start at REL moves DRV by about 0.2 V either way for some 10 ns, M2 sinks for a few ns before PGO returns, and OUT itself drifts by 9 to 12 mV during the power-down. The wake-up plot (doc/abewake_wake.png) shows the load emptied.
+
+![wake-up](doc/abewake_wake.png)
+
 ## Schematics
 
-Each leaf is a hand-drawn xschem sheet, laid out for review with the inputs on the left, the outputs on the right, VDD at the top and VSS at the bottom. Matched devices stand side by side, and a short note beside each device or matched group gives the reason for its size. Every internal net is a wire. Labels are used only for the rails, for port nets that reach distant gates (PD and PDB at the power-down switches of the bias sheet, NB in its lower half and at the F2 sinks), and to name the wired internal nets SA, SB, TAIL, X, SRC, CHG, PFD, L1, L2 and RDYB, which the testbenches and the netlist comparison address by name. The transistors use the kit's three-terminal symbols, whose body attribute (VDD or VSS) is printed beside the device.
+Each leaf is a hand-drawn xschem sheet, laid out for review with the inputs on the left, the outputs on the right, VDD at the top and VSS at the bottom. Matched devices stand side by side, and a short note beside each device or matched group gives the reason for its size. Every internal net is a wire. Labels are used only for the rails, for port nets that reach distant gates (PD and PDB at the power-down switches of the bias sheet, NB in its lower half and at the F2 sinks), and RDY, REL, MIR and GN at distant gates of the clamp sheet, and to name wired internal nets that the testbenches and the netlist comparison address by name (SA, SB, TAIL, TAILN, X, SRC, CHG, PFD, L1, L2, RDYB, and the clamp's K, RELB, Q, Q2 and their neighbours). The transistors use the kit's three-terminal symbols, whose body attribute (VDD or VSS) is printed beside the device.
 
 | leaf | picture |
 |---|---|
@@ -52,13 +76,13 @@ The pictures are generated from the sheets by `make schematic-plots`.
 
 ![abewake layout](doc/abewake_layout.png)
 
-The picture is generated from the GDS by layout/plot_layout.py (`make layout-plot`). Each leaf is drawn by its own script under layout/ with the kit's device generators, and layout/abewake.tcl places the five cells in one row and wires them by explicit coordinates. Every leaf has its pins on met3 along its top edge. A channel above the row carries one met3 track per net, and met4 drops join each pin to its track. The clamp is raised to the top of the output cell and joined to it by four short local tracks, because INV and GN carry the poles of the sinking path.
+The picture is generated from the GDS by layout/plot_layout.py (`make layout-plot`). Each leaf is drawn by its own script under layout/ with the kit's device generators, and layout/abewake.tcl places the five cells in one row and wires them by explicit coordinates. Every leaf has its pins on met3 along its top edge. A channel above the row carries one met3 track per net, and met4 drops join each pin to its track. The clamp's top edge is level with the output cell's, where four short local tracks join PGO, INV, GN and LOOP, because INV and GN carry the poles of the sinking path. The clamp reaches right beyond the output cell and down beside it, and the bias cell grows upward over its NB row for the precharge and the ready detector.
 
 | figure | value | run |
 |---|---|---|
-| size | 224.3 x 64.9 um (14,557 um2) | `make test`, abewake_drawn, figure abewake.area_um2 |
-| wiring capacitance | 738 fF | `signoff run signoff/abewake_drawn.toml --only pex,drc`, figure abewake.wiring_fF |
-| DRC, LVS, extraction | clean, match, capacitance only | `make test`, abewake_drawn |
+| size | 302.9 x 68.1 um (20,627 um2) | `signoff run signoff/abewake_drawn.toml --only drc,lvs,pex`, figure abewake.area_um2 |
+| wiring capacitance | 1002.5 fF | the same, figure abewake.wiring_fF |
+| DRC, LVS, extraction | clean, match, capacitance only | the same |
 
 The matching groups are drawn as follows.
 
@@ -175,7 +199,8 @@ Every deck feeds its inputs through a source impedance with real edges (INP thro
 
 | testbench | set-up | figures |
 |---|---|---|
-| benches/wake.sp | follower at VIN, active for 5 us, power-down from 5 us, load discharged by a bench switch from 6 to 7 us, release after tsleep (5 us), run for 10 us after release | settle_us, track_error_mv, power_uw, idd_active_ua, pd_current_na, pd_bias_na |
+| benches/wake.sp | follower at VIN, active for 5 us, power-down from 5 us, load discharged by a bench switch from 6 to 7 us, release after tsleep (5 us), the reference back tref after release (0 unless a row sets it), run for 10 us after release | settle_us, overshoot_mv, ref_settle_us, early_mv, track_error_mv, power_uw, idd_active_ua, pd_current_na, pd_bias_na |
+| benches/held_wake.sp | the same with the load kept at its value through the power-down | excursion_mv, settle_us |
 | benches/startup.sp | VDD ramps from 0 in 10 us with PD high, release at 15 us | settle_us |
 | benches/loop.sp | follower loop broken at OUT by Middlebrook's method | op_error_mv, pm_deg, ugbw_mhz, a0_db |
 | benches/replica.sp | replica loop broken at the gate of M7 by the same method, in build/replica_open.spice | op_error_mv, replica_loop_v, replica_drain_mv, replica_pm_deg, replica_ugbw_mhz |
@@ -186,7 +211,7 @@ Every deck feeds its inputs through a source impedance with real edges (INP thro
 | benches/gain.sp | inverting unity gain into 10 kohm to VDD/2, DC sweep | error_pct |
 | benches/offset.sp | follower at 0.9 V, 30 mismatch samples at tt | vos_mv |
 | benches/devices.sp | single devices and passives at the sizes used | doc/devices.rst |
-| benches/blocks/bias.sp | bias block alone, with power-down and release | reference and unit currents, NB restart time |
+| benches/blocks/bias.sp | bias block alone, with power-down and release, NB loaded by the mirror units and the wiring | reference and unit currents, NB restart time, release to RDY |
 | benches/blocks/input.sp | input stage at balance, loaded by the second-stage gates | tail current, gain, mirror pole and F1 loop peaking |
 | benches/blocks/output.sp | output stage open loop | quiescent, source and sink currents |
 | benches/blocks/release.sp | output and clamp blocks released after ready, load held and emptied | rel_held_ns, rel_demand_ns, sink_arm_ns |
@@ -201,13 +226,15 @@ These points of the design differ from the architecture that the design review (
 - M3 is a short pfet (10/0.5) and not a scaled copy of the 12/2 load, because the copy was too large and too slow (doc/failures.rst). Its quiescent current, about 31 uA at balance, follows from the device figures instead of a ratio.
 - abewake_miller has a VSS port, which ties the body of the nulling resistor.
 - The replica loop's phase margin has its own testbench, because breaking that loop needs the derived netlist build/replica_open.spice.
-- The IBIAS diode does not conduct in power-down, because the bias reference is gated with PD. After power-down, a follower (MPF) precharges NB from VDD until a detector sized like MD sees about 15 % of the diode current, and RDY rises once a second detector of half that size trips, which takes twice that current and so only comes from IBIAS. The NB line restarts in 63 ns at tt and 94 ns at ss_hot (bias testbench, schematic).
+- The IBIAS diode does not conduct in power-down, because the bias reference is gated with PD. After power-down, a follower (MPF) precharges NB from VDD until a detector of MD's type (MDET1, 2.5/1) sees about 25 % of the diode current at tt, and RDY rises once a second detector of half that width trips, which takes twice that current ratio and so only comes from IBIAS. The NB line restarts in 56.2 ns at tt and 92.6 ns at ss_hot (bias testbench, schematic), which misses the 60 ns of the architecture at the slow corners (signoff/pending).
+- The first stage is held off until the output stage is released, by the tail switch MTS (5/0.15, nf 2, about 2 to 3 mV at the tail current) that the clamp's REL closes. The architecture's Wake-up section budgets the first stage's wind-up during the rise but does not hold the first stage off; without the switch the tail ran against loads still held off, or the loop through Cc wound DRV while the output stage was held (doc/failures.rst).
+- The clamp takes DRV, MIR, RDY and NB, and drives REL. Two weak sinks mirrored from NB give its latches one operating point, so the first release after power-on, where neither detector fires, comes after about 0.5 us from those sinks (startup row, 0.842 us at ss_cold).
 - Cc is 28 x 28 um (1.58 pF at tt) instead of 27 x 27 um, to keep 55 deg of margin with the drawn wiring at every crossing (doc/failures.rst).
 - MIR carries CMIR2 (26 x 26 um) beside CMIR, 2.2 pF in all. It cancels the lead that MIR gives the sinking path, which left a 24 MHz ring on every small step (doc/stability.rst).
 - F1 and F2 face each other across the bias cell, about 38 um apart (37.6 um centre to centre), and not side by side as the architecture's Layout section asks, because the NB mirror units of the three cells form one row and the bias cell sits in its middle. The three NB units of the bias cell are spread over its width, with MD in the middle.
 - M2 is drawn as two six-finger halves on either side of M1, which LVS merges into the schematic's 24/0.5 device with 12 fingers.
 
-The kit's device models have no gradient term, so the distance between F1 and F2 costs only the capacitance of the DRV and MIR tracks where they pass the bias cell, 32.3 um of met3 each in the routing channel. To measure it, a copy of layout/abewake.tcl places the output and clamp cells right beside the input, with the bias cell beyond them, and both layouts were extracted with `signoff extract signoff/abewake_drawn.toml abewake` (DRC was not run on the copy). The step and loop testbenches were then run on both extractions with `signoff sim signoff/abewake.toml step --corner tt,ss_hot --samples 0` and `signoff sim signoff/abewake.toml loop --corner tt,ff_cold --samples 0`.
+The kit's device models have no gradient term, so the distance between F1 and F2 costs only the capacitance of the DRV and MIR tracks where they pass the bias cell, 32.3 um of met3 each in the routing channel. It was measured at the revision before the restart was drawn, when the cell was 224.3 um wide: a copy of layout/abewake.tcl places the output and clamp cells right beside the input, with the bias cell beyond them, and both layouts were extracted with `signoff extract signoff/abewake_drawn.toml abewake` (DRC was not run on the copy). The step and loop testbenches were then run on both extractions with `signoff sim signoff/abewake.toml step --corner tt,ss_hot --samples 0` and `signoff sim signoff/abewake.toml loop --corner tt,ff_cold --samples 0`.
 
 | figure | corner | drawn | F1 beside F2 |
 |---|---|---|---|
@@ -222,11 +249,11 @@ Each track carries about 0.15 fF per um, so the spacing adds 4.9 fF to each node
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built, with its reason. At this revision it holds step_settle and model_waveform.
+signoff/pending lists every row and part not met or not built, with its reason. At this revision it holds nb_restart, held_wake_excursion, step_settle and model_waveform.
 
 abewake has no logic, so there is no logic testbench, OpenROAD flow or logic fault.
 
-The model meets model_wake at every corner with the ordered release of the clamp (at most 11.2 %, at tt, from `signoff sim -j 2 signoff/abewake.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`), and moves with the planted tail fault as the transistors do. Its waveform misses the project's 10 mV row, because its release comes about 10 ns early at ss_cold and it leaves out the dip at the first stage's start with the load held (doc/model.rst).
+The model meets model_wake at every corner with the ordered release of the clamp (at most 6.07 %, at ff_hot, from `signoff sim -j 2 signoff/abewake.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`), and moves with the planted tail fault as the transistors do. Its waveform misses the project's 10 mV row (174.5 mV at ss_hot), because its release from an emptied load comes about 10 ns early at the slow corners and it leaves out the dip at the first stage's start with the load held (doc/model.rst).
 
 ## Files
 

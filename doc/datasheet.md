@@ -42,26 +42,30 @@ The figures below hold at the five corners of the specification.
 
 ## Electrical characteristics
 
-| characteristic | condition | min | typ | max | unit | source |
-|---|---|---|---|---|---|---|
-| wake-up to 1 mV | VIN 1.0 V, 5 pF discharged in power-down | 0.345 (ff_hot) | 0.376 | 0.401 (ss_cold) | us | extraction |
-| first wake-up after power-on | compensation node unprimed | 0.38 (ff_hot) | 0.405 | 0.434 (ss_hot) | us | extraction |
-| follower error after wake-up | VIN 1.0 V | 0.14 (ff_hot) | 0.151 | 0.175 (ss_cold) | mV | extraction |
-| unity-gain frequency | follower loop, 5 pF | 9.45 (ss_hot) | 12.2 | 15.4 (ff_cold) | MHz | extraction |
-| phase margin | follower loop, 5 pF | 65.7 (ff_cold) | 72.3 | 77.3 (ss_hot) | deg | extraction |
-| loop gain at 100 Hz | follower loop, 5 pF | 78.5 (ss_hot) | 80.3 | 80.9 (ff_cold) | dB | extraction |
-| slew rate, rising | inverting, 0.5 to 1.3 V, 20 to 80 % | 6.9 (ss_hot) | 8.75 | 10.5 (ff_cold) | V/us | extraction |
-| slew rate, falling | inverting, 1.3 to 0.5 V, 20 to 80 % | 5.99 (ss_hot) | 7.65 | 9.57 (ff_cold) | V/us | extraction |
-| gain error | inverting, 10 kohm load, 0.25 V to VDD - 0.25 V | 0.76 (ff_cold) | 0.873 | 1.11 (ss_hot) | % | extraction |
-| supply current, active | VDD and IBIAS, VIN 1.0 V | 87.3 (ss_cold) | 93.6 | 101 (ff_hot) | uA | extraction |
-| supply power, active | VDD and IBIAS, VIN 1.0 V | 141 (ss_cold) | 168 | 201 (ff_hot) | uW | extraction |
-| supply current, power-down | VDD and IBIAS, late in power-down | 0.121 (ss_cold) | 0.13 | 0.262 (ff_hot) | nA | extraction |
-| restart delay of the model | later of NB within 1 % and the output gates active | 227 (ff_hot) | 234 | 254 (ss_cold) | ns | extraction |
-| wake-up, model | the wake-up case in Icarus | 0.366 (ff_hot) | 0.37 | 0.432 (ss_cold) | us | model |
-| model against transistors | wake-up time | 1.55 (tt) | 1.55 | 8.11 (ss_hot) | % | model |
-| input offset, 30 samples at tt | follower at 0.9 V | mean -0.187 | sigma 2.33 | abs(mean) + 3 sigma 7.17 | mV | extraction |
+| characteristic | condition | min | typ | max | crossings min | crossings max | unit | source |
+|---|---|---|---|---|---|---|---|---|
+| wake-up to 1 mV | VIN 1.0 V, 5 pF discharged in power-down | 0.135 (ff_cold) | 0.162 | 0.211 (ss_cold) | 0.148 (ff_lv_hot) | 0.188 (ss_hv_cold) | us | extraction |
+| overshoot past the final value | the same wake-up | 197 (ss_cold) | 205 | 235 (ff_hot) | 183 (ff_rc_high) | 238 (ss_rc_low) | mV | extraction |
+| largest move of OUT after release | VIN 1.0 V, 5 pF held through 5 us of power-down | 63 (ss_hot) | 75.7 | 75.7 (tt) | 55.7 (ss_rc_low) | 84.4 (ss_hv_cold) | mV | extraction |
+| release to ready | bias block alone | 20.7 (ff_hot) | 40.4 | 70.2 (ss_cold) | 28.2 (ff_rc_high) | 52.7 (ss_rc_low) | ns | schematic |
+| release to NB within 1 % | bias block alone | 8.9 (ff_cold) | 56.2 | 92.6 (ss_hot) | 8.9 (ff_rc_high) | 92.6 (ss_rc_low) | ns | schematic |
+| first wake-up after power-on | compensation node unprimed | 0.568 (ff_hot) | 0.67 | 0.842 (ss_cold) | 0.569 (ff_lv_hot) | 0.842 (ss_hv_cold) | us | extraction |
+| follower error after wake-up | VIN 1.0 V | 0.14 (ff_hot) | 0.151 | 0.175 (ss_cold) | 0.112 (ss_hv_cold) | 0.197 (ff_lv_hot) | mV | extraction |
+| unity-gain frequency | follower loop, 5 pF | 6.8 (ss_hot) | 8.68 | 10.8 (ff_cold) | 7.73 (ss_hv_cold) | 9.41 (ff_lv_hot) | MHz | extraction |
+| phase margin | follower loop, 5 pF | 62.6 (ff_cold) | 67.2 | 70.6 (ss_cold) | 55.8 (ss_rc_low) | 77.4 (ff_rc_high) | deg | extraction |
+| loop gain at 100 Hz | follower loop, 5 pF | 78.5 (ss_hot) | 80.3 | 80.9 (ff_cold) | 78.2 (ff_lv_hot) | 81.3 (ss_hv_cold) | dB | extraction |
+| 10 mV step to 0.1 mV | follower at 1.0 V, 1 ns edge | 39.7 (tt) | 39.7 | 66.2 (ff_hot) | 68 (ff_lv_hot) | 83.5 (ff_rc_high) | ns | extraction |
+| slew rate, rising | inverting, 0.5 to 1.3 V, 20 to 80 % | 6.26 (ss_hot) | 7.96 | 9.6 (ff_cold) | 7.09 (ss_hv_cold) | 8.77 (ff_lv_hot) | V/us | extraction |
+| slew rate, falling | inverting, 1.3 to 0.5 V, 20 to 80 % | 6.67 (ss_hot) | 8.41 | 10.4 (ff_cold) | 7.15 (ff_rc_high) | 9.79 (ff_lv_hot) | V/us | extraction |
+| gain error | inverting, 10 kohm load, 0.25 V to VDD - 0.25 V | 0.76 (ff_cold) | 0.873 | 1.11 (ss_hot) | 0.785 (ff_rc_high) | 1.07 (ss_rc_low) | % | extraction |
+| supply current, active | VDD and IBIAS, VIN 1.0 V | 87.3 (ss_cold) | 93.5 | 101 (ff_hot) | 91.3 (ss_hv_cold) | 97.4 (ff_lv_hot) | uA | extraction |
+| supply power, active | VDD and IBIAS, VIN 1.0 V | 141 (ss_cold) | 168 | 201 (ff_hot) | 150 (ss_rc_low) | 190 (ff_rc_high) | uW | extraction |
+| supply current, power-down | VDD and IBIAS, late in power-down | 0.187 (ss_cold) | 0.206 | 0.464 (ff_hot) | 0.212 (ff_rc_high) | 0.423 (ff_lv_hot) | nA | extraction |
+| wake-up, model | the wake-up case in Icarus | 0.137 (ff_cold) | 0.168 | 0.214 (ss_cold) | not run | not run | us | model |
+| model against transistors | wake-up time | 1.3 (ss_cold) | 3.37 | 6.07 (ff_hot) | not run | not run | % | model |
+| input offset, 30 samples at tt | follower at 0.9 V | mean 0.0476 | sigma 2 | abs(mean) + 3 sigma 6.03 | not run | not run | mV | extraction |
 
-Every row comes from one run of `make test` made before CMIR2 was added to MIR, which calls `signoff run signoff/abewake.toml`, and is printed by doc/characteristics.py from that run's folders. CMIR2 lowered the follower's margin and unity-gain frequency and moved the slew rates and the wake-up, and doc/stability.rst gives the worst of those figures over the five corners after it. The minimum and maximum are taken over the five corners, with the corner in parentheses, and typical is tt. The source column says whether the figure comes from the extracted layout, the schematic or the model. The testbenches feed the follower through 1 kohm, drive PD through 1 kohm with 2 ns edges, and take the bias current from 5 uA with 1 Mohm and 1 pF.
+The table is printed by doc/characteristics.py from the run folders of this revision: `signoff sim -j 2 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` for each testbench (`python3 doc/characteristics.py "build/signoff/fin_{bench}/spec" "build/signoff/crossings.sim.{bench}/spec" build/signoff/finmm_offset/spec`, where those runs were given `--out build/signoff/fin_BENCH`), `make crossings` for the four crossings, and `signoff sim -j 2 signoff/abewake.toml offset --corner tt` for the offset. The minimum and maximum are taken over the five corners, and over the four crossings (slow devices at 1.98 V and 0 C, fast devices at 1.62 V and 85 C, slow devices with low passives at 1.62 V and 85 C, and fast devices with high passives at 1.98 V and 0 C), with the corner in parentheses. Typical is tt. The source column says whether the figure comes from the extracted layout, the schematic or the model. The testbenches feed the follower through 1 kohm, drive PD through 1 kohm with 2 ns edges, and take the bias current from 5 uA with 1 Mohm and 1 pF.
 
 Further figures from the runs that the last column names:
 
@@ -74,7 +78,7 @@ Further figures from the runs that the last column names:
 | wake-up after 5 ms of power-down | VIN 1.0 V, ff_hot | 0.386 us | extraction | `make long-sleep` |
 | load capacitance for 55 deg of margin | every corner | up to 10 pF | extraction | `make plots` |
 | power-down current at 85 C | ff_hot | 0.262 nA | extraction | `make plots` |
-| area | | 224.3 x 64.9 um (14,557 um2) | layout | `make test` |
+| area | | 302.9 x 68.1 um (20,627 um2) | layout | `signoff run signoff/abewake_drawn.toml --only drc,lvs,pex` |
 
 The noise figures are estimates from an ngspice .noise analysis of the active follower. ngspice has no periodic noise analysis, so the noise that the ADC samples from the duty-cycled buffer is not simulated. Because the ADC samples the whole band, the 0.1 Hz to 100 MHz figure is the one to compare with its own noise. Most of it lies in the closed-loop peak near 25 MHz.
 

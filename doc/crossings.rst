@@ -47,17 +47,14 @@ stop the target, which lists every such testbench at the end and then fails.
 Results
 -------
 
-The figures are from the last run of both targets after Cc was widened to
-28 x 28 um and before CMIR2 was added. That run covered the bias, input,
-output, replica, loop, steps and wake testbenches, and every row of
-signoff/abewake.toml that they print was met at every crossing, on the
-schematic and on the extraction. The slew, gain, startup and held wake-up
-testbenches, which the target runs now, were not part of it. The block
-testbenches (bias, input, output, replica) include their own netlists, so they
-simulate the schematic in both runs. Each cell gives the schematic figure, then
-the extracted one.
+The figures are from ``make crossings`` on the extraction at this revision,
+which ran the bias, input, output, replica, F1 loop, loop, steps, step, slew,
+gain, startup, wake and held wake-up testbenches at the four crossings. The
+schematic run (``SIMFLAGS=--schematic``) was not made at this revision. The
+block testbenches and the replica and F1 loop testbenches include netlists made
+from the schematic, so those figures are schematic figures.
 
-.. list-table:: Schematic / extraction
+.. list-table:: Extraction, this revision
    :header-rows: 1
 
    * - figure
@@ -66,81 +63,147 @@ the extracted one.
      - ss_rc_low
      - ff_rc_high
    * - NB restart after release (ns), bias
-     - 212
-     - 203
-     - 212
-     - 203
+     - 36.3
+     - 75.2
+     - 92.6
+     - 8.9
+   * - release to ready (ns), bias
+     - 52.4
+     - 37.1
+     - 52.7
+     - 28.2
    * - tail current (uA), input
-     - 20.2
+     - 20.1
      - 21.1
      - 20.7
      - 20.5
    * - F1 loop peaking (dB), input
-     - 0.007
-     - 0.044
-     - 0.045
-     - 0.007
-   * - source / sink current at the rails (uA), output
-     - 70 / 127
-     - 69 / 107
-     - 64 / 105
-     - 77 / 131
+     - 0
+     - 0
+     - 0
+     - 0
    * - replica loop margin (deg)
-     - 75.9
-     - 74.4
-     - 73.8
-     - 75.6
-   * - follower phase margin (deg)
-     - 83.9 / 80.3
-     - 68.5 / 63.1
-     - 64.9 / 59.2
-     - 87.1 / 83.9
-   * - unity-gain bandwidth (MHz)
-     - 10.8 / 10.8
-     - 13.0 / 13.3
-     - 12.5 / 12.5
-     - 11.3 / 11.6
-   * - LOOP step overshoot (%)
-     - 23.9 / 25.5
-     - 29.3 / 29.8
-     - 27.8 / 29.2
-     - 25.3 / 26.1
-   * - MIR step overshoot (%)
-     - 74.7 / 75.1
-     - 82.6 / 81.8
-     - 84.4 / 83.6
-     - 73.1 / 72.9
-   * - wake-up (us)
-     - 0.370 / 0.394
-     - 0.310 / 0.367
-     - 0.327 / 0.393
-     - 0.359 / 0.400
-   * - follower error, worst of VIN 0.8, 1.0, 1.1 V (mV)
-     - 0.089 / 0.113
-     - 0.222 / 0.203
-     - 0.131 / 0.156
-     - 0.167 / 0.149
-   * - active power (uW)
-     - 181 / 181
-     - 157 / 158
-     - 150 / 150
-     - 189 / 190
-   * - power-down current (nA)
-     - 0.11 / 0.14
-     - 0.21 / 0.24
-     - 0.18 / 0.21
-     - 0.11 / 0.14
+     - 77.7
+     - 76.8
+     - 76.4
+     - 77.2
+   * - F1 loop margin (deg)
+     - 71.8
+     - 68.2
+     - 67.4
+     - 72.4
+   * - follower margin (deg), loop
+     - 73.3
+     - 60.1
+     - 55.8
+     - 77.4
+   * - unity-gain frequency (MHz), loop
+     - 7.73
+     - 9.41
+     - 9.14
+     - 7.98
+   * - LOOP step overshoot (%), steps
+     - 25
+     - 29.2
+     - 28.5
+     - 25.7
+   * - MIR step overshoot (%), steps
+     - 27.6
+     - 29
+     - 30.8
+     - 26.3
+   * - 10 mV step to 0.1 mV (ns), step
+     - 70.9
+     - 68
+     - 71.6
+     - 83.5
+   * - slew rate rising (V/us)
+     - 7.09
+     - 8.77
+     - 8.49
+     - 7.2
+   * - slew rate falling (V/us)
+     - 7.18
+     - 9.79
+     - 9.77
+     - 7.15
+   * - gain error (%)
+     - 0.88
+     - 0.941
+     - 1.07
+     - 0.785
+   * - first wake-up after power-on (us), startup
+     - 0.842
+     - 0.569
+     - 0.734
+     - 0.62
+   * - wake-up (us), wake
+     - 0.188
+     - 0.148
+     - 0.186
+     - 0.168
+   * - overshoot (mV), wake
+     - 188
+     - 227
+     - 238
+     - 183
+   * - follower error (mV), wake
+     - 0.112
+     - 0.197
+     - 0.153
+     - 0.145
+   * - active power (uW), wake
+     - 181
+     - 158
+     - 150
+     - 190
+   * - power-down current (nA), wake
+     - 0.216
+     - 0.423
+     - 0.345
+     - 0.212
+   * - reference 1 us late: return to settled (us), wake
+     - 0.248
+     - 0.173
+     - 0.202
+     - 0.251
+   * - reference 1 us late: OUT before it (mV), wake
+     - 1.57
+     - 1.5
+     - 1.49
+     - 1.48
+   * - held load: largest move of OUT (mV), held_wake
+     - 84.4
+     - 55.9
+     - 55.7
+     - 77.8
 
-The thinnest margin is at ss_rc_low, where slow devices meet a small Cc. With
-CMIR2 the extraction gives 56.2 deg there (doc/stability.rst). The other
-figures of the table are from the run before CMIR2.
+Every row of signoff/abewake.toml that these testbenches print is met at every
+crossing except the following, which the target lists at its end. The rows
+nb_restart, step_settle and held_wake_excursion are missed at the five corners
+too and stand in signoff/pending. late_bias_settle, met at the five corners
+(0.219 us at worst), reads 0.251 us at ff_rc_high, 1 ns over its 0.25 us; it
+is not listed in signoff/pending, because the crossings are not among the
+corners of the row.
 
-The first extraction, with the clamp routed through the channel and Cc at
-27 x 27 um, was run with the rule of that time. It took the crossings one
-after another, held the mismatch rows at each with their 30 samples, because
-``--corner`` replaces the corners of every row, and stopped at the first
-testbench that missed a row. The follower's margin at ff_lv_hot was 56.2 deg,
-and the target stopped there on a missed mismatch sample, so ss_rc_low and
-ff_rc_high were not run on that extraction. With the clamp beside the output,
-ss_rc_low gave 54.8 deg, which Cc at 28 x 28 um raised to 59.2 deg
-(doc/failures.rst). The mismatch samples were then left out of the target.
+.. list-table:: Rows missed at a crossing
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst crossing
+   * - nb_restart
+     - at most 60 ns
+     - 92.6 ns, ss_rc_low
+   * - step_settle
+     - at most 60 ns
+     - 83.5 ns, ff_rc_high (68.0 ns at best, ff_lv_hot)
+   * - late_bias_settle
+     - at most 0.25 us
+     - 0.251 us, ff_rc_high
+   * - held_wake_excursion
+     - at most 20 mV
+     - 84.4 mV, ss_hv_cold
+
+The thinnest figure that is met is the follower's margin with slow devices and
+low passives, 55.8 deg at ss_rc_low.

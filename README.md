@@ -153,7 +153,7 @@ Figures at 1.8 V and 27 C from the same runs, on the extraction: settled supply 
 
 LONG_SLEEP_PARAGRAPH
 
-CROSSINGS_PARAGRAPH
+The corner crossings (slow devices at 1.98 V and 0 C, fast devices at 1.62 V and 85 C, and the passives set against the transistors) were run on the extraction at this revision with `make crossings` (doc/crossings.rst). Every row that their testbenches print is met there except nb_restart, step_settle and held_wake_excursion, which also miss at the five corners, and late_bias_settle, which reads 0.251 us at ff_rc_high against 0.25 us. The thinnest figure that is met is the follower's margin with slow devices and low passives, 55.8 deg.
 
 Note that the active power at ff_hot comes to 198.6, 200.7 and 201.3 uW at VIN 0.8, 1.0 and 1.1 V in the same runs. The specification's power row holds at typical only, where it is 168.3 uW.
 

@@ -246,71 +246,71 @@ run, about 40 s a corner on two cores.
      - ff_cold
      - ff_hot
    * - model_wake_us
-     - 0.166
-     - 0.210
-     - 0.204
-     - 0.154
-     - 0.157
+     - 0.168
+     - 0.214
+     - 0.205
+     - 0.137
+     - 0.138
    * - transistor_wake_us
-     - 0.187
-     - 0.211
-     - 0.215
      - 0.162
-     - 0.164
+     - 0.211
+     - 0.197
+     - 0.135
+     - 0.147
    * - wake_error_pct (at most 15)
-     - 11.2
-     - 0.5
-     - 5.2
-     - 5.3
-     - 4.0
+     - 3.37
+     - 1.30
+     - 3.84
+     - 1.59
+     - 6.07
    * - held_model_wake_us
-     - 0.140
-     - 0.190
-     - 0.164
-     - 0.118
-     - 0.102
+     - 0.143
+     - 0.195
+     - 0.167
+     - 0.119
+     - 0.104
    * - held_transistor_wake_us
-     - 0.199
-     - 0.246
-     - 0.234
-     - 0.171
-     - 0.163
+     - 0.179
+     - 0.238
+     - 0.230
+     - 0.151
+     - 0.135
    * - emptied_waveform_error_mv
-     - 13.0
-     - 178.6
-     - 15.5
-     - 6.5
-     - 9.2
+     - 173.3
+     - 137.7
+     - 174.5
+     - 93.3
+     - 14.2
    * - held_waveform_error_mv
-     - 42.8
-     - 9.5
-     - 25.8
-     - 62.2
-     - 56.5
+     - 33.0
+     - 17.7
+     - 21.4
+     - 23.2
+     - 42.6
    * - waveform_error_mv (at most 10)
-     - 42.8
-     - 178.6
-     - 25.8
-     - 62.2
-     - 56.5
+     - 173.3
+     - 137.7
+     - 174.5
+     - 93.3
+     - 42.6
    * - model_energy_pj
      - 35.7
-     - 34.8
+     - 35.0
      - 36.6
-     - 38.8
-     - 41.8
+     - 35.5
+     - 37.8
    * - transistor_energy_pj
-     - 38.0
-     - 31.6
-     - 34.5
-     - 41.8
-     - 43.9
+     - 33.5
+     - 31.0
+     - 31.5
+     - 36.5
+     - 40.4
    * - energy_error_pct
-     - -6.0
-     - 10.3
-     - 6.0
-     - -7.3
-     - -4.7
+     - 6.69
+     - 12.8
+     - 16.2
+     - -2.81
+     - -6.33
 
 .. list-table:: The model's equations against the amplifier's loop and slew testbenches
    :header-rows: 1
@@ -325,14 +325,14 @@ run, about 40 s a corner on two cores.
      - 8.26
      - 7.18
      - 6.55
-     - 10.22
+     - 10.2
      - 9.26
    * - loop_ugbw_mhz (benches/loop.sp)
-     - 8.90
-     - 7.82
-     - 6.95
-     - 11.10
-     - 9.80
+     - 8.68
+     - 7.63
+     - 6.80
+     - 10.8
+     - 9.54
    * - model_pm_deg
      - 68.3
      - 69.5
@@ -340,11 +340,11 @@ run, about 40 s a corner on two cores.
      - 66.5
      - 66.6
    * - loop_pm_deg (benches/loop.sp)
-     - 65.6
-     - 69.2
-     - 69.4
-     - 60.5
-     - 60.8
+     - 67.2
+     - 70.6
+     - 70.6
+     - 62.6
+     - 62.7
    * - model_rise_v_per_us, model_fall_v_per_us
      - 12.4
      - 10.9
@@ -352,17 +352,17 @@ run, about 40 s a corner on two cores.
      - 14.0
      - 14.3
    * - slew_rise_v_per_us (benches/slew.sp)
-     - 8.01
-     - 6.56
-     - 6.29
-     - 9.66
-     - 9.28
+     - 7.96
+     - 6.52
+     - 6.26
+     - 9.60
+     - 9.21
    * - slew_fall_v_per_us (benches/slew.sp)
-     - 8.40
-     - 7.04
-     - 6.66
-     - 10.42
-     - 9.92
+     - 8.41
+     - 7.06
+     - 6.67
+     - 10.4
+     - 9.90
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -374,29 +374,29 @@ run, about 40 s a corner on two cores.
      - ff_cold
      - ff_hot
    * - restart_ns
-     - 38.6
-     - 66.2
-     - 51.3
-     - 27.4
-     - 20.0
+     - 40.4
+     - 70.2
+     - 52.7
+     - 28.2
+     - 20.7
    * - rel_held_ns
-     - 53.9
-     - 65.9
-     - 50.8
-     - 52.6
+     - 54.2
+     - 67.2
+     - 51.4
+     - 52.7
      - 42.1
    * - rel_demand_ns
-     - 12.0
-     - 12.0
+     - 12.3
      - 12.2
-     - 11.9
-     - 11.7
+     - 12.3
+     - 12.2
+     - 12.0
    * - sink_arm_ns
-     - 12.4
-     - 13.6
-     - 14.1
-     - 11.1
-     - 11.7
+     - 10.6
+     - 11.8
+     - 12.0
+     - 9.47
+     - 9.88
    * - m3_quiescent_ua
      - 35.7
      - 32.4
@@ -404,11 +404,11 @@ run, about 40 s a corner on two cores.
      - 37.7
      - 40.2
    * - itail_ua
-     - 20.54
-     - 20.12
-     - 20.64
-     - 20.58
-     - 21.09
+     - 20.5
+     - 20.1
+     - 20.6
+     - 20.6
+     - 21.1
    * - gm1_us
      - 92.4
      - 89.0
@@ -416,35 +416,35 @@ run, about 40 s a corner on two cores.
      - 103.0
      - 93.2
    * - cc_pf
-     - 1.654
-     - 1.848
-     - 1.848
-     - 1.470
-     - 1.470
+     - 1.65
+     - 1.85
+     - 1.85
+     - 1.47
+     - 1.47
    * - gm_out_us
-     - 721
-     - 684
-     - 635
-     - 801
-     - 737
+     - 720.7
+     - 683.7
+     - 635.0
+     - 801.1
+     - 736.7
    * - source_peak_ua
-     - 400
-     - 227
-     - 271
-     - 589
-     - 597
+     - 399.8
+     - 226.9
+     - 271.4
+     - 589.4
+     - 597.0
    * - sink_peak_ua
-     - 320
-     - 305
-     - 267
-     - 364
-     - 305
+     - 319.5
+     - 304.8
+     - 267.1
+     - 364.3
+     - 305.3
    * - drv_balance_v
-     - 1.268
-     - 1.044
-     - 1.136
-     - 1.435
-     - 1.526
+     - 1.27
+     - 1.04
+     - 1.14
+     - 1.43
+     - 1.53
    * - drv_follow_pct
      - 90.5
      - 88.3
@@ -456,7 +456,7 @@ run, about 40 s a corner on two cores.
      - 0.175
      - 0.158
      - 0.141
-     - 0.140
+     - 0.14
    * - idd_active_ua
      - 93.5
      - 87.3
@@ -464,71 +464,72 @@ run, about 40 s a corner on two cores.
      - 96.2
      - 101.4
    * - idd_pd_na
-     - 0.237
-     - 0.218
-     - 0.386
-     - 0.237
-     - 0.498
+     - 0.241
+     - 0.222
+     - 0.39
+     - 0.241
+     - 0.504
    * - out_leak_na
-     - 0.024
-     - 0.021
-     - 0.074
-     - 0.023
+     - 0.0242
+     - 0.0205
+     - 0.0732
+     - 0.0234
      - 0.145
    * - hold_leak_mv_per_ms
-     - -8.5
-     - -6.3
-     - -15.4
-     - -10.1
-     - -34.2
+     - -8.44
+     - -6.21
+     - -15.2
+     - -10.0
+     - -33.9
    * - pd_out_step_mv
-     - 9.1
-     - 10.0
-     - 10.8
-     - 8.0
-     - 8.6
+     - 10.4
+     - 11.3
+     - 12.3
+     - 9.15
+     - 9.83
    * - pd_hold_step_mv
-     - -6.4
+     - -6.42
      - -11.7
-     - -9.6
-     - -3.8
-     - -1.2
+     - -9.65
+     - -3.68
+     - -1.25
 
 out_min_v and out_max_v are 0 V and VDD at every corner.
 
-The model's fu lies 6 to 9 % below the loop testbench's and its margin within
-6 deg. Itail / Cc lies above the slew testbench's rates, which are mean slopes
+The model's fu lies 3 to 6 % below the loop testbench's and its margin within
+4 deg. Itail / Cc lies above the slew testbench's rates, which are mean slopes
 from 20 to 80 % at a noise gain of 2 and so mostly linear settling.
 
 Where the model holds
 ---------------------
 
 With the load emptied, the model has the transistors' shape: a rise driven by
-M3 alone, the wind-up, an overshoot to 1.195 V at tt against 1.213 V, and the
-fall when the sinking half returns. It gets the wake-up time within 11.2 % at
-every corner and the supply energy of a wake-up within 10.3 %. It gets the held
+M3 alone, the wind-up, an overshoot to 1.194 V at tt against 1.205 V, and the
+fall when the sinking half returns. It gets the wake-up time within 6.1 % at
+every corner and the supply energy of a wake-up within 16.2 %. It gets the held
 state (the step that PD injects, the droop, the share of an emptied load) and
 the final level.
 
 It departs from the extraction in three ways that you must allow for.
 
-- Timing of the edges. At ss_cold the model's release comes about 10 ns ahead
-  of the transistors', so its fall when the sinking half returns lies about
-  15 ns early (OUT 1.01 V at 0.15 us against 1.21 V). The release testbench
-  drives RDY with a 2 ns edge and DRV through 1 kohm, while in the cell RDY
-  rises over about 10 ns and DRV floats on Cc, which slows the source-demand
-  detector. The fall is steep, so a sample near it differs by up to 0.18 V.
+- Timing of the edges. At tt and the slow corners the model's rise, overshoot
+  and fall come 10 to 20 ns ahead of the transistors'. At 0.7 times the
+  transistors' wake-up they stand at their overshoot (1.19 to 1.20 V) while the
+  model is back near 1.02 V, so the samples differ by up to 0.18 V (0.04 V at
+  ff_hot). The release testbench drives RDY with a 2 ns edge and DRV through
+  1 kohm, while in the cell RDY rises over about 10 ns and DRV floats on Cc,
+  which slows the source-demand detector.
 - The first stage's start with the load held. On the extraction OUT dips by
-  about 65 mV at tt and 20 to 70 mV at the other corners when REL starts the
+  63 to 76 mV (held_wake testbench) when REL starts the
   tail and the PG pull-down, and M2 sinks alone for a few ns before PGO comes.
   The model starts both halves together and moves a held OUT only by the charge
-  that PD left (about 15 mV), so its held wake-up is 14 to 38 % short.
+  that PD left (about 15 mV), so its held wake-up is 18 to 27 % short.
 - The inner loops. The model settles as the two-pole loop of the block figures
   and leaves out the F1 and replica loops.
 
 Use the model for the timing and energy of the duty cycle, the held state, and
 any sample taken once both lie within 1 mV, which is from 0.25 us after release
-at every corner (the longest held_transistor_wake_us is 0.246 us). Use the
+at every corner (the longest held_transistor_wake_us is 0.238 us). Use the
 transistor testbenches for the shape of the first 0.25 us.
 
 Missed rows
@@ -562,8 +563,12 @@ signoff/abewake.toml model --samples 0`` on the extraction.
      - 178.6 (ss_cold)
      - five corners; emptied 6.5 to 15.5 mV except ss_cold, held 9.5 to 62.2 mV
 
-The held error comes from the dip at the first stage's start, which no block
-testbench times, and the ss_cold error from the edge timing above.
+The three attempts ran on the circuit before the GN detector's pass device, the
+clamp's weak sinks and the extracted wire loads were added. The model of attempt
+3 on the circuit of this revision gives 6.07 % (ff_hot) and 174.5 mV (ss_hot),
+the tables above. The held error comes from the dip at the first stage's start,
+which no block testbench times, and the emptied error from the edge timing
+above.
 
 Planted fault
 -------------
@@ -584,64 +589,66 @@ run above.
      - ss_cold
      - ss_cold, patched
    * - itail_ua
-     - 20.54
-     - 12.43
-     - 20.12
-     - 12.20
+     - 20.5
+     - 12.4
+     - 20.1
+     - 12.2
    * - gm1_us
      - 92.4
      - 74.1
      - 89.0
      - 72.4
    * - model_wake_us
-     - 0.166
+     - 0.168
      - 0.178
-     - 0.210
-     - 0.220
+     - 0.214
+     - 0.221
    * - transistor_wake_us
-     - 0.187
-     - 0.222
+     - 0.162
+     - 0.217
      - 0.211
-     - 0.262
+     - 0.252
    * - held_model_wake_us
-     - 0.140
-     - 0.139
-     - 0.190
-     - 0.192
-   * - held_transistor_wake_us
+     - 0.143
+     - 0.143
+     - 0.195
      - 0.199
-     - 0.232
-     - 0.246
-     - 0.284
+   * - held_transistor_wake_us
+     - 0.179
+     - 0.231
+     - 0.238
+     - 0.285
    * - model overshoot, load emptied (V)
-     - 1.195
+     - 1.194
      - 1.162
      - 1.196
      - 1.162
    * - transistor overshoot, load emptied (V)
-     - 1.213
-     - 1.170
-     - 1.207
-     - 1.161
+     - 1.205
+     - 1.162
+     - 1.197
+     - 1.154
    * - waveform_error_mv
-     - 42.8
-     - 28.4
-     - 178.6
-     - 11.8
+     - 173.3
+     - 28.2
+     - 137.7
+     - 70.3
    * - wake_error_pct
-     - 11.2
-     - 19.8
-     - 0.5
-     - 16.1
+     - 3.4
+     - 18.0
+     - 1.3
+     - 12.0
 
 The overshoots are the highest OUT after release, read from the traces that the
 bench writes (model_emptied.dat, wake_out.dat). With the smaller tail both
 wake-ups become slower and both overshoots smaller, so the model moves with the
-fault in the same direction as the transistors. The transistors slow by 35 to
-51 ns and the model by 10 to 12 ns, because the transistors' linear settling,
-which slows with gm1 and the tail, is longer than the model's two-pole loop.
-With the load held the transistors slow by 33 to 38 ns while the model stays
-within 2 ns, because its held wake-up leaves out the first stage's start.
+fault in the same direction as the transistors. The transistors slow by 41 to
+54 ns and the model by 7 to 10 ns, because the transistors' linear settling,
+which slows with gm1 and the tail, is longer than the model's two-pole loop, so
+the fault also takes model_wake out of its 15 % at tt (18.0 %). With the load
+held the transistors slow by 47 to 52 ns while the model stays within 4 ns,
+because its held wake-up leaves out the first stage's start. The patched copy
+was run at this revision.
 
 Tests
 -----

@@ -1,8 +1,8 @@
 # abewake datasheet
 
-abewake is a duty-cycled class-AB buffer for SKY130. You place it as a unity-gain follower between the analog front end of a biopotential channel and the 5 pF sampling capacitor of its ADC. Between conversions you assert PD and switch off the bias reference, and the buffer draws well under a nanoampere while its output keeps the last value on the load. When you release PD, the buffer restarts its bias, slews the load to the input and settles to within 1 mV in about 0.4 us, so the channel can sleep for almost all of each sample period.
+abewake is a duty-cycled class-AB buffer for SKY130. You place it as a unity-gain follower between the analog front end of a biopotential channel and the 5 pF sampling capacitor of its ADC. Between conversions you assert PD and switch off the bias reference, and the buffer draws well under a nanoampere while its output keeps the last value on the load. When you release PD, the buffer restarts its bias, slews the load to the input and settles to within 1 mV in about 0.16 us (0.21 us at worst), so the channel can sleep for almost all of each sample period.
 
-The amplifier is a two-stage Miller design with a push-pull common-source output stage. Both output devices source or sink many times their quiescent current, so the load is charged and discharged at similar rates at a quiescent supply current of 94 uA. The leaf schematics are in xschem/, the top level in netlist/abewake.spice, and the layout scripts in layout/.
+The amplifier is a two-stage Miller design with a push-pull common-source output stage. Both output devices source or sink many times their quiescent current, so the load is charged and discharged at similar rates at a quiescent supply current of 94 uA at tt. The leaf schematics are in xschem/, the top level in netlist/abewake.spice, and the layout scripts in layout/.
 
 ![abewake layout](abewake_layout.png)
 
@@ -86,7 +86,7 @@ The noise figures are estimates from an ngspice .noise analysis of the active fo
 
 ![Wake-up at five corners](abewake_wake.png)
 
-The wake-up starts with a bias restart of about 0.17 to 0.19 us in which the output stays on the discharged load. The charge held on the Miller capacitor then drives the output up within about 40 ns, it overshoots to about 1.3 V and rings down into the 1 mV band.
+The wake-up starts with the bias restart, in which the output stays on the discharged load until the bias block's ready signal (20 to 70 ns after release over the corners). The clamp then releases the output stage and the first stage together, because the first stage asks for source current. M3 drives the output up alone, the first stage winds up the held level during the rise, and the output overshoots by about 0.2 V before the sinking half returns and the loop settles into the 1 mV band, 0.135 to 0.211 us after release.
 
 ![Follower loop gain and phase](abewake_loop.png)
 
@@ -130,7 +130,7 @@ The follower keeps at least 55 deg of phase margin up to about 10 pF at every co
 
 ### When to sample
 
-Sample no earlier than 0.5 us after you release PD. The transistor wake-up from a discharged load is 0.345 to 0.401 us over the five corners and at most 0.411 us over the 30 mismatch samples at tt, and 0.386 us after 5 ms of power-down at ff_hot. A load that kept its charge through power-down does not shorten this: at ss_cold the output still swings by up to 0.49 V after release and is back within 1 mV after 0.418 us.
+Sample no earlier than 0.3 us after you release PD. The transistor wake-up from a discharged load is 0.135 to 0.211 us over the five corners and at most 0.194 us over the 30 mismatch samples at tt (LONGSLEEP_SENTENCE). A load that kept its charge through power-down does not shorten this: the output still moves by 63 to 76 mV after release and is back within 1 mV of its final value 0.135 to 0.238 us after release (held_wake testbench, extraction).
 
 `make model-record` runs a 10 s synthetic ECG record through the model at each corner: PD is released 500 times a second and OUT is sampled a set delay after each release. The sampled error, OUT - VIN, from one run of `make model-record` is:
 

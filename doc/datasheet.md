@@ -27,7 +27,7 @@ The amplifier is a two-stage Miller design with a push-pull common-source output
 | bias current into IBIAS, active | | 5 | | uA |
 | bias source impedance | | 1 Mohm with 1 pF | | |
 | input common mode, follower | 0.8 | | 1.1 | V |
-| load capacitance | | 5 | 10 | pF |
+| load capacitance | | 5 | 5 | pF |
 | PD edge | | 2 | | ns |
 
 The figures below hold at the five corners of the specification.
@@ -72,15 +72,15 @@ Further figures from the runs that the last column names:
 | characteristic | condition | value | source | run |
 |---|---|---|---|---|
 | output noise, 0.5 Hz to 150 Hz | follower, tt | 11.3 uV rms | extraction, estimate from .noise | `make plots` |
-| output noise, 0.1 Hz to 100 MHz | follower, tt | 434 uV rms | extraction, estimate from .noise | `make plots` |
+| output noise, 0.1 Hz to 100 MHz | follower, tt | 406 uV rms | extraction, estimate from .noise | `make plots` |
 | output noise density at 1 Hz | follower, tt | 5.2 uV/sqrt(Hz) | extraction, estimate from .noise | `make plots` |
-| supply energy of one wake-up | release to settled within 1 mV, VIN 1.0 V | 41 to 57 pJ (48 pJ at tt) | extraction | `make plots` |
+| supply energy of one wake-up | release to settled within 1 mV, VIN 1.0 V | 31.0 to 40.4 pJ (33.5 pJ at tt) | extraction | `signoff sim -j 2 signoff/abewake.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, transistor_energy_pj |
 | wake-up after 5 ms of power-down | VIN 1.0 V, ff_hot | 0.386 us | extraction | `make long-sleep` |
-| load capacitance for 55 deg of margin | every corner | up to 10 pF | extraction | `make plots` |
-| power-down current at 85 C | ff_hot | 0.262 nA | extraction | `make plots` |
+| load capacitance for 55 deg of margin | the five corners and the four crossings | up to 5 pF (6 pF at the five corners alone) | extraction | `make plots` |
+| power-down current at 85 C | ff_hot | 0.464 nA | extraction | `make plots` |
 | area | | 302.9 x 68.1 um (20,627 um2) | layout | `signoff run signoff/abewake_drawn.toml --only drc,lvs,pex` |
 
-The noise figures are estimates from an ngspice .noise analysis of the active follower. ngspice has no periodic noise analysis, so the noise that the ADC samples from the duty-cycled buffer is not simulated. Because the ADC samples the whole band, the 0.1 Hz to 100 MHz figure is the one to compare with its own noise. Most of it lies in the closed-loop peak near 25 MHz.
+The noise figures are estimates from an ngspice .noise analysis of the active follower. ngspice has no periodic noise analysis, so the noise that the ADC samples from the duty-cycled buffer is not simulated. Because the ADC samples the whole band, the 0.1 Hz to 100 MHz figure is the one to compare with its own noise. Most of it lies in the closed-loop peak near 18 MHz.
 
 ## Typical curves
 
@@ -126,7 +126,7 @@ Keep the follower's input between 0.8 and 1.1 V, the common-mode range that the 
 
 ### Load
 
-The follower keeps at least 55 deg of phase margin up to about 10 pF at every corner, and more at smaller loads (see the margin plot). The 5 pF sampling capacitor of the ADC is the load that every row assumes. A resistive load of 10 kohm to mid-supply is allowed, as in the gain testbenches.
+The follower keeps at least 55 deg of phase margin up to 5 pF at the five corners and the four crossings, the largest load of the sweep (5, 6, 7, 8, 10 and 12 pF, `make plots`) at which all nine hold it. At 6 pF the margin falls to 51.6 deg with slow devices and low passives (ss_rc_low), and the five corners alone hold 55 deg up to 6 pF (58.5 deg at ff_cold), not at 7 pF (54.9 deg). The 5 pF sampling capacitor of the ADC is the load that every row assumes, so do not add wiring or a second load on OUT. A resistive load of 10 kohm to mid-supply is allowed, as in the gain testbenches.
 
 ### When to sample
 
@@ -146,7 +146,7 @@ The figures are the largest error over the record, from the model. At 0.2 us the
 
 ### Energy per conversion
 
-One wake-up takes 41 to 57 pJ from the supply, including the charge of the 5 pF load. Each further microsecond that you keep the buffer active costs 141 to 201 pJ, and the power-down current is below 0.3 nA. At tt, 500 samples per second with PD released for 0.5 us per sample come to about 48 pJ + 0.12 us x 168 uW = 69 pJ per sample, or 35 nW on average.
+One wake-up takes 31.0 to 40.4 pJ from the supply, including the charge of the 5 pF load. Each further microsecond that you keep the buffer active costs 141 to 201 pJ, and the power-down current is below 0.5 nA. At tt, 500 samples per second with PD released for 0.3 us per sample come to about 33.5 pJ + 0.14 us x 168 uW = 57 pJ per sample, or 29 nW on average.
 
 ## Class AB against class A
 

@@ -187,10 +187,11 @@ build/abewake.spice and carry its wire loads (Cw).
        margins over 30 fixed-seed mismatch samples at tt, every sample.
      - rows active_power_mismatch, wake_settle_mismatch,
        phase_margin_mismatch, replica_phase_margin_mismatch
-     - met, worst of the 30 samples: 178.4 uW and 0.328 us on the
-       extraction (``signoff sim signoff/abewake.toml wake --corner tt``),
-       65.4 deg on the extraction (the same with ``loop``) and 75.7 deg on
-       the schematic (the same with ``replica``)
+     - met, worst of the 30 samples at this revision: 181.9 uW and
+       0.194 us on the extraction (``signoff sim -j 2
+       signoff/abewake.toml wake --corner tt``), 62.6 deg on the
+       extraction (the same with ``loop``) and 76.3 deg on the schematic
+       (the same with ``replica``)
    * - 14
      - ``make long-sleep`` stopped with "the deck of bench wake never uses
        {tsleep}" after the release time moved into .csparam, and the figure

@@ -150,16 +150,16 @@ One wake-up takes 31.0 to 40.4 pJ from the supply, including the charge of the 5
 
 ## Class AB against class A
 
-The output stage is what makes the buffer wake fast at low current. To show it, a class-A version of the same amplifier (benches/classa/abewake_classa.spice) replaces the output stage with a common-source PMOS device against a fixed NB-mirrored current sink, sized so that the total supply current at tt is the same. The bias, input, Miller and clamp blocks are unchanged, so the class-A circuit runs at the same Cc as abewake and not at the same phase margin. No class-A variant with its Cc chosen for equal margin was simulated. The table comes from one run of `make classa` made before CMIR2 was added to MIR, which runs both circuits through the slew, wake-up and loop testbenches at tt and ss_cold. The class-A circuit and the first two abewake columns are schematics, and the last two are the extraction.
+The output stage is what makes the buffer wake fast at low current. To show it, a class-A version of the same amplifier (benches/classa/abewake_classa.spice) replaces the output stage with a common-source PMOS device against a fixed NB-mirrored current sink, sized so that the total supply current at tt is the same. The bias, input, Miller and clamp blocks are unchanged, so the class-A circuit runs at the same Cc as abewake and not at the same phase margin. No class-A variant with its Cc chosen for equal margin was simulated. The table comes from one run of `make classa` at this revision, which runs both circuits through the slew, wake-up and loop testbenches at tt and ss_cold. The class-A circuit and the first two abewake columns are schematics, and the last two are the extraction.
 
 | figure | class A, tt | class A, ss_cold | abewake, tt | abewake, ss_cold | abewake extracted, tt | abewake extracted, ss_cold |
 |---|---|---|---|---|---|---|
-| slew rate, rising (V/us) | 9.38 | 7.45 | 9.06 | 7.37 | 8.75 | 7.13 |
-| slew rate, falling (V/us) | 2.78 | 3.69 | 7.98 | 6.63 | 7.65 | 6.38 |
-| wake-up to 1 mV (us) | 0.487 | 0.464 | 0.335 | 0.363 | 0.376 | 0.401 |
+| slew rate, rising (V/us) | 8.85 | 6.98 | 8.25 | 6.75 | 7.96 | 6.52 |
+| slew rate, falling (V/us) | 2.77 | 3.65 | 8.83 | 7.39 | 8.41 | 7.06 |
+| wake-up to 1 mV (us) | 0.419 | 0.421 | 0.140 | 0.197 | 0.162 | 0.211 |
 | active power (uW) | 168 | 148 | 168 | 142 | 168 | 141 |
-| supply current (uA) | 93.5 | 91.4 | 93.4 | 87.6 | 93.6 | 87.3 |
-| phase margin (deg) | 47.0 | 52.8 | 76.6 | 80.9 | 72.3 | 77.1 |
-| unity-gain frequency (MHz) | 6.99 | 6.27 | 12.1 | 10.6 | 12.2 | 10.6 |
+| supply current (uA) | 93.5 | 91.4 | 93.4 | 87.5 | 93.5 | 87.3 |
+| phase margin (deg) | 40.0 | 45.6 | 69.0 | 72.6 | 67.2 | 70.6 |
+| unity-gain frequency (MHz) | 6.24 | 5.60 | 8.90 | 7.84 | 8.68 | 7.63 |
 
-The class-A sink limits the falling edge to a fraction of the rising one, so the class-A circuit misses the slew_fall row (at least 5 V/us) with 2.78 V/us at tt and 3.69 V/us at ss_cold. At equal Cc its output pole has only the gm of the PMOS device, so it also misses the 55 deg of phase_margin (47.0 deg at tt and 52.8 deg at ss_cold). Its wake-up still meets 2 us here, because the load is discharged in power-down and the wake-up is a rising edge, which the PMOS device drives. A load left above the input would make the wake-up depend on the weak sink.
+The class-A sink limits the falling edge to a fraction of the rising one, so the class-A circuit misses the slew_fall row (at least 5 V/us) with 2.77 V/us at tt and 3.65 V/us at ss_cold. At equal Cc its output pole has only the gm of the PMOS device, so it also misses the 55 deg of phase_margin (40.0 deg at tt and 45.6 deg at ss_cold). Its wake-up still meets 2 us here, because the load is discharged in power-down and the wake-up is a rising edge, which the PMOS device drives; its clamp has no GN to watch, so the release waits for the source-demand detector. A load left above the input would make the wake-up depend on the weak sink.

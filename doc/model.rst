@@ -702,9 +702,38 @@ steps at delays of 0.3, 0.4 and 2 us. Each corner's maximum and rms error go to
 build/model_record/CORNER.csv, and benches/plots/plot_record.py plots them in
 doc/abewake_record.png.
 
-``make model-record`` was not run again after the ordered release was added to
-the model, so its figures are not given here. Its last run, with the model that
-restarted after NB's return (203 to 214 ns), read the offset alone from 0.4 us
-after release at every corner. With the present restart the model settles
-within 0.21 us with the load emptied, so rerun the target before you quote a
-record figure.
+The largest sampled error over the record, from one run of ``make model-record``
+at this revision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - delay after release
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0.2 us
+     - 0.151 mV
+     - 0.452 mV
+     - 0.382 mV
+     - 0.148 mV
+     - 0.159 mV
+   * - 0.3 us
+     - 0.151 mV
+     - 0.178 mV
+     - 0.160 mV
+     - 0.141 mV
+     - 0.140 mV
+   * - 0.4 us to 2.0 us
+     - 0.151 mV
+     - 0.175 mV
+     - 0.158 mV
+     - 0.141 mV
+     - 0.140 mV
+
+From 0.3 us on the error is the offset. The record charges the load once and
+then keeps it near the input, so each wake-up is the held case, for which the
+model leaves out the 63 to 76 mV move of the transistors at the first stage's
+start (Where the model holds). Read its figures below 0.25 us as optimistic.

@@ -181,13 +181,13 @@ You need the tools of the machine this project is built on: xschem, ngspice 45, 
 | `make test` | runs the model's tests, builds the netlists and the layout, runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending |
 | `make layout` | draws every leaf and the top cell again from an empty build/layout, in about 5 s |
 | `make layout-plot` | writes doc/abewake_layout.png from the GDS |
-| `make crossings` | the bias, input, output, replica, loop, steps and wake testbenches at the four corner crossings, on the extraction (`SIMFLAGS=--schematic` for the schematic), about 4 minutes |
+| `make crossings` | the bias, input, output, replica, F1 loop, loop, steps, step, slew, gain, startup, wake and held wake-up testbenches at the four corner crossings, on the extraction (`SIMFLAGS=--schematic` for the schematic), about 6 minutes |
 | `make blocks` | the bias, input and output block testbenches at tt |
 | `make devices` | the device figures of doc/devices.rst at every corner |
 | `make long-sleep` | the wake-up after a 5 ms power-down at ff_hot, at VIN of 0.8, 1.0 and 1.1 V, on the extraction, about 26 minutes on four cores |
 | `make schematic-plots` | plots each leaf schematic to doc/schematic_LEAF.png with xschem and ImageMagick, which it installs with apt-get if `convert` is missing |
 | `make model-test` | the real-number model's tests (closed-form cases, parameter file errors, the model bench's log parser), run first by `make test` |
-| `make model-record` | a 10 s ECG record through the model, 500 wake-ups a second, at every corner and nine release-to-sample delays, about 13 minutes on two cores, and plots doc/abewake_record.png (doc/model.rst) |
+| `make model-record` | a 10 s ECG record through the model, 500 wake-ups a second, at every corner and nine release-to-sample delays, about 11 minutes on two cores, and plots doc/abewake_record.png (doc/model.rst) |
 | `make plots` | runs the plot testbenches of benches/plots/ through benches/plots.toml, the offset samples and the model bench, and writes the datasheet's plots to doc/ with Debian's matplotlib, which it installs with apt-get if missing, about 2 minutes |
 | `make classa` | runs the class-A comparison circuit of benches/classa/ and abewake through the slew, wake-up and loop testbenches at tt and ss_cold and prints them side by side |
 

@@ -136,8 +136,9 @@ build/abewake.spice and carry its wire loads (Cw).
      - No PMOS device leaks into the held node, and the wake-up is recorded
        after a 5 ms power-down at ff_hot.
      - ``make long-sleep`` (outside CI)
-     - recorded on the extraction: wake-up 0.386 us after 5 ms, against
-       0.345 us after 5 us at ff_hot (wake row), follower error 0.140 mV
+     - recorded on the extraction at this revision: wake-up 0.143 us after
+       5 ms, against 0.147 us after 5 us at ff_hot (wake run), with an
+       overshoot of 302 mV against 235 mV, follower error 0.140 mV
    * - 10
      - With the bias diode kept conducting in power-down, the reference
        current of about 4.5 uA flows through the amplifier to VSS for the
@@ -200,9 +201,9 @@ build/abewake.spice and carry its wire loads (Cw).
      - The wake testbench writes its release time as {tsleep + 5u}, where
        signoff sees the parameter, and every target outside CI was run again.
      - ``make long-sleep``
-     - runs again, with the figures of finding 9. The target exits with
-       status 1, because signoff sim also holds the typical-only
-       active_power row at ff_hot (200.6 uW)
+     - runs again, with the figures of finding 9. The target now has a
+       configuration of its own (benches/long_sleep.toml) with the wake-up
+       and function rows only, and exits with status 0 at this revision
    * - 15
      - The restart was not ordered. At tt on the extraction PGO became active
        159 ns after release and GN 232 ns after it, so OUT overshot by

@@ -151,7 +151,7 @@ The replica and F1 loops are opened in netlists derived from the schematic, whic
 
 Figures at 1.8 V and 27 C from the same runs, on the extraction: settled supply current 93.5 uA (VDD and IBIAS), wake-up 0.162 us with an overshoot of 205 mV past the final value, unity-gain bandwidth 8.68 MHz and phase margin 67.2 deg. With the load held, OUT settles 0.179 us after release.
 
-LONG_SLEEP_PARAGRAPH
+After a 5 ms power-down at ff_hot (`make long-sleep`, outside CI, on the extraction, about 40 minutes on four cores) the wake-up takes 0.143 us at VIN 1.0 V, against 0.147 us after the 5 us power-down of the wake testbench at the same corner, and the overshoot grows from 235 to 302 mV as the held level drifts over the sleep. The follower error is then 0.140 mV, and the target ends with status 0: its configuration, benches/long_sleep.toml, holds the wake-up and function rows only, because `signoff sim --corner` would also hold the typical-only power row at ff_hot.
 
 The corner crossings (slow devices at 1.98 V and 0 C, fast devices at 1.62 V and 85 C, and the passives set against the transistors) were run on the extraction at this revision with `make crossings` (doc/crossings.rst). Every row that their testbenches print is met there except nb_restart, step_settle and held_wake_excursion, which also miss at the five corners, and late_bias_settle, which reads 0.251 us at ff_rc_high against 0.25 us. The thinnest figure that is met is the follower's margin with slow devices and low passives, 55.8 deg.
 
@@ -184,7 +184,7 @@ You need the tools of the machine this project is built on: xschem, ngspice 45, 
 | `make crossings` | the bias, input, output, replica, F1 loop, loop, steps, step, slew, gain, startup, wake and held wake-up testbenches at the four corner crossings, on the extraction (`SIMFLAGS=--schematic` for the schematic), about 6 minutes |
 | `make blocks` | the bias, input and output block testbenches at tt |
 | `make devices` | the device figures of doc/devices.rst at every corner |
-| `make long-sleep` | the wake-up after a 5 ms power-down at ff_hot, at VIN of 0.8, 1.0 and 1.1 V, on the extraction, about 26 minutes on four cores |
+| `make long-sleep` | the wake-up after a 5 ms power-down at ff_hot, at VIN of 0.8, 1.0 and 1.1 V, on the extraction, with benches/long_sleep.toml, about 40 minutes on four cores |
 | `make schematic-plots` | plots each leaf schematic to doc/schematic_LEAF.png with xschem and ImageMagick, which it installs with apt-get if `convert` is missing |
 | `make model-test` | the real-number model's tests (closed-form cases, parameter file errors, the model bench's log parser), run first by `make test` |
 | `make model-record` | a 10 s ECG record through the model, 500 wake-ups a second, at every corner and nine release-to-sample delays, about 11 minutes on two cores, and plots doc/abewake_record.png (doc/model.rst) |

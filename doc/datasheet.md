@@ -75,7 +75,7 @@ Further figures from the runs that the last column names:
 | output noise, 0.1 Hz to 100 MHz | follower, tt | 406 uV rms | extraction, estimate from .noise | `make plots` |
 | output noise density at 1 Hz | follower, tt | 5.2 uV/sqrt(Hz) | extraction, estimate from .noise | `make plots` |
 | supply energy of one wake-up | release to settled within 1 mV, VIN 1.0 V | 31.0 to 40.4 pJ (33.5 pJ at tt) | extraction | `signoff sim -j 2 signoff/abewake.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, transistor_energy_pj |
-| wake-up after 5 ms of power-down | VIN 1.0 V, ff_hot | 0.386 us | extraction | `make long-sleep` |
+| wake-up after 5 ms of power-down | VIN 1.0 V, ff_hot | 0.143 us | extraction | `make long-sleep` |
 | load capacitance for 55 deg of margin | the five corners and the four crossings | up to 5 pF (6 pF at the five corners alone) | extraction | `make plots` |
 | power-down current at 85 C | ff_hot | 0.464 nA | extraction | `make plots` |
 | area | | 302.9 x 68.1 um (20,627 um2) | layout | `signoff run signoff/abewake_drawn.toml --only drc,lvs,pex` |
@@ -130,7 +130,7 @@ The follower keeps at least 55 deg of phase margin up to 5 pF at the five corner
 
 ### When to sample
 
-Sample no earlier than 0.3 us after you release PD. The transistor wake-up from a discharged load is 0.135 to 0.211 us over the five corners and at most 0.194 us over the 30 mismatch samples at tt (LONGSLEEP_SENTENCE). A load that kept its charge through power-down does not shorten this: the output still moves by 63 to 76 mV after release and is back within 1 mV of its final value 0.135 to 0.238 us after release (held_wake testbench, extraction).
+Sample no earlier than 0.3 us after you release PD. The transistor wake-up from a discharged load is 0.135 to 0.211 us over the five corners and at most 0.194 us over the 30 mismatch samples at tt and 0.143 us after 5 ms of power-down at ff_hot (`make long-sleep`). A load that kept its charge through power-down does not shorten this: the output still moves by 63 to 76 mV after release and is back within 1 mV of its final value 0.135 to 0.238 us after release (held_wake testbench, extraction).
 
 `make model-record` runs a 10 s synthetic ECG record through the model at each corner: PD is released 500 times a second and OUT is sampled a set delay after each release. The sampled error, OUT - VIN, from one run of `make model-record` is:
 

@@ -126,10 +126,11 @@ build/abewake.spice and carry its wire loads (Cw).
        replaced by finding 10, and the NB line restarts in 0.21 us at tt
        (bias testbench, ``make blocks``).
      - rows wake_settle_fast, startup, model_wake
-     - wake_settle_fast met, 0.401 us at worst (ss_cold); startup met,
-       0.434 us at worst (ss_hot); model_wake met, 8.11 % at worst (ss_hot),
-       with the model's restart delay from the restart deck of the model
-       bench (227 to 254 ns)
+     - at this revision (wake, startup and model runs at the five corners):
+       wake_settle_fast met, 0.211 us at worst (ss_cold); startup met,
+       0.842 us at worst (ss_cold); model_wake met, 6.07 % at worst
+       (ff_hot), with the model's restart from the bias block's ready time
+       (20.7 to 70.2 ns)
    * - 9
      - The held charge moves with leakage over a long power-down at ff_hot.
      - costs wake margin

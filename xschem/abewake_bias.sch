@@ -174,9 +174,9 @@ N 2120 -1390 2120 -1480 {lab=VDD}
 N 2120 -1330 2120 -1230 {lab=L1}
 C {sky130_fd_pr/pfet3_01v8.sym} 2100 -1200 0 0 {name=MLD1 L=16 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {detector load, about 0.7 uA
-at tt (0.38 to 1.1 uA), ends
-the precharge near 15 % of
-the diode current} 2150 -1130 0 0 0.2 0.2 {}
+at tt (0.38 to 1.1 uA over
+the corners); a long pfet,
+so the current is small} 2150 -1130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2040 -1200 0 0 {name=l13 sig_type=std_logic lab=PD}
 N 2080 -1200 2040 -1200 {lab=PD}
 N 2120 -1170 2120 -1100 {lab=CHG}

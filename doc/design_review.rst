@@ -233,7 +233,7 @@ build/abewake.spice and carry its wire loads (Cw).
        24 MHz mode of Q near 1.7. f1_loop_peaking read 0.14 dB while a step
        into MIR overshot by 86 %.
      - slows the small step, unseen by the rows
-     - Each loop was broken to trace the mode to the lead that MIR gives the
+     - Each loop was broken to trace the mode to the phase advance that MIR gives the
        sinking path. CMIR2 (26 x 26 um) beside CMIR puts 2.2 pF on MIR, and
        the F1 loop has its own broken-loop row (doc/stability.rst).
      - rows step_settle (at most 60 ns, extraction) and f1_phase_margin (at

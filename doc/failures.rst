@@ -100,7 +100,7 @@ the fix gives the sizes now in the schematics.
      - The replica loop drives the sinking half with DRV - MIR, so the swing
        of MIR reached OUT without passing Cc and lifted the follower's loop
        gain inside its bandwidth. With 0.8 pF on MIR the lag of the mirror was
-       too small to cancel that lead. Twice the F1 current and width raised
+       too small to cancel that advance. Twice the F1 current and width raised
        the F1 margin at ff_cold to 59.5 deg but left the step at 99.9 ns at
        tt.
      - CMIR2 (26 x 26 um) beside CMIR puts 2.2 pF, 1.4 times Cc, on MIR. The

@@ -144,7 +144,7 @@ from 55 to 69 deg at tt, yet the step still takes 99.6 ns. Adding 20 fF to INV
 or GN, the nodes of the sinking path, slows the decay of the 24 MHz pair by 14
 and 11 %, while 20 fF on MIR speeds it by 1.3 %.
 
-The cause is a lead in the follower's own loop gain. The replica loop holds SRC
+The cause is a phase advance in the follower's own loop gain. The replica loop holds SRC
 one lvt VGS below MIR, so M6, and with it the whole sinking half, is driven by
 DRV - MIR. In the follower the current of the INN half moves MIR by that
 current over the load's transconductance, and the sinking half turns the move
@@ -164,7 +164,7 @@ The F1 loop therefore carries the modes by way of the mirror half of the
 follower loop, and the remedy is its pole placement. The INN current returns to
 DRV through the mirror with a pole at gm(load) / C(MIR), a lag on half of the
 signal, and the same pole bounds the swing of MIR that drives the sinking half.
-In a first-order model the lag cancels the lead when C(MIR) equals k Cc, where
+In a first-order model the lag cancels that advance when C(MIR) equals k Cc, where
 k is the share of the sinking half in the output stage's transconductance. The
 condition is a ratio of capacitors and of transconductances at equal current
 density, so it holds when every branch current moves together, as in the
@@ -221,7 +221,7 @@ drawn, with the wire loads extracted at that time (85 fF on MIR).
      - 63.2
      - 68.3
 
-Below the optimum the lead is left over and OUT creeps up to its final value,
+Below the optimum the advance is left over and OUT creeps up to its final value,
 above it the lag is left over and OUT overshoots and creeps down. The slow
 corners want more capacitance than ff_hot does, because k differs between
 them.
@@ -293,7 +293,7 @@ The wake-up gained from the same change, because the ring no longer followed
 the restart. The wake testbench gave 0.272 to 0.322 us over the five corners on
 the extraction, against 0.401 us at ss_cold with CMIR alone. The real-number
 model moved the other way. It took fu from the crossover of the loop
-testbench, which the lead had lifted, so its wake-up rose from 0.370 to
+testbench, which the advance had lifted, so its wake-up rose from 0.370 to
 0.423 us at tt while the transistors' fell from 0.376 to 0.298 us, and
 model_wake read 33.8 to 46.3 % against its 15 %. The model has since been
 fitted to the ordered restart (doc/model.rst). At this revision the wake

@@ -401,7 +401,7 @@ contact via2 [expr {$x_cap + 9.92}] 15.0
 
 # Second MIR capacitor, left of the pair
 puts "abewake_input: second MIR capacitor"
-# CMIR2, 26 x 26, 1.4 pF: CMIR and CMIR2 hold 1.4 x Cc on MIR, so the mirror's lag cancels MIR's lead in the sink path
+# CMIR2, 26 x 26, 1.4 pF: CMIR and CMIR2 hold 1.4 x Cc on MIR, so the mirror's lag cancels MIR's phase advance in the sink path
 set x_cap2 -16.07
 set y_cap2 22.0
 place sky130_fd_pr__cap_mim_m3_1 XCMIR2 $x_cap2 $y_cap2 0 w 26 l 26

@@ -203,7 +203,8 @@ the F1 loop peaked
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1790 -640 0 0 {name=CMIR2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 T {CMIR2, 1.4 pF: CMIR and CMIR2
 hold 1.4 x Cc on MIR, so the mirror's
-lag cancels MIR's lead in the sink path} 1560 -555 0 0 0.2 0.2 {}
+lag cancels MIR's phase advance
+in the sink path} 1560 -555 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1790 -570 0 0 {name=l8 sig_type=std_logic lab=VSS}
 N 1790 -760 1790 -670 {lab=MIR}
 N 1790 -610 1790 -570 {lab=VSS}

@@ -230,7 +230,7 @@ These points of the design differ from the architecture that the design review (
 - The first stage is held off until the output stage is released, by the tail switch MTS (5/0.15, nf 2, about 2 to 3 mV at the tail current) that the clamp's REL closes. The architecture's Wake-up section budgets the first stage's wind-up during the rise but does not hold the first stage off; without the switch the tail ran against loads still held off, or the loop through Cc wound DRV while the output stage was held (doc/failures.rst).
 - The clamp takes DRV, MIR, RDY and NB, and drives REL. Two weak sinks mirrored from NB give its latches one operating point, so the first release after power-on, where neither detector fires, comes after about 0.5 us from those sinks (startup row, 0.842 us at ss_cold).
 - Cc is 28 x 28 um (1.58 pF at tt) instead of 27 x 27 um, to keep 55 deg of margin with the drawn wiring at every crossing (doc/failures.rst).
-- MIR carries CMIR2 (26 x 26 um) beside CMIR, 2.2 pF in all. It cancels the lead that MIR gives the sinking path, which left a 24 MHz ring on every small step (doc/stability.rst).
+- MIR carries CMIR2 (26 x 26 um) beside CMIR, 2.2 pF in all. It cancels the phase advance that MIR gives the sinking path, which left a 24 MHz ring on every small step (doc/stability.rst).
 - F1 and F2 face each other across the bias cell, about 38 um apart (37.6 um centre to centre), and not side by side as the architecture's Layout section asks, because the NB mirror units of the three cells form one row and the bias cell sits in its middle. The three NB units of the bias cell are spread over its width, with MD in the middle.
 - M2 is drawn as two six-finger halves on either side of M1, which LVS merges into the schematic's 24/0.5 device with 12 fingers.
 

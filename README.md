@@ -249,7 +249,7 @@ Each track carries about 0.15 fF per um, so the spacing adds 4.9 fF to each node
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built, with its reason. At this revision it holds nb_restart, held_wake_excursion, step_settle and model_waveform, and, as a line of the project's own, late_bias_settle at the crossing ff_rc_high (0.251 us against 0.25 us).
+signoff/pending lists every row and part not met or not built, with its reason. At this revision it holds nb_restart, held_wake_excursion, step_settle and model_waveform, and, as lines of the project's own, late_bias_settle at the crossing ff_rc_high (0.251 us against 0.25 us) and the second bias range, which is not built.
 
 abewake has no logic, so there is no logic testbench, OpenROAD flow or logic fault.
 

@@ -188,7 +188,7 @@ You need the tools of the machine this project is built on: xschem, ngspice 45, 
 | `make schematic-plots` | plots each leaf schematic to doc/schematic_LEAF.png with xschem and ImageMagick, which it installs with apt-get if `convert` is missing |
 | `make model-test` | the real-number model's tests (closed-form cases, parameter file errors, the model bench's log parser), run first by `make test` |
 | `make model-record` | a 10 s ECG record through the model, 500 wake-ups a second, at every corner and nine release-to-sample delays, about 11 minutes on two cores, and plots doc/abewake_record.png (doc/model.rst) |
-| `make plots` | runs the plot testbenches of benches/plots/ through benches/plots.toml, the offset samples and the model bench, and writes the datasheet's plots to doc/ with Debian's matplotlib, which it installs with apt-get if missing, about 2 minutes |
+| `make plots` | runs the plot testbenches of benches/plots/ through benches/plots.toml, the offset samples and the model bench, and writes the datasheet's plots to doc/ with Debian's matplotlib, which it installs with apt-get if missing, about 4 minutes |
 | `make classa` | runs the class-A comparison circuit of benches/classa/ and abewake through the slew, wake-up and loop testbenches at tt and ss_cold and prints them side by side |
 
 CI runs .ci/run, which installs the packages it uses and calls `make test`. The run also plants the faults of tests/faults/ in copies of the project. Two are circuit slips, made in the schematic and the layout alike so that LVS still matches: the Miller capacitor's bottom plate on VSS, which the phase_margin row must catch, and the drains of two tail units left off TAILN, which moves the model's slew rates and fu and which the slew_fall row must catch. The third is a layout slip (one input device's drain on MIR), which LVS must catch.

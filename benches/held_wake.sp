@@ -23,7 +23,13 @@ Cload out 0 5p
 * release time, for the control block
 .csparam trel={trelease + 1n}
 
-.tran 1n {trelease + 10u}
+* Force steps under 1 ns from 50 ns before release with a 250 MHz source on a node of its
+* own, because the sleep runs with steps of up to a 5000th of its length
+Vtick tick 0 sin(0 1 250Meg {trelease - 50n})
+Rtick tick tickc 1k
+Ctick tickc 0 1p
+
+.tran 1n {trelease + 10u} 0 {tsleep / 5000}
 
 .control
 set num_threads=1

@@ -31,7 +31,8 @@ Xdis out dis 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2
 * second release time, for the control block
 .csparam trel={tsecond + 1n}
 
-.tran 1n {tsecond + 10u}
+* Step at most 0.5 ns, because at 1 ns the last 1 mV crossing is not converged
+.tran 0.5n {tsecond + 10u}
 
 .control
 set num_threads=1

@@ -47,8 +47,9 @@ proc via_offset {l} {return [expr {$l / 2.0 + 0.645}]}
 # Set the outline and the row
 # Every guard ring has its bottom bar on y = 3 um, so every strip starts at the same height.
 # MGD's 16 um finger sets the height, and the tracks run over the row below its gate.
-# The two weak NB sinks are 8 um long, so they stand in a ring of their own right of the PMOS.
-set width 107.6
+# The two weak NB sinks are 8 um long, so they stand in a ring of their own right of the PMOS,
+# which the detector's 8 um load MSL ends.
+set width 126.8
 set top 21.5
 set bar 3.0
 set strip [expr {$bar + 0.475}]
@@ -72,24 +73,28 @@ set mq2n 33.00
 set msd 36.20
 set msds2 39.25
 set msds 41.70
-set mkk 44.15
-set mkk2 46.60
-set mpds 49.25
-set mpd 51.90
-set mf1r 55.20
-set mqs 58.50
-set mqk 60.95
-set mqk2 63.40
-set mkp 66.65
-set mkr 69.30
-set mrbp 71.70
-set mkbp 74.35
-set mqu 77.00
-set mqp 79.65
-set mq2p 82.45
-set spg 85.10
-set mkw 92.10
-set mqw 102.40
+set mdin 44.60
+set msn 47.65
+set mkk 50.30
+set mkk2 52.75
+set mpds 55.40
+set mpd 58.05
+set mf1r 61.35
+set mqs 64.65
+set mqk 67.10
+set mqk2 69.55
+set mkp 72.80
+set mdip 75.45
+set mkr 78.10
+set mrbp 80.50
+set mkbp 83.15
+set mqu 85.80
+set mqp 88.45
+set mq2p 91.25
+set spg 93.90
+set msl 100.30
+set mkw 111.25
+set mqw 121.55
 
 # Each row: name, type, column, W, L
 # The generators centre each device, so its centre sits 0.63 um (nfet) or 0.655 um (pfet)
@@ -101,12 +106,14 @@ set devices [list \
     XMRBN nfet $mrbn 0.5 0.5   XMKN nfet $mkn 0.5 0.15   XMKBN nfet $mkbn 0.5 0.5 \
     XMQN nfet $mqn 0.42 1     XMQ2N nfet $mq2n 0.5 0.5 \
     XMSD lvt $msd 0.42 0.5     XMSDS2 nfet $msds2 0.42 0.15 XMSDS nfet $msds 0.42 0.15 \
+    XMDIN nfet $mdin 0.42 1    XMSN nfet $msn 0.42 0.5 \
     XMKK nfet $mkk 0.42 0.15   XMKK2 nfet $mkk2 0.42 0.15 \
     XMPDS nfet $mpds 1 0.5     XMPD nfet $mpd 1 0.15     XMF1R lvt $mf1r 4 1 \
     XMQS nfet $mqs 0.42 0.15   XMQK nfet $mqk 0.42 0.15  XMQK2 nfet $mqk2 0.42 0.15 \
-    XMKP pfet $mkp 4 0.5       XMKR pfet $mkr 0.42 0.15  XMRBP pfet $mrbp 1 0.15 \
+    XMKP pfet $mkp 4 0.5       XMDIP pfet $mdip 4 0.5 \
+    XMKR pfet $mkr 0.42 0.15  XMRBP pfet $mrbp 1 0.15 \
     XMKBP pfet $mkbp 1 0.5     XMQU pfet $mqu 0.42 0.15  XMQP pfet $mqp 1 0.5 \
-    XMQ2P pfet $mq2p 1 0.5     XSPG pfet $spg 1 0.15 \
+    XMQ2P pfet $mq2p 1 0.5     XSPG pfet $spg 1 0.15     XMSL pfet $msl 0.42 8 \
     XMKW nfet $mkw 0.42 8      XMQW nfet $mqw 0.42 8]
 
 # Place every device and bring its gate out
@@ -146,12 +153,13 @@ proc c {name} {
     return [expr {$strip + [lindex $devices [expr {$i + 3}]] / 2.0}]
 }
 
-# Join the PMOS wells at each end
+# Join the PMOS wells at each end, and the wells of the two wide pfets of REL and DMB
 rect nwell [expr {$sinv - 1.055}] [expr {$bar - 0.265}] [expr {$spgo + 1.055}] [expr {$bar + 2.575}]
-rect nwell [expr {$mkp - [ring_half 0.5] - 0.26}] [expr {$bar - 0.265}] [expr {$spg + 1.055}] [expr {$bar + 2.575}]
+rect nwell [expr {$mkp - [ring_half 0.5] - 0.26}] [expr {$bar - 0.265}] [expr {$msl + [ring_half 8] + 0.26}] [expr {$bar + 2.575}]
+rect nwell $mkp $bar $mdip [expr {$bar + 5.575}]
 
 # Chain the NMOS guard rings in li, and the two weak sinks apart
-set nmos {XSGN XMGS XMGDP XMGD XSLOOP XMRBN XMKN XMKBN XMQN XMQ2N XMSD XMSDS2 XMSDS XMKK XMKK2 XMPDS XMPD XMF1R XMQS XMQK XMQK2}
+set nmos {XSGN XMGS XMGDP XMGD XSLOOP XMRBN XMKN XMKBN XMQN XMQ2N XMSD XMSDS2 XMSDS XMDIN XMSN XMKK XMKK2 XMPDS XMPD XMF1R XMQS XMQK XMQK2}
 foreach left [concat [lrange $nmos 0 end-1] XMKW] right [concat [lrange $nmos 1 end] XMQW] {
     set i [lsearch -exact $devices $left]
     set j [lsearch -exact $devices $right]
@@ -163,17 +171,17 @@ foreach left [concat [lrange $nmos 0 end-1] XMKW] right [concat [lrange $nmos 1 
 # Lay the supply rails
 # VSS runs in met1 along the bottom and VDD in met2 just above it.
 rect metal1 0.3 0.3 [expr {$width - 0.3}] 1.0
-rect metal2 1.6 1.5 [expr {$spg + 0.3}] 2.0
+rect metal2 1.6 1.5 [expr {[s XMSL] + 0.3}] 2.0
 
 # Tie the NMOS sources and rings to VSS
 foreach x [list [s XSGN] [d XMGDP] [s XMGD] [s XSLOOP] [s XMRBN] [s XMKN] [s XMKBN] [s XMQN] [s XMQ2N] \
-        [d XMKK2] [s XMPDS] [d XMQK2] [s XMKW] [s XMQW]] {
+        [s XMDIN] [s XMSN] [d XMKK2] [s XMPDS] [d XMQK2] [s XMKW] [s XMQW]] {
     vwire metal1 $x 0.65 $strip_overlap 0.23
     mcon $x $bar
 }
 
 # Tie the PMOS sources and rings to VDD
-foreach name {XSINV XSPGO XMKP XMKR XMRBP XMKBP XMQU XMQP XMQ2P XSPG} {
+foreach name {XSINV XSPGO XMKP XMDIP XMKR XMRBP XMKBP XMQU XMQP XMQ2P XSPG XMSL} {
     set x [s $name]
     vwire metal1 $x $vdd_rail $strip_overlap 0.23
     via1 $x $vdd_rail
@@ -182,12 +190,13 @@ foreach name {XSINV XSPGO XMKP XMKR XMRBP XMKBP XMQU XMQP XMQ2P XSPG} {
 
 # Join the series strips below the row
 # GN and GD join the detector's pass device here, so GN carries no track.
-# The detector runs DRV, SD, SD2, K and KK to VSS, the pull-down VSS, PDS, PG, QS, Q and QK to VSS.
+# The detector runs DRV, SD and SD2 to DM, MSN and the keeper K and KK to VSS, the pull-down VSS, PDS,
+# PG, QS, Q and QK to VSS.
 strip_link [d XSGN] [s XMGS]
 strip_link [d XMGS] [s XMGDP]
 strip_link [d XMSD] [s XMSDS2]
 strip_link [d XMSDS2] [s XMSDS]
-strip_link [d XMSDS] [s XMKK]
+strip_link [d XMSN] [s XMKK]
 strip_link [d XMKK] [s XMKK2]
 strip_link [d XMPDS] [s XMPD]
 strip_link [d XMPD] [s XMF1R]
@@ -209,6 +218,8 @@ set y_rdy 15.3
 set y_gd 16.0
 set y_pd 16.7
 set y_nb 17.4
+set y_dm 18.1
+set y_dmb 18.8
 
 # Wire each net to its track, gates first
 # Each entry: net, track, terminals as {column height}
@@ -224,14 +235,16 @@ set nets [list \
         [g XMKK] $gate(XMKK) [g XMPDS] $gate(XMPDS) [g XMQK2] $gate(XMQK2) [d XMKP] [c XMKP] \
         [g XMKBP] $gate(XMKBP) [g XMQU] $gate(XMQU) [g XSPG] $gate(XSPG)] \
     RELB $y_relb [list [g XMGS] $gate(XMGS) [g XMSDS2] $gate(XMSDS2) [d XMKBN] [c XMKBN] [d XMKBP] [c XMKBP]] \
-    K $y_k [list [d XMGD] $y_k [g XMKN] $gate(XMKN) [d XMSDS] [c XMSDS] [g XMKP] $gate(XMKP) \
+    K $y_k [list [d XMGD] $y_k [g XMKN] $gate(XMKN) [d XMSN] [c XMSN] [g XMKP] $gate(XMKP) \
         [d XMKR] [c XMKR] [d XMKW] [c XMKW]] \
     RB $y_rb [list [g XSGN] $gate(XSGN) [d XMRBN] [c XMRBN] [d XMRBP] [c XMRBP]] \
     RDY $y_rdy [list [g XSINV] $gate(XSINV) [g XMRBN] $gate(XMRBN) [g XMSDS] $gate(XMSDS) \
         [g XMKK2] $gate(XMKK2) [g XMKR] $gate(XMKR) [g XMRBP] $gate(XMRBP)] \
     GD $y_gd [list [s XMGDP] [c XMGDP] [g XMGD] $gate(XMGD)] \
     PD $y_pd [list [g XSLOOP] $gate(XSLOOP)] \
-    NB $y_nb [list [g XMKW] $gate(XMKW) [g XMQW] $gate(XMQW)]]
+    NB $y_nb [list [g XMKW] $gate(XMKW) [g XMQW] $gate(XMQW)] \
+    DM $y_dm [list [d XMSDS] [c XMSDS] [g XMDIN] $gate(XMDIN) [g XMDIP] $gate(XMDIP) [d XMSL] [c XMSL]] \
+    DMB $y_dmb [list [d XMDIN] [c XMDIN] [g XMSN] $gate(XMSN) [d XMDIP] [c XMDIP]]]
 foreach {net y terminals} $nets {
     set xs {}
     foreach {x height} $terminals {
@@ -243,6 +256,9 @@ foreach {net y terminals} $nets {
     if {$net eq "PD"} {set x_min [expr {$sloop - 2.2}]}
     track $y $x_min $x_max
 }
+
+# Tie the gate of the detector's load to the VSS rail in met1
+vwire metal1 [g XMSL] 0.65 $gate(XMSL) 0.29
 
 # Lift the single drains of INV, GN, PGO and LOOP and the DRV source
 via1 [d XSINV] [c XSINV]

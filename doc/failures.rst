@@ -216,6 +216,52 @@ the blocks were drawn. The figures below come from those runs.
        sinks would act. gain_error reads 1.06 % at ff_hot on the schematic and 1.01 % on the
        extraction.
 
+Failures of the drawn restart
+-----------------------------
+
+These were found on the extraction after the restart was drawn. The figures
+come from the held_wake, rewake and wake testbenches, run with ``signoff sim
+-j 5 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0`` before and after each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - With the load held through 4 ms of power-down at ff_hot the wake-up
+       took 4.86 us (3.91 us after 5 ms, 2.01 us after 7 ms), and with PD
+       asserted again 45 to 75 ns into a wake-up it took 5.3 to 6.2 us at
+       tt, ff_cold and ff_hot.
+     - DRV had drifted, or the cut wake-up had left it, 0.21 to 0.29 V below
+       MIR, too little for the source-demand detector and too much for M6 to
+       lift GN. MKW then pulled K down until MSD, whose drain reached K through
+       MSDS and MSDS2, conducted from DRV into K and held K just above the REL
+       inverter's threshold while DRV drained at about 84 mV/us.
+     - MSD pulls its own node DM against the weak load MSL, and DM acts on K
+       only through the inverter MDIP and MDIN and the gate of MSN. No current
+       flows between DRV and K, so K always falls. The held wake-up takes
+       at most 0.80 us after 2 ms to 2 s of power-down, and the wake-up after
+       PD asserted again at most 0.66 us. With the load held through 5 us, OUT
+       now moves by up to 85.7 mV against 75.7 mV, because the old path also
+       drew DRV down by about 80 mV at REL, which partly offset the first
+       stage's start.
+   * - At ff_hot the wake testbench read 0.147 us with steps of 1 ns, and
+       0.117 us with steps of 0.5 ns or 0.2 ns.
+     - The wake-up ends on a tail of about 0.95 mV, so at 1 ns the last
+       crossing of the 1 mV band came from the step size.
+     - The wake testbench steps at most 0.5 ns after release. model_wake
+       reads 14.5 % at ff_hot, where the 1 ns figure had given 6.1 %.
+   * - The first LVS of the mended clamp failed on DRV, NB and MIR.
+     - The DRV pin of the clamp sheet was placed anew, and xschem orders the
+       subcircuit's ports by the order of the pins in the sheet, so DRV moved
+       to the end of the port list and the top level joined DRV, MIR, REL
+       and NB one port off.
+     - The pin stands at its old place in the sheet, and the ports keep their
+       order.
+
 Model failures
 --------------
 

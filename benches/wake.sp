@@ -29,10 +29,10 @@ Xdis out dis 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2
 .csparam trel={trelease + 1n}
 .csparam tret={tref + trelease + 1n}
 
-* Force steps under 0.6 ns from 50 ns before release with a 250 MHz source on a node of its
-* own, because the sleep runs with steps of up to a 10000th of its length, and at 1 ns
-* the last 1 mV crossing is not converged
-Vtick tick 0 sin(0 1 250Meg {trelease - 50n})
+* Force steps under 0.6 ns from 0.6 us before release, where the power-down current is
+* averaged, with a 250 MHz source on a node of its own, because the sleep runs with steps
+* of up to a 10000th of its length, and at 1 ns the last 1 mV crossing is not converged
+Vtick tick 0 sin(0 1 250Meg {trelease - 600n})
 Rtick tick tickc 1k
 Ctick tickc 0 1p
 

@@ -96,7 +96,7 @@ long-sleep: netlist layout
 # Each bench runs the four crossings in one call, because signoff sim empties the
 # bench's run folder first and doc/characteristics.py reads every crossing from it.
 CROSSINGS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high
-CROSSING_BENCHES := bias input output replica f1loop loop steps step slew gain startup wake held_wake
+CROSSING_BENCHES := bias bias_trip input output replica f1loop loop steps step slew gain startup wake held_wake rewake logic_wake
 comma := ,
 space := $(empty) $(empty)
 crossings: netlist layout

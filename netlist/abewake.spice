@@ -10,18 +10,18 @@ xclamp VDD VSS PG PGO INV GN LOOP PD RDY DRV MIR REL NB abewake_clamp
 * wire loads of the drawn cell, each net's total from its extraction
 * Couplings to other signal nets are lumped to VSS, except COMP to OUT, which adds to Cc
 * and so stays between its own nets.
-CwNB NB VSS 88f
+CwNB NB VSS 89f
 CwPB PB VSS 22f
 CwVC VC VSS 16f
 CwPD PD VSS 60f
 CwPDB PDB VSS 16f
-CwRDY RDY VSS 42f
-CwREL REL VSS 55f
+CwRDY RDY VSS 43f
+CwREL REL VSS 57f
 CwIBIAS IBIAS VSS 26f
-CwPG PG VSS 59f
+CwPG PG VSS 60f
 CwPGO PGO VSS 18f
 CwDRV DRV VSS 65f
-CwMIR MIR VSS 171f
+CwMIR MIR VSS 172f
 CwCOMP COMP VSS 4f
 CwCOMPOUT COMP OUT 69f
 CwINV INV VSS 15f

@@ -51,12 +51,12 @@ XPG3 vdd pg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1
 XPG4 vdd pg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1
 
 * Load the nets with their wiring, as in the top-level netlist
-CwPG pg 0 46f
+CwPG pg 0 60f
 CwPGO pgo 0 18f
 CwINV inv 0 15f
 CwGN gn 0 22f
-CwLOOP loop 0 28f
-CwREL rel 0 20f
+CwLOOP loop 0 29f
+CwREL rel 0 57f
 
 * Hold OUT at VDD/2
 Vhold hold 0 {vdd / 2}

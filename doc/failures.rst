@@ -219,10 +219,13 @@ the blocks were drawn. The figures below come from those runs.
 Failures of the drawn restart
 -----------------------------
 
-These were found on the extraction after the restart was drawn. The figures
-come from the held_wake, rewake and wake testbenches, run with ``signoff sim
--j 5 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
---samples 0`` before and after each fix.
+These were found after the restart was drawn. The figures come from the
+held_wake, rewake and wake testbenches on the extraction, run with ``signoff
+sim -j 5 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0`` before and after each fix, from the logic_wake testbench on the
+extraction over 240 fixed-seed samples at ff_cold, and from the bias_trip
+testbench on the schematic over 60 samples at each corner and with nominal
+devices at the nine corners.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +257,19 @@ come from the held_wake, rewake and wake testbenches, run with ``signoff sim
        crossing of the 1 mV band came from the step size.
      - The wake testbench steps at most 0.5 ns after release. model_wake
        reads 14.5 % at ff_hot, where the 1 ns figure had given 6.1 %.
+   * - In fixed-seed sample 238 at ff_cold, with PD driven from two logic
+       inverters, RDY never rose and the output stayed on the emptied load.
+       Sample 40 needs 100.1 % of the nominal diode current to trip RDY.
+     - The loads of both detectors, 16 um long pfets with their gates at
+       VSS, carry more current at the high supply and 0 C. At ff_cold the
+       ready trip needs 83.0 % of the diode current in the mean (29.7 % at
+       ss_hot), and the precharge runs NB to 87 % of it before it ends.
+     - Not mended. A resistor-referenced ready load holds the trip to 36.6 to
+       52.2 % over the nine corners, but the precharge then sets RDY with no
+       reference at the high supply. Moving both detectors onto that load,
+       bounding CHG, or starting both loads off either kept that or ended the
+       precharge too low for nb_restart at tt (65 to 107 ns). The rows stand
+       in signoff/pending.
    * - The first LVS of the mended clamp failed on DRV, NB and MIR.
      - The DRV pin of the clamp sheet was placed anew, and xschem orders the
        subcircuit's ports by the order of the pins in the sheet, so DRV moved

@@ -11,7 +11,7 @@ FIGURE_LINE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 
 # characteristic, condition, bench, figure, unit, source, corners
 ROWS = [
-    ("wake-up to 1 mV", "VIN 1.0 V, 5 pF discharged in power-down", "wake", "settle_us", "us", "extraction"),
+    ("wake-up to 1 mV", "VIN 1.0 V, 5 pF discharged in a 5 us power-down", "wake", "settle_us", "us", "extraction"),
     ("overshoot past the final value", "the same wake-up", "wake", "overshoot_mv", "mV", "extraction"),
     ("largest move of OUT after release", "VIN 1.0 V, 5 pF held through 5 us of power-down", "held_wake", "excursion_mv", "mV", "extraction"),
     ("release to ready", "bias block alone", "bias", "ready_ns", "ns", "schematic"),

@@ -48,8 +48,9 @@ Results
 -------
 
 The figures are from ``make crossings`` on the extraction at this revision,
-which ran the bias, input, output, replica, F1 loop, loop, steps, step, slew,
-gain, startup, wake and held wake-up testbenches at the four crossings. The
+which ran the bias, ready trip, input, output, replica, F1 loop, loop, steps,
+step, slew, gain, startup, wake, held wake-up, rewake and logic wake-up
+testbenches at the four crossings. The
 schematic run (``SIMFLAGS=--schematic``) was not made at this revision. The
 block testbenches and the replica and F1 loop testbenches include netlists made
 from the schematic, so those figures are schematic figures.
@@ -63,15 +64,20 @@ from the schematic, so those figures are schematic figures.
      - ss_rc_low
      - ff_rc_high
    * - NB restart after release (ns), bias
-     - 36.3
-     - 75.2
-     - 92.6
-     - 8.9
+     - 35.2
+     - 74.6
+     - 92.7
+     - 8.74
    * - release to ready (ns), bias
-     - 52.4
-     - 37.1
-     - 52.7
-     - 28.2
+     - 51.7
+     - 36.8
+     - 52.8
+     - 28
+   * - RDY trip, % of the nominal diode current, bias_trip
+     - 77.3
+     - 34.2
+     - 29.4
+     - 82.3
    * - tail current (uA), input
      - 20.1
      - 21.1
@@ -95,7 +101,7 @@ from the schematic, so those figures are schematic figures.
    * - follower margin (deg), loop
      - 73.3
      - 60.1
-     - 55.8
+     - 55.7
      - 77.4
    * - unity-gain frequency (MHz), loop
      - 7.73
@@ -113,10 +119,10 @@ from the schematic, so those figures are schematic figures.
      - 30.8
      - 26.3
    * - 10 mV step to 0.1 mV (ns), step
-     - 70.9
-     - 68
+     - 70.8
+     - 68.1
      - 71.6
-     - 83.5
+     - 83.4
    * - slew rate rising (V/us)
      - 7.09
      - 8.77
@@ -126,27 +132,27 @@ from the schematic, so those figures are schematic figures.
      - 7.18
      - 9.79
      - 9.77
-     - 7.15
+     - 7.16
    * - gain error (%)
      - 0.88
      - 0.941
      - 1.07
      - 0.785
    * - first wake-up after power-on (us), startup
-     - 0.842
-     - 0.569
-     - 0.734
-     - 0.62
+     - 0.863
+     - 0.581
+     - 0.752
+     - 0.632
    * - wake-up (us), wake
+     - 0.194
+     - 0.151
      - 0.188
-     - 0.148
-     - 0.186
-     - 0.168
+     - 0.172
    * - overshoot (mV), wake
-     - 188
-     - 227
-     - 238
-     - 183
+     - 185
+     - 226
+     - 239
+     - 179
    * - follower error (mV), wake
      - 0.112
      - 0.197
@@ -158,33 +164,50 @@ from the schematic, so those figures are schematic figures.
      - 150
      - 190
    * - power-down current (nA), wake
-     - 0.216
-     - 0.423
-     - 0.345
-     - 0.212
+     - 0.221
+     - 0.432
+     - 0.352
+     - 0.217
    * - reference 1 us late: return to settled (us), wake
-     - 0.248
-     - 0.173
-     - 0.202
+     - 0.251
+     - 0.176
+     - 0.205
      - 0.251
    * - reference 1 us late: OUT before it (mV), wake
-     - 1.57
-     - 1.5
+     - 1.63
+     - 1.52
      - 1.49
-     - 1.48
+     - 1.46
    * - held load: largest move of OUT (mV), held_wake
-     - 84.4
-     - 55.9
-     - 55.7
-     - 77.8
+     - 94.5
+     - 68
+     - 66.7
+     - 88.1
+   * - load held 2 ms to 2 s: longest wake-up (us), held_wake
+     - 0.828
+     - 0.583
+     - 0.753
+     - 0.621
+   * - PD asserted again 45 to 75 ns in: longest wake-up (us), rewake
+     - 0.79
+     - 0.498
+     - 0.65
+     - 0.583
+   * - PD from logic inverters: wake-up (us), logic_wake
+     - 0.19
+     - 0.147
+     - 0.186
+     - 0.166
 
 Every row of signoff/abewake.toml that these testbenches print is met at every
 crossing except the following, which the target lists at its end. The rows
 nb_restart, step_settle and held_wake_excursion are missed at the five corners
 too and stand in signoff/pending. late_bias_settle, met at the five corners
-(0.219 us at worst), reads 0.251 us at ff_rc_high, 1 ns over its 0.25 us; it
-is not listed in signoff/pending, because the crossings are not among the
-corners of the row.
+(0.220 us at worst), reads 0.251 us at ss_hv_cold and at ff_rc_high, 1 ns over
+its 0.25 us, and stands in signoff/pending as a line of the project's own,
+because the crossings are not among the corners of the row. The ready trip at
+ss_hv_cold and ff_rc_high, 77.3 and 82.3 % with nominal devices, is the
+high-supply figure that ready_trip_mismatch misses at ff_cold.
 
 .. list-table:: Rows missed at a crossing
    :header-rows: 1
@@ -194,16 +217,16 @@ corners of the row.
      - worst crossing
    * - nb_restart
      - at most 60 ns
-     - 92.6 ns, ss_rc_low
+     - 92.7 ns, ss_rc_low
    * - step_settle
      - at most 60 ns
-     - 83.5 ns, ff_rc_high (68.0 ns at best, ff_lv_hot)
+     - 83.4 ns, ff_rc_high (68.1 ns at best, ff_lv_hot)
    * - late_bias_settle
      - at most 0.25 us
-     - 0.251 us, ff_rc_high
+     - 0.251 us, ss_hv_cold and ff_rc_high
    * - held_wake_excursion
      - at most 20 mV
-     - 84.4 mV, ss_hv_cold
+     - 94.5 mV, ss_hv_cold
 
 The thinnest figure that is met is the follower's margin with slow devices and
-low passives, 55.8 deg at ss_rc_low.
+low passives, 55.7 deg at ss_rc_low.

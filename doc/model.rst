@@ -232,7 +232,7 @@ in both load states and prints:
 - cc_mim_pf, cc_wiring_ff and every parameter.
 
 The bench exits non-zero on any ngspice error, missing figure or unparsed value.
-The tables give the figures of ``signoff sim -j 2 signoff/abewake.toml model
+The tables give the figures of ``signoff sim -j 8 signoff/abewake.toml model
 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` on the extraction, one
 run, about 40 s a corner on two cores.
 
@@ -247,70 +247,70 @@ run, about 40 s a corner on two cores.
      - ff_hot
    * - model_wake_us
      - 0.168
-     - 0.214
+     - 0.213
      - 0.205
      - 0.137
      - 0.138
    * - transistor_wake_us
-     - 0.162
-     - 0.211
-     - 0.197
-     - 0.135
-     - 0.147
+     - 0.165
+     - 0.212
+     - 0.198
+     - 0.14
+     - 0.121
    * - wake_error_pct (at most 15)
-     - 3.37
-     - 1.30
-     - 3.84
-     - 1.59
-     - 6.07
+     - 2.36
+     - 0.326
+     - 3.26
+     - 2.03
+     - 14.3
    * - held_model_wake_us
-     - 0.143
+     - 0.144
      - 0.195
-     - 0.167
+     - 0.168
      - 0.119
-     - 0.104
+     - 0.105
    * - held_transistor_wake_us
-     - 0.179
-     - 0.238
-     - 0.230
-     - 0.151
-     - 0.135
+     - 0.184
+     - 0.242
+     - 0.234
+     - 0.154
+     - 0.139
    * - emptied_waveform_error_mv
-     - 173.3
-     - 137.7
-     - 174.5
-     - 93.3
-     - 14.2
+     - 186.8
+     - 150.3
+     - 183.9
+     - 174.2
+     - 137.4
    * - held_waveform_error_mv
-     - 33.0
-     - 17.7
-     - 21.4
-     - 23.2
-     - 42.6
+     - 29.9
+     - 16.4
+     - 24.2
+     - 23.8
+     - 48.0
    * - waveform_error_mv (at most 10)
-     - 173.3
-     - 137.7
-     - 174.5
-     - 93.3
-     - 42.6
+     - 186.8
+     - 150.3
+     - 183.9
+     - 174.2
+     - 137.4
    * - model_energy_pj
-     - 35.7
-     - 35.0
+     - 35.8
+     - 34.9
      - 36.6
      - 35.5
      - 37.8
    * - transistor_energy_pj
-     - 33.5
-     - 31.0
-     - 31.5
-     - 36.5
-     - 40.4
+     - 33.7
+     - 31.4
+     - 31.7
+     - 37
+     - 34.6
    * - energy_error_pct
-     - 6.69
-     - 12.8
-     - 16.2
-     - -2.81
-     - -6.33
+     - 6.08
+     - 11.2
+     - 15.3
+     - -4.01
+     - 9.44
 
 .. list-table:: The model's equations against the amplifier's loop and slew testbenches
    :header-rows: 1
@@ -328,11 +328,11 @@ run, about 40 s a corner on two cores.
      - 10.2
      - 9.26
    * - loop_ugbw_mhz (benches/loop.sp)
-     - 8.68
+     - 8.67
      - 7.63
-     - 6.80
+     - 6.8
      - 10.8
-     - 9.54
+     - 9.53
    * - model_pm_deg
      - 68.3
      - 69.5
@@ -349,20 +349,20 @@ run, about 40 s a corner on two cores.
      - 12.4
      - 10.9
      - 11.2
-     - 14.0
+     - 14
      - 14.3
    * - slew_rise_v_per_us (benches/slew.sp)
      - 7.96
      - 6.52
-     - 6.26
-     - 9.60
+     - 6.25
+     - 9.6
      - 9.21
    * - slew_fall_v_per_us (benches/slew.sp)
      - 8.41
      - 7.06
      - 6.67
      - 10.4
-     - 9.90
+     - 9.9
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -374,29 +374,29 @@ run, about 40 s a corner on two cores.
      - ff_cold
      - ff_hot
    * - restart_ns
-     - 40.4
-     - 70.2
-     - 52.7
-     - 28.2
+     - 40.8
+     - 69.5
+     - 52.8
+     - 28
      - 20.7
    * - rel_held_ns
-     - 54.2
-     - 67.2
-     - 51.4
-     - 52.7
+     - 54.5
+     - 67.7
+     - 51.9
+     - 52.8
      - 42.1
    * - rel_demand_ns
      - 12.3
+     - 12.1
+     - 12.4
+     - 12.4
      - 12.2
-     - 12.3
-     - 12.2
-     - 12.0
    * - sink_arm_ns
-     - 10.6
+     - 10.7
      - 11.8
-     - 12.0
-     - 9.47
-     - 9.88
+     - 12.1
+     - 9.56
+     - 10
    * - m3_quiescent_ua
      - 35.7
      - 32.4
@@ -448,9 +448,9 @@ run, about 40 s a corner on two cores.
    * - drv_follow_pct
      - 90.5
      - 88.3
-     - 88.0
+     - 88
      - 92.3
-     - 91.1
+     - 91.2
    * - offset_mv
      - 0.151
      - 0.175
@@ -464,35 +464,35 @@ run, about 40 s a corner on two cores.
      - 96.2
      - 101.4
    * - idd_pd_na
-     - 0.241
-     - 0.222
-     - 0.39
-     - 0.241
-     - 0.504
+     - 0.25
+     - 0.23
+     - 0.402
+     - 0.251
+     - 0.522
    * - out_leak_na
-     - 0.0242
-     - 0.0205
-     - 0.0732
-     - 0.0234
-     - 0.145
+     - 0.0239
+     - 0.0203
+     - 0.073
+     - 0.0231
+     - 0.144
    * - hold_leak_mv_per_ms
-     - -8.44
-     - -6.21
-     - -15.2
-     - -10.0
-     - -33.9
+     - -8.25
+     - -6.05
+     - -15.1
+     - -9.82
+     - -33.7
    * - pd_out_step_mv
      - 10.4
      - 11.3
-     - 12.3
-     - 9.15
-     - 9.83
+     - 12.2
+     - 9.23
+     - 9.85
    * - pd_hold_step_mv
-     - -6.42
-     - -11.7
-     - -9.65
-     - -3.68
-     - -1.25
+     - -6.86
+     - -12.1
+     - -10.1
+     - -4.12
+     - -1.84
 
 out_min_v and out_max_v are 0 V and VDD at every corner.
 
@@ -504,11 +504,13 @@ Where the model holds
 ---------------------
 
 With the load emptied, the model has the transistors' shape: a rise driven by
-M3 alone, the wind-up, an overshoot to 1.194 V at tt against 1.205 V, and the
-fall when the sinking half returns. It gets the wake-up time within 6.1 % at
-every corner and the supply energy of a wake-up within 16.2 %. It gets the held
-state (the step that PD injects, the droop, the share of an emptied load) and
-the final level.
+M3 alone, the wind-up, an overshoot to 1.194 V at tt against 1.204 V, and the
+fall when the sinking half returns. It gets the wake-up time within 3.3 % at
+four corners and within 14.3 % at ff_hot, and the supply energy of a wake-up
+within 15.3 %. At ff_hot the transistors settle onto a tail of about 0.95 mV,
+just inside the 1 mV band, while the model undershoots further after its
+sinking half returns and settles 17 ns later. It gets the held state (the step
+that PD injects, the droop, the share of an emptied load) and the final level.
 
 It departs from the extraction in three ways that you must allow for.
 
@@ -520,17 +522,24 @@ It departs from the extraction in three ways that you must allow for.
   1 kohm, while in the cell RDY rises over about 10 ns and DRV floats on Cc,
   which slows the source-demand detector.
 - The first stage's start with the load held. On the extraction OUT dips by
-  63 to 76 mV (held_wake testbench) when REL starts the
+  73 to 86 mV (held_wake testbench) when REL starts the
   tail and the PG pull-down, and M2 sinks alone for a few ns before PGO comes.
   The model starts both halves together and moves a held OUT only by the charge
-  that PD left (about 15 mV), so its held wake-up is 18 to 27 % short.
+  that PD left (about 15 mV), so its held wake-up is 19 to 28 % short.
+- The release after a long power-down. Over milliseconds DRV and MIR drift
+  apart until neither of the clamp's detectors fires, and the clamp then waits
+  for its weak sinks. The transistors settle up to 0.80 us after release
+  (held_sleep_settle row), while the model releases as after a short
+  power-down.
 - The inner loops. The model settles as the two-pole loop of the block figures
   and leaves out the F1 and replica loops.
 
 Use the model for the timing and energy of the duty cycle, the held state, and
-any sample taken once both lie within 1 mV, which is from 0.25 us after release
-at every corner (the longest held_transistor_wake_us is 0.238 us). Use the
-transistor testbenches for the shape of the first 0.25 us.
+any sample taken once both lie within 1 mV. After the testbenches' 5 us
+power-down that is from 0.25 us after release at every corner (the longest
+held_transistor_wake_us is 0.242 us), and after a power-down of milliseconds
+or longer from 0.80 us. Use the transistor testbenches for the shape of the
+first 0.25 us.
 
 Missed rows
 -----------
@@ -565,7 +574,7 @@ signoff/abewake.toml model --samples 0`` on the extraction.
 
 The three attempts ran on the circuit before the GN detector's pass device, the
 clamp's weak sinks and the extracted wire loads were added. The model of attempt
-3 on the circuit of this revision gives 6.07 % (ff_hot) and 174.5 mV (ss_hot),
+3 on the circuit of this revision gives 14.3 % (ff_hot) and 186.8 mV (tt),
 the tables above. The held error comes from the dip at the first stage's start,
 which no block testbench times, and the emptied error from the edge timing
 above.
@@ -601,52 +610,52 @@ run above.
    * - model_wake_us
      - 0.168
      - 0.178
-     - 0.214
+     - 0.213
      - 0.221
    * - transistor_wake_us
-     - 0.162
-     - 0.217
-     - 0.211
+     - 0.165
+     - 0.219
+     - 0.212
      - 0.252
    * - held_model_wake_us
-     - 0.143
-     - 0.143
+     - 0.144
+     - 0.145
      - 0.195
      - 0.199
    * - held_transistor_wake_us
-     - 0.179
-     - 0.231
-     - 0.238
-     - 0.285
+     - 0.184
+     - 0.235
+     - 0.242
+     - 0.290
    * - model overshoot, load emptied (V)
      - 1.194
      - 1.162
      - 1.196
      - 1.162
    * - transistor overshoot, load emptied (V)
-     - 1.205
-     - 1.162
-     - 1.197
-     - 1.154
+     - 1.204
+     - 1.161
+     - 1.200
+     - 1.155
    * - waveform_error_mv
-     - 173.3
-     - 28.2
-     - 137.7
-     - 70.3
+     - 186.8
+     - 29.6
+     - 150.3
+     - 87.2
    * - wake_error_pct
-     - 3.4
-     - 18.0
-     - 1.3
-     - 12.0
+     - 2.4
+     - 18.7
+     - 0.3
+     - 12.5
 
 The overshoots are the highest OUT after release, read from the traces that the
 bench writes (model_emptied.dat, wake_out.dat). With the smaller tail both
 wake-ups become slower and both overshoots smaller, so the model moves with the
-fault in the same direction as the transistors. The transistors slow by 41 to
-54 ns and the model by 7 to 10 ns, because the transistors' linear settling,
+fault in the same direction as the transistors. The transistors slow by 40 to
+54 ns and the model by 8 to 10 ns, because the transistors' linear settling,
 which slows with gm1 and the tail, is longer than the model's two-pole loop, so
-the fault also takes model_wake out of its 15 % at tt (18.0 %). With the load
-held the transistors slow by 47 to 52 ns while the model stays within 4 ns,
+the fault also takes model_wake out of its 15 % at tt (18.7 %). With the load
+held the transistors slow by 48 to 51 ns while the model stays within 4 ns,
 because its held wake-up leaves out the first stage's start. The patched copy
 was run at this revision.
 
@@ -715,14 +724,14 @@ at this revision:
      - ff_cold
      - ff_hot
    * - 0.2 us
-     - 0.151 mV
-     - 0.452 mV
-     - 0.382 mV
      - 0.148 mV
-     - 0.159 mV
+     - 0.452 mV
+     - 0.381 mV
+     - 0.148 mV
+     - 0.158 mV
    * - 0.3 us
      - 0.151 mV
-     - 0.178 mV
+     - 0.177 mV
      - 0.160 mV
      - 0.141 mV
      - 0.140 mV
@@ -735,5 +744,5 @@ at this revision:
 
 From 0.3 us on the error is the offset. The record charges the load once and
 then keeps it near the input, so each wake-up is the held case, for which the
-model leaves out the 63 to 76 mV move of the transistors at the first stage's
+model leaves out the 73 to 86 mV move of the transistors at the first stage's
 start (Where the model holds). Read its figures below 0.25 us as optimistic.

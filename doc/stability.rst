@@ -39,9 +39,9 @@ Figures at this revision
 The table gives every corner of the runs at this revision, one run for each
 testbench. The loop, step and steps figures are from the extraction, and the
 replica and F1 figures from the netlists derived from build/abewake.spice, which
-carries the wire loads extracted at this revision (171 fF on MIR).
+carries the wire loads extracted at this revision (172 fF on MIR).
 
-.. list-table:: ``signoff sim -j 2 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``
+.. list-table:: ``signoff sim -j 8 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``
    :header-rows: 1
 
    * - figure, bench
@@ -57,11 +57,11 @@ carries the wire loads extracted at this revision (171 fF on MIR).
      - 62.6
      - 62.7
    * - unity-gain frequency (MHz), loop
-     - 8.68
+     - 8.67
      - 7.63
      - 6.80
      - 10.77
-     - 9.54
+     - 9.53
    * - replica margin (deg), replica
      - 77.2
      - 77.7
@@ -69,11 +69,11 @@ carries the wire loads extracted at this revision (171 fF on MIR).
      - 76.4
      - 76.6
    * - F1 margin (deg), f1loop
-     - 70.0
+     - 69.9
      - 71.2
-     - 72.2
+     - 72.1
      - 67.7
-     - 68.9
+     - 68.8
    * - F1 unity-gain frequency (MHz), f1loop
      - 8.23
      - 7.64
@@ -82,10 +82,10 @@ carries the wire loads extracted at this revision (171 fF on MIR).
      - 8.47
    * - step settling (ns), step
      - 39.7
-     - 63.4
-     - 65.8
-     - 53.9
-     - 66.2
+     - 63.3
+     - 65.7
+     - 54.0
+     - 66.3
    * - step overshoot (%), step
      - 0.65
      - 0.05
@@ -109,7 +109,7 @@ Every margin row and both step-overshoot rows are met. The clamp's GN detector
 MGD is fed through the pass device MGS, because its gate on GN cost 2.6 deg of
 the follower's margin at ff_cold on the schematic (doc/failures.rst).
 
-step_settle is missed at ss_cold, ss_hot and ff_hot, by 3.4 to 6.2 ns, and
+step_settle is missed at ss_cold, ss_hot and ff_hot, by 3.3 to 6.3 ns, and
 stands in signoff/pending. At the slow corners the last part of the step is
 set by the integrator, gm1,eff / (2 pi Cc) of about 7.0 MHz at ss_hot (gm1_us
 and cc_pf of the model run), and at ff_hot by the follower's overshoot of
@@ -297,8 +297,8 @@ testbench, which the advance had lifted, so its wake-up rose from 0.370 to
 0.423 us at tt while the transistors' fell from 0.376 to 0.298 us, and
 model_wake read 33.8 to 46.3 % against its 15 %. The model has since been
 fitted to the ordered restart (doc/model.rst). At this revision the wake
-testbench gives 0.135 to 0.211 us on the extraction, and model_wake reads 1.3
-to 6.1 % (wake and model runs).
+testbench gives 0.121 to 0.212 us on the extraction, and model_wake reads 0.3
+to 14.3 % (wake and model runs).
 
 Bounds of the step rows
 -----------------------

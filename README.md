@@ -10,7 +10,7 @@ The datasheet, doc/datasheet.md, is the user guide: pins, operating conditions, 
 
 ## Sign-off
 
-`signoff` is the sign-off command that this project needs. It runs the testbenches at each corner, holds their figures to the locked limits, checks and extracts the layout and plants the faults. Only a last line of SIGNOFF PASS is signed off. At this revision four rows of the project are missed and stand in signoff/pending with their reasons (nb_restart, held_wake_excursion, step_settle and model_waveform), so signoff/abewake.toml can end at best with SIGNOFF OPEN. Every row of the specification is met in the runs of the Results section.
+`signoff` is the sign-off command that this project needs. It runs the testbenches at each corner, holds their figures to the locked limits, checks and extracts the layout and plants the faults. Only a last line of SIGNOFF PASS is signed off. At this revision five rows of the project are missed and stand in signoff/pending with their reasons (nb_restart, held_wake_excursion, step_settle, model_waveform and ready_trip_mismatch), so signoff/abewake.toml can end at best with SIGNOFF OPEN. Every row of the specification is met in the runs of the Results section.
 
 ## Block diagram
 
@@ -39,22 +39,24 @@ The datasheet, doc/datasheet.md, is the user guide: pins, operating conditions, 
 
 When PD is released, the bias block, the clamp and a switch in the input stage's tail bring the amplifier back in a fixed order. Each step is started by what the one before it has done, and none waits on a delay of fixed length.
 
-1. The follower MPF precharges NB and the IBIAS pin from VDD until the detector MDET1, of MD's type, sees about 25 % of the diode current at tt. IBIAS brings the rest. RDY rises when MDET2, half as wide, trips at twice that current ratio, which only IBIAS can bring, so a reference that returns late holds everything back. The replica loop starts with PD.
+1. The follower MPF precharges NB and the IBIAS pin from VDD until the detector MDET1, of MD's type, pulls its node CHG below the load MLD1. IBIAS brings the rest. RDY rises when MDET2, half as wide, pulls RDYB below an equal load MLD2. Both loads are long pfets with their gates at VSS, so both thresholds climb with the supply and at low temperature. With nominal devices RDY needs 51.5 % of the nominal reference's diode current at tt and 82.3 % at ff_cold (bias and bias_trip testbenches, schematic). At the five corners a reference that returns 1 us late holds the release back (late_bias rows), but not in every mismatch sample. At ff_hot the precharge alone trips RDY in one of 20 fixed-seed samples, where OUT rises by 1.12 V with no reference (`signoff sim -j 4 signoff/abewake.toml wake --corner ff_hot --samples 20 --at tref=2e-5`, extraction), and at ff_cold sample 40 of 60 needs 100.1 % of the nominal current (signoff/pending). The reference must therefore be back when PD is released. The replica loop starts with PD.
 2. RDY releases INV and GN. The sinking half comes up to its quiescent point while DRV keeps the level that it held on Cc.
-3. REL rises once the detector MGD sees GN active, or at once if MSD sees DRV a threshold below MIR (the first stage asks for source current, as after an emptied load). REL releases PGO, closes the tail switch MTS and pulls PG down until MF1R sees F1 take it over. Until then the first stage is off, so DRV cannot wind while the output stage is held.
-4. REL and the end of the pull-down are latched until the next power-down. Two weak sinks mirrored from NB (MKW and MQW, about 60 nA) give both latches one operating point, and release the clamp within about 0.5 us where neither detector fires. That happens at the first release after power-on, when DRV and MIR start from VSS (startup row).
+3. REL rises once the detector MGD sees GN active, or at once if MSD sees DRV a threshold below MIR (the first stage asks for source current, as after an emptied load). MSD pulls a node of its own, DM, against the weak load MSL, and acts on the latch node K only through an inverter and the gate of MSN, so no current flows between DRV and K. REL releases PGO, closes the tail switch MTS and pulls PG down until MF1R sees F1 take it over. Until then the first stage is off, so DRV cannot wind while the output stage is held.
+4. REL and the end of the pull-down are latched until the next power-down. Two weak sinks mirrored from NB (MKW and MQW, about 60 nA) give both latches one operating point, and release the clamp within about 0.5 us where neither detector fires. That happens at the first release after power-on, when DRV and MIR start from VSS (startup row), after a power-down of milliseconds or longer, over which DRV and MIR drift until MIR lies above DRV by less than MSD's threshold (held_sleep_settle row), and after PD was asserted again during a wake-up (rewake_settle row).
 
 | figure | tt | worst | run |
 |---|---|---|---|
-| release to RDY, bias testbench | 40.4 ns | 70.2 ns, ss_cold | `signoff sim -j 2 signoff/abewake.toml bias --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, schematic |
-| release to NB within 1 % | 56.2 ns | 92.6 ns, ss_hot | the same |
-| wake-up, load emptied | 0.162 us | 0.211 us, ss_cold | `signoff sim -j 2 signoff/abewake.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, extraction |
-| overshoot past the final value | 205 mV | 235 mV, ff_hot | the same |
-| reference back 1 us late: its return to settled | 0.196 us | 0.219 us, ff_cold | the same |
-| the same: OUT before the reference returns | 1.52 mV | 1.72 mV, ff_hot | the same |
-| load held through 5 us: largest move of OUT | 75.7 mV | 75.7 mV, tt | `signoff sim -j 2 signoff/abewake.toml held_wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, extraction |
+| release to RDY, bias testbench | 40.8 ns | 69.5 ns, ss_cold | `signoff sim -j 8 signoff/abewake.toml bias --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, schematic |
+| release to NB within 1 % | 56.7 ns | 92.7 ns, ss_hot | the same |
+| wake-up, load emptied in a 5 us power-down | 0.165 us | 0.212 us, ss_cold | `signoff sim -j 8 signoff/abewake.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, extraction |
+| overshoot past the final value | 203 mV | 229 mV, ff_hot | the same |
+| reference back 1 us late: its return to settled | 0.197 us | 0.220 us, ff_cold | the same |
+| the same: OUT before the reference returns | 1.53 mV | 1.77 mV, ff_hot | the same |
+| load held through 5 us: largest move of OUT | 85.7 mV | 85.7 mV, tt | `signoff sim -j 8 signoff/abewake.toml held_wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, extraction |
+| load held through 2 ms to 2 s: release to settled | 0.655 us | 0.804 us, ss_cold, 1 s | the same |
+| PD asserted again 45 to 75 ns into a wake-up: second release to settled | 0.597 us | 0.662 us, ss_hot, 75 ns | `signoff sim -j 8 signoff/abewake.toml rewake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, extraction |
 
-The overshoot with the load emptied is the first stage's wind-up during the rise, which the design budgets rather than removes. With the load held, OUT moves by 63 to 76 mV against the project's 20 mV row: the first stage's start at REL moves DRV by about 0.2 V either way for some 10 ns, M2 sinks for a few ns before PGO returns, and OUT itself drifts by 9 to 12 mV during the power-down. The wake-up plot (doc/abewake_wake.png) shows the load emptied.
+The overshoot with the load emptied is the first stage's wind-up during the rise, which the design budgets rather than removes. With the load held through 5 us, OUT moves by 73 to 86 mV against the project's 20 mV row: the first stage's start at REL moves DRV by about 0.2 V either way for some 10 ns, M2 sinks for a few ns before PGO returns, and OUT itself drifts by 9 to 12 mV during the power-down. After longer power-downs the held levels have drifted, so the release often waits for the weak sinks, and OUT returns from its drooped level much as after an emptied load. The wake-up plot (doc/abewake_wake.png) shows the load emptied.
 
 ![wake-up](doc/abewake_wake.png)
 
@@ -80,8 +82,8 @@ The picture is generated from the GDS by layout/plot_layout.py (`make layout-plo
 
 | figure | value | run |
 |---|---|---|
-| size | 302.9 x 68.1 um (20,627 um2) | `signoff run signoff/abewake_drawn.toml --only drc,lvs,pex`, figure abewake.area_um2 |
-| wiring capacitance | 1002.5 fF | the same, figure abewake.wiring_fF |
+| size | 322.1 x 68.1 um (21,935 um2) | `signoff run signoff/abewake_drawn.toml --only drc,lvs,pex`, figure abewake.area_um2 |
+| wiring capacitance | 1041.9 fF | the same, figure abewake.wiring_fF |
 | DRC, LVS, extraction | clean, match, capacitance only | the same |
 
 The matching groups are drawn as follows.
@@ -98,62 +100,69 @@ The matching groups are drawn as follows.
 
 ## Results
 
-Every figure below comes from the runs of this revision on the extracted layout, one `signoff sim -j 2 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` for each testbench, and `signoff sim -j 2 signoff/abewake.toml BENCH --corner tt` with its 30 fixed-seed mismatch samples for the mismatch rows. The source column says whether a figure comes from the extraction or the schematic. The worst value over the corners is given, with the corner where it occurs.
+Every figure below comes from the runs of this revision on the extracted layout, one `signoff sim -j 8 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` for each testbench, `signoff sim -j 8 signoff/abewake.toml BENCH --corner tt` with its 30 fixed-seed mismatch samples for the mismatch rows at tt, and `signoff sim -j 8 signoff/abewake.toml BENCH` for the rows whose samples run at other corners (bias_trip and logic_wake). The source column says whether a figure comes from the extraction or the schematic. The worst value over the corners is given, with the corner where it occurs.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| wake_settle, release to the last 1 mV excursion | at most 2 us | 0.211 us | ss_cold | extraction | met |
-| wake_settle_fast (stretch) | at most 1 us | 0.211 us | ss_cold | extraction | met |
+| wake_settle, release to the last 1 mV excursion | at most 2 us | 0.212 us | ss_cold | extraction | met |
+| wake_settle_fast (stretch) | at most 1 us | 0.212 us | ss_cold | extraction | met |
 | function_typical, follower error after wake-up, VIN 0.8, 1.0, 1.1 V | at most 10 mV | 0.153 mV | tt, VIN 0.8 V | extraction | met |
 | function, the same at every corner | at most 10 mV | 0.175 mV | ss_cold, VIN 1.0 V | extraction | met |
-| startup, first release after power-on | at most 2 us | 0.842 us | ss_cold | extraction | met |
+| startup, first release after power-on | at most 2 us | 0.857 us | ss_cold | extraction | met |
 | phase_margin, follower into 5 pF | at least 55 deg | 62.6 deg | ff_cold | extraction | met |
 | unity_gain_bandwidth | at least 3 MHz | 6.80 MHz | ss_hot | extraction | met |
-| slew_rise | at least 5 V/us | 6.26 V/us | ss_hot | extraction | met |
+| slew_rise | at least 5 V/us | 6.25 V/us | ss_hot | extraction | met |
 | slew_fall | at least 5 V/us | 6.67 V/us | ss_hot | extraction | met |
 | gain_error | under 2 % | 1.11 % | ss_hot | extraction | met |
-| offset, abs(mean) + 3 sigma | at most 10 mV | 6.03 mV | tt, 30 samples | extraction | met |
+| offset, abs(mean) + 3 sigma | at most 10 mV | 6.29 mV | tt, 30 samples | extraction | met |
 | active_power | at most 200 uW | 168.3 uW | tt | extraction | met |
-| powerdown_current (stretch), VDD and IBIAS | at most 100 nA | 0.464 nA | ff_hot | extraction | met |
-| model_wake, model against transistors | within 15 % | 6.07 % | ff_hot | model and extraction | met |
-| wake_settle in abewake_drawn, the same testbench on the same extraction | at most 2 us | 0.211 us | ss_cold | extraction | met |
+| powerdown_current (stretch), VDD and IBIAS | at most 100 nA | 0.475 nA | ff_hot | extraction | met |
+| model_wake, model against transistors | within 15 % | 14.3 % | ff_hot | model and extraction | met |
+| wake_settle in abewake_drawn, the same testbench on the same extraction | at most 2 us | 0.212 us | ss_cold | extraction | met |
 
-The specification states the offset on the schematic. Once the layout key is set, signoff simulates the extraction for every row, so the row above is the extracted figure over the row's 30 samples. Over 300 fixed-seed samples at tt the extraction gives 6.09 mV (mean 0.28 mV, sigma 1.94 mV, `signoff sim -j 2 signoff/abewake.toml offset --corner tt --samples 300`) and the schematic 6.35 mV (mean 0.06 mV, sigma 2.10 mV, the same with `--schematic`). The schematic reads 0.26 mV higher, most of it in sigma, and the cause has not been traced. Note that the extracted netlist numbers its devices anew and splits multi-finger devices into fingers, so a seed does not draw the same mismatch for a device in both netlists, and the figures of the two netlists are compared as distributions only.
+The specification states the offset on the schematic. Once the layout key is set, signoff simulates the extraction for every row, so the row above is the extracted figure over the row's 30 samples. Over 300 fixed-seed samples at tt the extraction gives 5.92 mV (mean 0.23 mV, sigma 1.90 mV, `signoff sim -j 4 signoff/abewake.toml offset --corner tt --samples 300`) and the schematic 6.35 mV (mean 0.06 mV, sigma 2.10 mV, the same with `--schematic`). The schematic reads 0.43 mV higher, most of it in sigma, and the cause has not been traced. Note that the extracted netlist numbers its devices anew and splits multi-finger devices into fingers, so a seed does not draw the same mismatch for a device in both netlists, and the figures of the two netlists are compared as distributions only.
 
 The project adds rows of its own to the same configuration.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | powerdown_bias_current, current at IBIAS late in power-down, either way | at most 10 nA | 0.255 nA | ss_cold | extraction | met |
-| nb_restart, release to NB within 1 % (bias testbench) | at most 60 ns | 92.6 ns | ss_hot | schematic | missed, pending |
-| wake_settle_tight | at most 0.25 us | 0.211 us | ss_cold | extraction | met |
-| late_bias_settle, reference back 1 us after release: its return to the last 1 mV excursion | at most 0.25 us | 0.219 us | ff_cold | extraction | met |
-| late_bias_early, the same: largest OUT before the reference returns | at most 50 mV | 1.72 mV | ff_hot | extraction | met |
-| held_wake_excursion, load held through 5 us of power-down | at most 20 mV | 75.7 mV | tt | extraction | missed, pending |
+| nb_restart, release to NB within 1 % (bias testbench) | at most 60 ns | 92.7 ns | ss_hot | schematic | missed, pending |
+| wake_settle_tight | at most 0.25 us | 0.212 us | ss_cold | extraction | met |
+| late_bias_settle, reference back 1 us after release: its return to the last 1 mV excursion | at most 0.25 us | 0.220 us | ff_cold | extraction | met |
+| late_bias_early, the same: largest OUT before the reference returns | at most 50 mV | 1.77 mV | ff_hot | extraction | met |
+| held_wake_excursion, load held through 5 us of power-down | at most 20 mV | 85.7 mV | tt | extraction | missed, pending |
+| held_sleep_settle, load held through 2 ms to 2 s of power-down: release to the last 1 mV excursion | at most 2 us | 0.804 us | ss_cold, 1 s | extraction | met |
+| rewake_settle, PD asserted again 45, 60 or 75 ns into a wake-up for 1 us: second release to the last 1 mV excursion | at most 2 us | 0.662 us | ss_hot, 75 ns | extraction | met |
+| ready_trip_mismatch, diode current at which RDY rises with the reference ramped slowly, in % of its nominal value (bias_trip testbench) | at most 75 % | 100.1 % | ff_cold, sample 40 of 60 | schematic | missed, pending |
 | replica_phase_margin, replica loop broken at the gate of M7 | at least 55 deg | 76.4 deg | ff_cold | schematic | met |
 | f1_phase_margin, F1 loop broken at the gate of F1 | at least 55 deg | 67.7 deg | ff_cold | schematic | met |
 | f1_loop_peaking, impedance at MIR above its 1 MHz value | at most 1 dB | 0 dB | every corner | schematic | met |
 | replica_step_overshoot, 100 nA step into LOOP | at most 45 % | 28.7 % | ff_cold | extraction | met |
 | f1_step_overshoot, 100 nA step into MIR | at most 100 % | 31.4 % | ff_cold | extraction | met |
-| step_settle, 10 mV step to within 0.1 mV | at most 60 ns | 66.2 ns | ff_hot | extraction | missed, pending |
+| step_settle, 10 mV step to within 0.1 mV | at most 60 ns | 66.3 ns | ff_hot | extraction | missed, pending |
 | loop_op_error, OUT - INP at the loop testbench's operating point | within 10 mV | 0.175 mV | ss_cold | extraction | met |
 | replica_op_error, the same in the replica testbench | within 10 mV | 0.159 mV | ff_hot | schematic | met |
 | f1_op_error, the same in the F1 loop testbench | within 10 mV | 0.159 mV | ff_hot | schematic | met |
 | replica_op_drain, VDD - V(X) at the M6r drain | 150 to 700 mV | 286 mV | ss_cold | schematic | met |
 | replica_op_gate, the M7 gate | 0.4 to 1.2 V | 0.629 V | ff_hot | schematic | met |
-| model_waveform, model against transistors at 0.7, 0.85 and 1.0 times the wake-up | at most 10 mV | 174.5 mV | ss_hot | model and extraction | missed, pending |
-| active_power_mismatch | at most 200 uW | 181.9 uW | tt, 30 samples | extraction | met |
-| wake_settle_mismatch | at most 2 us | 0.194 us | tt, 30 samples | extraction | met |
-| phase_margin_mismatch | at least 55 deg | 62.6 deg | tt, 30 samples | extraction | met |
+| model_waveform, model against transistors at 0.7, 0.85 and 1.0 times the wake-up | at most 10 mV | 186.8 mV | tt | model and extraction | missed, pending |
+| active_power_mismatch | at most 200 uW | 179.1 uW | tt, 30 samples | extraction | met |
+| wake_settle_mismatch | at most 2 us | 0.176 us | tt, 30 samples | extraction | met |
+| phase_margin_mismatch | at least 55 deg | 63.8 deg | tt, 30 samples | extraction | met |
 | replica_phase_margin_mismatch | at least 55 deg | 76.3 deg | tt, 30 samples | schematic | met |
+| logic_wake_settle_mismatch, PD from two logic inverters, load emptied in power-down | at most 2 us | 0.165 us | ff_cold, 240 samples | extraction | met |
+| logic_wake_function_mismatch, the same: follower error at the end | at most 10 mV | 6.15 mV | ff_cold, 240 samples | extraction | met |
+
+`signoff sim` prints the two logic_wake rows as met on the schematic, because the logic cells that drive PD have no layout. The amplifier in those runs is the extraction (the cells.spice of each run folder), and `signoff run` notes the logic cells as simulated from their SPICE netlist.
 
 The replica and F1 loops are opened in netlists derived from the schematic, which an extraction does not allow, so the drawn amplifier is held by the two step rows instead. Their bounds of 45 % and 100 % lie just under the overshoots that the schematic showed at ff_cold with CLOOP shrunk until the replica loop had 55 deg and CMIR shrunk until the peaking at MIR reached 1 dB (doc/stability.rst).
 
-Figures at 1.8 V and 27 C from the same runs, on the extraction: settled supply current 93.5 uA (VDD and IBIAS), wake-up 0.162 us with an overshoot of 205 mV past the final value, unity-gain bandwidth 8.68 MHz and phase margin 67.2 deg. With the load held, OUT settles 0.179 us after release.
+Figures at 1.8 V and 27 C from the same runs, on the extraction: settled supply current 93.5 uA (VDD and IBIAS), wake-up 0.165 us with an overshoot of 203 mV past the final value, unity-gain bandwidth 8.67 MHz and phase margin 67.2 deg. With the load held through 5 us, OUT settles 0.184 us after release.
 
-After a 5 ms power-down at ff_hot (`make long-sleep`, outside CI, on the extraction, about 40 minutes on four cores) the wake-up takes 0.143 us at VIN 1.0 V, against 0.147 us after the 5 us power-down of the wake testbench at the same corner, and the overshoot grows from 235 to 302 mV as the held level drifts over the sleep. The follower error is then 0.140 mV, and the target ends with status 0: its configuration, benches/long_sleep.toml, holds the wake-up and function rows only, because `signoff sim --corner` would also hold the typical-only power row at ff_hot.
+After a 5 ms power-down at ff_hot with the load discharged in power-down (`make long-sleep`, outside CI, on the extraction, about 30 s) the wake-up takes 0.146 us at VIN 1.0 V, against 0.121 us after the 5 us power-down of the wake testbench at the same corner, and the overshoot grows from 229 to 294 mV as the held level drifts over the sleep. The follower error is then 0.140 mV, and the target ends with status 0: its configuration, benches/long_sleep.toml, holds the wake-up and function rows only, because `signoff sim --corner` would also hold the typical-only power row at ff_hot. A load that keeps its charge through such a power-down is held by the held_sleep_settle row (Wake-up).
 
-The corner crossings (slow devices at 1.98 V and 0 C, fast devices at 1.62 V and 85 C, and the passives set against the transistors) were run on the extraction at this revision with `make crossings` (doc/crossings.rst). Every row that their testbenches print is met there except nb_restart, step_settle and held_wake_excursion, which also miss at the five corners, and late_bias_settle, which reads 0.251 us at ff_rc_high against 0.25 us. The thinnest figure that is met is the follower's margin with slow devices and low passives, 55.8 deg.
+The corner crossings (slow devices at 1.98 V and 0 C, fast devices at 1.62 V and 85 C, and the passives set against the transistors) were run on the extraction at this revision with `make crossings` (doc/crossings.rst). Every row that their testbenches print is met there except nb_restart, step_settle and held_wake_excursion, which also miss at the five corners, and late_bias_settle, which reads 0.251 us at ss_hv_cold and at ff_rc_high against 0.25 us. The thinnest figure that is met is the follower's margin with slow devices and low passives, 55.7 deg.
 
 Note that the active power at ff_hot comes to 198.6, 200.7 and 201.3 uW at VIN 0.8, 1.0 and 1.1 V in the same runs. The specification's power row holds at typical only, where it is 168.3 uW.
 
@@ -181,10 +190,10 @@ You need the tools of the machine this project is built on: xschem, ngspice 45, 
 | `make test` | runs the model's tests, builds the netlists and the layout, runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending |
 | `make layout` | draws every leaf and the top cell again from an empty build/layout, in about 5 s |
 | `make layout-plot` | writes doc/abewake_layout.png from the GDS |
-| `make crossings` | the bias, input, output, replica, F1 loop, loop, steps, step, slew, gain, startup, wake and held wake-up testbenches at the four corner crossings, on the extraction (`SIMFLAGS=--schematic` for the schematic), about 6 minutes |
+| `make crossings` | the bias, ready trip, input, output, replica, F1 loop, loop, steps, step, slew, gain, startup, wake, held wake-up, rewake and logic wake-up testbenches at the four corner crossings, on the extraction (`SIMFLAGS=--schematic` for the schematic), about 18 minutes |
 | `make blocks` | the bias, input and output block testbenches at tt |
 | `make devices` | the device figures of doc/devices.rst at every corner |
-| `make long-sleep` | the wake-up after a 5 ms power-down at ff_hot, at VIN of 0.8, 1.0 and 1.1 V, on the extraction, with benches/long_sleep.toml, about 40 minutes on four cores |
+| `make long-sleep` | the wake-up after a 5 ms power-down at ff_hot with the load discharged in power-down, at VIN of 0.8, 1.0 and 1.1 V, on the extraction, with benches/long_sleep.toml, about 30 s |
 | `make schematic-plots` | plots each leaf schematic to doc/schematic_LEAF.png with xschem and ImageMagick, which it installs with apt-get if `convert` is missing |
 | `make model-test` | the real-number model's tests (closed-form cases, parameter file errors, the model bench's log parser), run first by `make test` |
 | `make model-record` | a 10 s ECG record through the model, 500 wake-ups a second, at every corner and nine release-to-sample delays, about 11 minutes on two cores, and plots doc/abewake_record.png (doc/model.rst) |
@@ -195,12 +204,14 @@ CI runs .ci/run, which installs the packages it uses and calls `make test`. The 
 
 ## Testbenches
 
-Every deck feeds its inputs through a source impedance with real edges (INP through 1 kohm, PD through 1 kohm with 2 ns edges, the bias current as 5 uA with 1 Mohm and 1 pF), loads OUT with 5 pF and reads the supply from {vdd}.
+Every deck feeds its inputs through a source impedance with real edges (INP through 1 kohm, PD through 1 kohm with 2 ns edges or, in benches/logic_wake.sp, from two logic inverters, the bias current as 5 uA with 1 Mohm and 1 pF), loads OUT with 5 pF and reads the supply from {vdd}.
 
 | testbench | set-up | figures |
 |---|---|---|
-| benches/wake.sp | follower at VIN, active for 5 us, power-down from 5 us, load discharged by a bench switch from 6 to 7 us, release after tsleep (5 us), the reference back tref after release (0 unless a row sets it), run for 10 us after release | settle_us, overshoot_mv, ref_settle_us, early_mv, track_error_mv, power_uw, idd_active_ua, pd_current_na, pd_bias_na |
-| benches/held_wake.sp | the same with the load kept at its value through the power-down | excursion_mv, settle_us |
+| benches/wake.sp | follower at VIN, active for 5 us, power-down from 5 us, load discharged by a bench switch from 6 to 7 us, release after tsleep (5 us), the reference back tref after release (0 unless a row sets it), run for 10 us after release, with steps under 0.6 ns from 0.6 us before release | settle_us, overshoot_mv, ref_settle_us, early_mv, track_error_mv, power_uw, idd_active_ua, pd_current_na, pd_bias_na |
+| benches/held_wake.sp | the same with the load kept at its value through the power-down, tsleep 5 us or, for held_sleep_settle, 2 ms to 2 s, with steps under 0.6 ns from 50 ns before release | excursion_mv, settle_us |
+| benches/rewake.sp | as wake.sp, with PD asserted again tagain after release for 1 us and then released | settle_us from the second release |
+| benches/logic_wake.sp | as wake.sp, shortened to 2 us active, 3 us of power-down and 3 us after release, with PD from two sky130_fd_sc_hd__inv_2 on a supply of their own | settle_us, track_error_mv |
 | benches/startup.sp | VDD ramps from 0 in 10 us with PD high, release at 15 us | settle_us |
 | benches/loop.sp | follower loop broken at OUT by Middlebrook's method | op_error_mv, pm_deg, ugbw_mhz, a0_db |
 | benches/replica.sp | replica loop broken at the gate of M7 by the same method, in build/replica_open.spice | op_error_mv, replica_loop_v, replica_drain_mv, replica_pm_deg, replica_ugbw_mhz |
@@ -212,6 +223,7 @@ Every deck feeds its inputs through a source impedance with real edges (INP thro
 | benches/offset.sp | follower at 0.9 V, 30 mismatch samples at tt | vos_mv |
 | benches/devices.sp | single devices and passives at the sizes used | doc/devices.rst |
 | benches/blocks/bias.sp | bias block alone, with power-down and release, NB loaded by the mirror units and the wiring | reference and unit currents, NB restart time, release to RDY |
+| benches/blocks/bias_trip.sp | the same, with the reference ramped from zero at 0.5 uA/us after release | trip_pct, the diode current at which RDY rises, in % of its value before power-down |
 | benches/blocks/input.sp | input stage at balance, loaded by the second-stage gates | tail current, gain, mirror pole and F1 loop peaking |
 | benches/blocks/output.sp | output stage open loop | quiescent, source and sink currents |
 | benches/blocks/release.sp | output and clamp blocks released after ready, load held and emptied | rel_held_ns, rel_demand_ns, sink_arm_ns |
@@ -226,9 +238,9 @@ These points of the design differ from the architecture that the design review (
 - M3 is a short pfet (10/0.5) and not a scaled copy of the 12/2 load, because the copy was too large and too slow (doc/failures.rst). Its quiescent current, about 31 uA at balance, follows from the device figures instead of a ratio.
 - abewake_miller has a VSS port, which ties the body of the nulling resistor.
 - The replica loop's phase margin has its own testbench, because breaking that loop needs the derived netlist build/replica_open.spice.
-- The IBIAS diode does not conduct in power-down, because the bias reference is gated with PD. After power-down, a follower (MPF) precharges NB from VDD until a detector of MD's type (MDET1, 2.5/1) sees about 25 % of the diode current at tt, and RDY rises once a second detector of half that width trips, which takes twice that current ratio and so only comes from IBIAS. The NB line restarts in 56.2 ns at tt and 92.6 ns at ss_hot (bias testbench, schematic), which misses the 60 ns of the architecture at the slow corners (signoff/pending).
+- The IBIAS diode does not conduct in power-down, because the bias reference is gated with PD. After power-down, a follower (MPF) precharges NB from VDD until a detector of MD's type (MDET1, 2.5/1) pulls its node below a long pfet load, and RDY rises once a second detector of half that width pulls its node below an equal load. The loads' current grows with the supply, so the architecture's rule that a late IBIAS holds the release back holds with nominal devices at the five corners but not in every mismatch sample (Wake-up, step 1). The NB line restarts in 56.7 ns at tt and 92.7 ns at ss_hot (bias testbench, schematic), which misses the 60 ns of the architecture at the slow corners (signoff/pending).
 - The first stage is held off until the output stage is released, by the tail switch MTS (5/0.15, nf 2, about 2 to 3 mV at the tail current) that the clamp's REL closes. The architecture's Wake-up section budgets the first stage's wind-up during the rise but does not hold the first stage off; without the switch the tail ran against loads still held off, or the loop through Cc wound DRV while the output stage was held (doc/failures.rst).
-- The clamp takes DRV, MIR, RDY and NB, and drives REL. Two weak sinks mirrored from NB give its latches one operating point, so the first release after power-on, where neither detector fires, comes after about 0.5 us from those sinks (startup row, 0.842 us at ss_cold).
+- The clamp takes DRV, MIR, RDY and NB, and drives REL. Two weak sinks mirrored from NB give its latches one operating point, so a release where neither detector fires comes after about 0.5 us from those sinks: the first release after power-on (startup row, 0.857 us at ss_cold) and the release after a power-down of milliseconds or longer (held_sleep_settle row, 0.804 us at ss_cold after 1 s).
 - Cc is 28 x 28 um (1.58 pF at tt) instead of 27 x 27 um, to keep 55 deg of margin with the drawn wiring at every crossing (doc/failures.rst).
 - MIR carries CMIR2 (26 x 26 um) beside CMIR, 2.2 pF in all. It cancels the phase advance that MIR gives the sinking path, which left a 24 MHz ring on every small step (doc/stability.rst).
 - F1 and F2 face each other across the bias cell, about 38 um apart (37.6 um centre to centre), and not side by side as the architecture's Layout section asks, because the NB mirror units of the three cells form one row and the bias cell sits in its middle. The three NB units of the bias cell are spread over its width, with MD in the middle.
@@ -249,11 +261,11 @@ Each track carries about 0.15 fF per um, so the spacing adds 4.9 fF to each node
 
 ## Open items
 
-signoff/pending lists every row and part not met or not built, with its reason. At this revision it holds nb_restart, held_wake_excursion, step_settle and model_waveform, and, as lines of the project's own, late_bias_settle at the crossing ff_rc_high (0.251 us against 0.25 us) and the second bias range, which is not built.
+signoff/pending lists every row and part not met or not built, with its reason. At this revision it holds nb_restart, held_wake_excursion, step_settle, model_waveform and ready_trip_mismatch, and, as lines of the project's own, late_bias_settle at the crossings ss_hv_cold and ff_rc_high (0.251 us against 0.25 us) and the second bias range, which is not built.
 
 abewake has no logic, so there is no logic testbench, OpenROAD flow or logic fault.
 
-The model meets model_wake at every corner with the ordered release of the clamp (at most 6.07 %, at ff_hot, from `signoff sim -j 2 signoff/abewake.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`), and moves with the planted tail fault as the transistors do. Its waveform misses the project's 10 mV row (174.5 mV at ss_hot), because its release from an emptied load comes about 10 ns early at the slow corners and it leaves out the dip at the first stage's start with the load held (doc/model.rst).
+The model meets model_wake at every corner with the ordered release of the clamp (at most 14.3 %, at ff_hot, and 3.3 % elsewhere, from `signoff sim -j 8 signoff/abewake.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`), and moves with the planted tail fault as the transistors do. The margin at ff_hot is thin, because there the transistors settle onto a tail of about 0.95 mV, just inside the 1 mV band, and the model settles 17 ns later. Its waveform misses the project's 10 mV row (186.8 mV at tt), because its release from an emptied load comes 10 to 20 ns early at tt and the slow corners and it leaves out the dip at the first stage's start with the load held (doc/model.rst).
 
 ## Files
 

@@ -211,9 +211,9 @@ the blocks were drawn. The figures below come from those runs.
        the threshold of Q's inverter.
      - The weak NB-mirrored sinks MKW and MQW (0.42/8, about 60 nA) pull K
        and Q down, so each has one state once the bias is up, and MQN
-       (0.42/1) puts the inverter's threshold above PG. The transient release
-       still comes from the detectors, within about 0.1 us, well before these
-       sinks would act. gain_error reads 1.06 % at ff_hot on the schematic and 1.01 % on the
+       (0.42/1) puts the inverter's threshold above PG. Where a detector
+       fires, the transient release comes from it within about 0.1 us, well
+       before these sinks would act. gain_error reads 1.06 % at ff_hot on the schematic and 1.01 % on the
        extraction.
 
 Failures of the drawn restart

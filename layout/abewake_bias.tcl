@@ -171,159 +171,245 @@ link [expr {$minvp - 0.395}] [expr {$ceiling - 1.415}] [expr {$ceiling + 0.3}]
 # Take VSS up a free column
 via1 22.72 0.8
 
-# Precharge and ready detector above the VDD rail
-# The PMOS rows stand on the VDD rail and their guard rings share bars, so the rail
-# and one strap on the upper bar tie every well. The NMOS row stands on a rail of its own.
-set row_a 18.37
-set row_b [expr {$row_a + 2.25 - 0.17}]
-set strap [expr {$row_b + 2.25 - 0.05}]
-set floor_c 29.0
-set ya [expr {$row_a + 1.125}]
-set yb [expr {$row_b + 1.125}]
+# Precharge, timer and ready detectors above the VDD rail
+# The PMOS row stands on the VDD rail. The NMOS row hangs from a VSS rail that also
+# carries the resistors, so every NMOS gate faces the tracks below it.
+set pmos_row 18.37
+set nmos_base 25.2
+set nmos_rail [expr {$nmos_base + 5.74}]
 
-# Place the load rows
-# Each row holds its preset, its 16 um load and its load switch in rings that share bars.
-set mchgr 1.475
-set mld 10.98
-set mlds 20.66
-device sky130_fd_pr__pfet_01v8 XMCHGR $mchgr $ya w 0.42 l 0.15 nf 1  ;# presets CHG to VDD in power-down, minimum size
-device sky130_fd_pr__pfet_01v8 XMLD1 $mld $ya w 0.42 l 16 nf 1      ;# detector load, about 0.7 uA at tt
-device sky130_fd_pr__pfet_01v8 XMLD1S $mlds $ya w 0.42 l 0.5 nf 1   ;# switches the load off once ready
-device sky130_fd_pr__pfet_01v8 XMRST $mchgr $yb w 0.42 l 0.15 nf 1   ;# resets RDYB to VDD in power-down, minimum size
-device sky130_fd_pr__pfet_01v8 XMLD2 $mld $yb w 0.42 l 16 nf 1       ;# ready detector load, as MLD1
-device sky130_fd_pr__pfet_01v8 XMLD2S $mlds $yb w 0.42 l 0.5 nf 1    ;# switches the load off once ready, latches RDY
+# Find a device's centre from the edge of its guard ring
+proc pfet_over {edge w} {expr {$edge + $w / 2.0 + 0.915}}
+proc nfet_over {edge w} {expr {$edge + $w / 2.0 + 0.87}}
+proc nfet_under {edge w} {expr {$edge - $w / 2.0 - 0.87}}
 
-# Place the precharge switch and the RDY inverter's PMOS, turned on their sides
-# The inverter's ring clears the switch's ring by 0.28 um and stands above the strap.
-set mpfs 25.3
-set ympfs [expr {$row_a + 1.05}]
-set mrdyp 24.9
-set ymrdyp [expr {$row_a + 2.1 + 0.28 + 1.05}]
-device_turned sky130_fd_pr__pfet_01v8 XMPFS $mpfs $ympfs 90 w 4 l 0.5 nf 1      ;# enables the precharge, 0.5 um long because a 0.15 um pfet off across the supply leaks about 200 nA at ff_hot
-device_turned sky130_fd_pr__pfet_01v8 XMRDYP $mrdyp $ymrdyp 90 w 1 l 0.5 nf 1   ;# inverter to RDY, 0.5 um long against its leakage in power-down
-
-# Place the NMOS row of the detectors and the follower
-set mdet1 4.0
-set mdet2 10.35
-set mpf 13.9
-set mrdyn 27.0
-device sky130_fd_pr__nfet_01v8 XMDET1 $mdet1 [expr {$floor_c + 2.12}] w 2.5 l 1 nf 1   ;# MD's type and length, 2.5 um wide so the precharge ends near 25 % of the diode current
-device sky130_fd_pr__nfet_01v8 XMDET2 $mdet2 [expr {$floor_c + 1.495}] w 1.25 l 1 nf 1 ;# half of MDET1, trips at twice the precharge detector's current
-device sky130_fd_pr__nfet_01v8 XMPF $mpf [expr {$floor_c + 1.87}] w 2 l 0.5 nf 1    ;# precharge follower, about 100 uA at full drive
-device sky130_fd_pr__nfet_01v8 XMRDYN $mrdyn [expr {$floor_c + 1.12}] w 0.5 l 0.15 nf 1 ;# inverter to RDY
-
-puts "$cell: precharge and ready detector placed"
-
-# Join the new PMOS wells
-rect nwell 0.42 17.8 28.4 [expr {$strap + 0.23}]
-
-# Tie the rings to VDD
-rect metal1 0.54 [expr {$strap - 0.2}] 26.4 [expr {$strap + 0.2}]
-foreach x {1.0 6.0 16.0 21.4} {
-    mcon $x [expr {$row_a + 0.085}]
-    mcon $x [expr {$row_b + 2.165}]
+# Tie a source strip to the ring bar beside it, or up that bar to a rail
+proc ring_tie {x y side} {
+    set bar [expr {$x + 0.57 * $side}]
+    rect metal1 [expr {min($x, $bar) - 0.115}] [expr {$y - 0.115}] [expr {max($x, $bar) + 0.115}] [expr {$y + 0.115}]
+    mcon $bar $y
 }
-mcon 23.0 [expr {$row_a + 0.085}]
-
-# Cover the inverter's ring, which stands above the strap
-rect metal1 [expr {$mrdyp - 1.5}] [expr {$strap - 0.2}] [expr {$mrdyp + 1.5}] [expr {$ymrdyp + 1.05 + 0.08}]
-mcon [expr {$mrdyp + 1.1}] [expr {$ymrdyp + 0.965}]
-via1 [expr {$minvp - 0.395}] $strap
-
-# Tie the preset and switch sources to their rings
-foreach y [list $ya $yb] {
-    rect metal1 0.54 [expr {$y - 0.115}] [expr {$mchgr - 0.105}] [expr {$y + 0.115}]
-    mcon 0.685 $y
-    rect metal1 [expr {$mlds + 0.28}] [expr {$y - 0.115}] [expr {$mlds + 1.11}] [expr {$y + 0.115}]
-    mcon [expr {$mlds + 0.965}] $y
+proc rail_tie {x y side top} {
+    set bar [expr {$x + 0.57 * $side}]
+    rect metal1 [expr {min($x, $bar) - 0.115}] [expr {$y - 0.115}] [expr {max($x, $bar) + 0.115}] [expr {$y + 0.115}]
+    rect metal1 [expr {$bar - 0.115}] $y [expr {$bar + 0.115}] $top
 }
 
-# Join the loads to their preset and switch
-foreach y [list $ya $yb] {
-    rect metal1 [expr {$mchgr + 0.105}] [expr {$y - 0.21}] [expr {$mld - 8.03}] [expr {$y + 0.21}]
-    rect metal1 [expr {$mld + 8.03}] [expr {$y - 0.21}] [expr {$mlds - 0.28}] [expr {$y + 0.21}]
+# Carry an NMOS gate down from its lower pad past the ring to a via beside it
+proc gate_drop {x pad edge offset} {
+    set corner [expr {$edge - 0.35}]
+    set via [expr {$x + $offset}]
+    rect metal1 [expr {$x - 0.145}] [expr {$corner - 0.16}] [expr {$x + 0.145}] $pad
+    rect metal1 [expr {min($x - 0.145, $via - 0.16)}] [expr {$corner - 0.16}] [expr {max($x + 0.145, $via + 0.16)}] [expr {$corner + 0.16}]
+    via1 $via $corner
+    return $corner
 }
 
-# Tie the turned PMOS sources to VDD
-link [expr {$mvcoff - 0.22}] [expr {$ympfs - 0.395}] [expr {$ceiling + 0.3}]
-rect metal1 [expr {$mrdyp - 0.3}] [expr {$ymrdyp + 0.395}] [expr {$mrdyp}] [expr {$strap}]
+# Place the PMOS row
+# The mirror copies keep their sources on the left. They differ in width, so each keeps
+# a ring of its own rather than sharing bars.
+set mpfs 1.6
+set mchgr 3.825
+set mrst [expr {$mchgr + 1.58}]
+set mlp 8.38
+set mlp1 [expr {$mlp + 3.9}]
+set mlp2 [expr {$mlp + 7.8}]
+set mlp3 [expr {$mlp + 11.7}]
+set mth 23.23
+set mrdyp 26.145
+set y_mpfs [pfet_over $pmos_row 3]
+set y_preset [pfet_over $pmos_row 0.42]
+set y_mlp [pfet_over $pmos_row 2]
+set y_mlp1 [pfet_over $pmos_row 0.84]
+set y_mlp2 [pfet_over $pmos_row 1]
+set y_mlp3 [pfet_over $pmos_row 0.5]
+set y_mrdyp [pfet_over $pmos_row 1]
+device sky130_fd_pr__pfet_01v8 XMPFS $mpfs $y_mpfs w 3 l 0.5 nf 1          ;# enables the precharge, 0.5 um long against its off leakage
+device sky130_fd_pr__pfet_01v8 XMCHGR $mchgr $y_preset w 0.42 l 0.15 nf 1  ;# presets CHG to VDD in power-down, minimum size
+device sky130_fd_pr__pfet_01v8 XMRST $mrst $y_preset w 0.42 l 0.15 nf 1    ;# resets RDYB to VDD in power-down, minimum size
+device sky130_fd_pr__pfet_01v8 XMLP $mlp $y_mlp w 2 l 2 nf 1               ;# reference diode PL, 2 um long so the mirror copies hold their ratio at any VDD
+device sky130_fd_pr__pfet_01v8 XMLP1 $mlp1 $y_mlp1 w 0.84 l 2 nf 1         ;# precharge detector load, 0.42 of PL
+device sky130_fd_pr__pfet_01v8 XMLP2 $mlp2 $y_mlp2 w 1 l 2 nf 1            ;# ready detector load, half of PL
+device sky130_fd_pr__pfet_01v8 XMLP3 $mlp3 $y_mlp3 w 0.5 l 2 nf 1          ;# timer current, a quarter of PL
+device sky130_fd_pr__pfet_01v8 XMTH $mth $y_preset w 0.42 l 0.5 nf 1       ;# latches T high once RDYB falls
+device sky130_fd_pr__pfet_01v8 XMRDYP $mrdyp $y_mrdyp w 1 l 0.5 nf 1       ;# inverter to RDY, 0.5 um long against its leakage in power-down
 
-# Lay the NMOS rail
-rect metal1 0.6 [expr {$floor_c - 0.6}] [expr {$width - 0.3}] [expr {$floor_c + 0.22}]
-foreach x [list $mdet1 $mdet2 $mpf $mrdyn] {
-    mcon $x [expr {$floor_c + 0.085}]
+# Place the NMOS row
+# MPF and MLL stand on the base at the left, so their lvt implant keeps clear of the
+# other gates. MLL reaches up past the rail to the resistor heads.
+set mpf 1.6
+set mll 4.25
+set mle 7.185
+set men [expr {$mle + 2.4}]
+set mdet2 [expr {$men + 2.65}]
+set mdet1 [expr {$mdet2 + 2.43}]
+set mtr [expr {$mdet1 + 2.65}]
+set mrdyn 19.9
+set mct 26.4
+set y_mpf [nfet_over $nmos_base 2]
+set y_mll [nfet_over $nmos_base 8]
+set y_mdet [nfet_over $nmos_base 4]
+set y_switch [nfet_under $nmos_rail 1]
+set y_mtr [nfet_under $nmos_rail 0.42]
+set y_mrdyn [nfet_under $nmos_rail 0.5]
+set y_mct [expr {$nmos_rail - 1.8}]
+device sky130_fd_pr__nfet_01v8_lvt XMPF $mpf $y_mpf w 2 l 0.5 nf 1      ;# precharge follower, lvt so CHG regulates about 0.4 V above NB
+device sky130_fd_pr__nfet_01v8_lvt XMLL $mll $y_mll w 8 l 1 nf 1        ;# lvt follower on NB, about 5 uA at the final NB
+device sky130_fd_pr__nfet_01v8 XMLE $mle $y_switch w 1 l 0.5 nf 1       ;# branch off once RDYB falls
+device sky130_fd_pr__nfet_01v8 XMEN $men $y_switch w 1 l 0.5 nf 1       ;# enables the ready detector once the timer has run
+device sky130_fd_pr__nfet_01v8 XMDET2 $mdet2 $y_mdet w 4 l 1 nf 1       ;# ready detector, MD's size
+device sky130_fd_pr__nfet_01v8 XMDET1 $mdet1 $y_mdet w 4 l 1 nf 1       ;# precharge detector, MD's size
+device sky130_fd_pr__nfet_01v8 XMTR $mtr $y_mtr w 0.42 l 0.5 nf 1       ;# holds T low while the precharge runs
+device sky130_fd_pr__nfet_01v8 XMRDYN $mrdyn $y_mrdyn w 0.5 l 0.15 nf 1 ;# inverter to RDY
+device_turned sky130_fd_pr__nfet_01v8 XMCT $mct $y_mct 90 w 5 l 2 nf 1  ;# timer capacitor, about 85 fF
+
+# Place the resistor halves one above the other
+# Their left heads line up with MLE's drain, and LM joins the right heads.
+set resx [expr {$mle + 0.395 + 8.4975}]
+set y_rla [expr {$nmos_rail + 0.33 + 0.825}]
+set y_rlb [expr {$y_rla + 1.95}]
+device_turned sky130_fd_pr__res_high_po_0p35 XRLA $resx $y_rla 90 w 0.35 l 15  ;# two halves of 0.35 x 15 um, about 27 kohm, the resistor sets the detector currents
+device_turned sky130_fd_pr__res_high_po_0p35 XRLB $resx $y_rlb 90 w 0.35 l 15  ;# second half, as RLA
+
+puts "$cell: precharge, timer and ready detectors placed"
+
+# Join the PMOS wells
+rect nwell 0.37 17.8 27.4 [expr {$pmos_row + 4.01}]
+
+# Tie the PMOS rings to the VDD rail
+foreach x [list $mpfs $mchgr $mrst $mlp $mlp1 $mlp2 $mlp3 $mth $mrdyp] {
+    mcon $x [expr {$pmos_row + 0.085}]
 }
-via1 22.72 [expr {$floor_c - 0.2}]
-link [expr {$mdet1 - 0.645}] [expr {$floor_c + 2.12 - 0.95}] [expr {$floor_c - 0.2}]
-link [expr {$mdet2 - 0.645}] [expr {$floor_c + 1.495 - 0.325}] [expr {$floor_c - 0.2}]
 
-# Tie the inverter's NMOS source to its ring
-# A via on the source would sit 0.12 um from the drain's via.
-rect metal1 [expr {$mrdyn - 0.935}] [expr {$floor_c + 1.005}] [expr {$mrdyn - 0.22}] [expr {$floor_c + 1.235}]
-mcon [expr {$mrdyn - 0.79}] [expr {$floor_c + 1.12}]
+# Tie the PMOS sources to their rings
+ring_tie [expr {$mpfs + 0.395}] $y_mpfs 1
+ring_tie [expr {$mchgr - 0.22}] $y_preset -1
+ring_tie [expr {$mrst - 0.22}] $y_preset -1
+foreach {x y} [list $mlp $y_mlp $mlp1 $y_mlp1 $mlp2 $y_mlp2 $mlp3 $y_mlp3] {
+    ring_tie [expr {$x - 1.145}] $y -1
+}
+ring_tie [expr {$mth - 0.395}] $y_preset -1
+ring_tie [expr {$mrdyp + 0.395}] $y_mrdyp 1
+
+# Lay the VSS rail over the NMOS rings and the lower resistor ring
+rect metal1 5.3 [expr {$nmos_rail - 0.22}] [expr {$width - 0.3}] [expr {$nmos_rail + 0.5}]
+foreach x [list $mle $men $mdet2 $mdet1 $mtr $mrdyn $mct] {
+    mcon $x [expr {$nmos_rail - 0.085}]
+}
+mcon [expr {$mll + 1.215}] [expr {$nmos_rail + 0.14}]
+foreach x {7.0 10.0 14.0 18.0 22.0 25.5} {
+    mcon $x [expr {$y_rla - 0.74}]
+}
+via1 22.72 [expr {$nmos_rail + 0.14}]
+
+# Tie the upper resistor ring and the lvt rings
+foreach x {11.0 21.0} {
+    mcon $x [expr {$y_rla + 0.74}]
+    mcon $x [expr {$y_rlb - 0.74}]
+    vwire metal1 $x [expr {$y_rla + 0.6}] [expr {$y_rlb - 0.6}] 0.29
+}
+set y_lvt_tie [expr {$nmos_base + 3.1}]
+mcon [expr {$mpf + 0.965}] $y_lvt_tie
+mcon [expr {$mll - 1.215}] $y_lvt_tie
+hwire metal1 $y_lvt_tie [expr {$mpf + 0.82}] [expr {$mll - 1.07}] 0.29
+
+# Tie the NMOS sources up to the rail
+rail_tie [expr {$mle - 0.395}] $y_switch -1 $nmos_rail
+rail_tie [expr {$mdet2 + 0.645}] [expr {$y_mdet + 1.5}] 1 $nmos_rail
+rail_tie [expr {$mdet1 + 0.645}] [expr {$y_mdet + 1.5}] 1 $nmos_rail
+rail_tie [expr {$mtr + 0.395}] $y_mtr 1 $nmos_rail
+rail_tie [expr {$mrdyn + 0.22}] $y_mrdyn 1 $nmos_rail
+
+# Tie both plates of the timer capacitor to the rail
+rect metal1 [expr {$mct - 1.4}] [expr {$y_mct + 1.03}] [expr {$mct + 1.6}] [expr {$nmos_rail - 0.1}]
+link [expr {$mct + 0.8}] [expr {$y_mct - 1.145}] [expr {$nmos_rail + 0.14}]
+
+# Strap the PL diode
+rect metal1 [expr {$mlp + 1.03}] [expr {$pmos_row + 0.48}] [expr {$mlp + 1.26}] [expr {$y_mlp - 0.7}]
 
 # Run the detector tracks
-set track_pd2 23.3
-set track_pdb2 24.1
-set track_rdy 24.9
-set track_rdyb 25.7
-set track_chg 26.5
-set track_nb2 27.3
-set track_pfd 28.1
-hwire metal1 $track_pd2 8.44 [expr {$mpfs + 2.32 + 0.16}] 0.3
-hwire metal1 $track_pdb2 [expr {$mchgr - 0.16}] [expr {$minvn + 0.395 + 0.16}] 0.3
-hwire metal1 $track_rdy [expr {$mlds - 0.16}] [expr {$mrdyn + 0.22 + 0.16}] 0.3
-hwire metal1 $track_rdyb 2.69 [expr {$mrdyn + 0.9 + 0.16}] 0.3
-hwire metal1 $track_chg 1.74 [expr {$mpf + 0.16}] 0.3
-hwire metal1 $track_nb2 [expr {$mdet1 - 0.16}] [expr {$mnboff + 0.22 + 0.16}] 0.3
-hwire metal1 $track_pfd [expr {$mpf - 0.395 - 0.16}] 26.66 0.3
+set track_pd2 22.6
+set track_t 22.6
+set track_pl 23.2
+set track_rdy 23.2
+set track_chg 23.8
+set track_rdyb 24.4
+set gate_low [expr {$pmos_row + 0.595}]
+set pdb_bar [expr {$y_preset + 0.53}]
+set nb_bar [expr {$nmos_base + 0.595}]
+hwire metal1 $track_pd2 [expr {$mpfs - 0.23}] [expr {8.6 + 0.16}] 0.3
+hwire metal1 $track_t [expr {$men + 0.7 - 0.16}] [expr {$mth + 0.395 + 0.16}] 0.3
+hwire metal1 $track_pl [expr {$mll - 0.645 - 0.16}] [expr {$mlp2 + 0.16}] 0.3
+hwire metal1 $track_rdy [expr {$mrdyn - 0.22 - 0.16}] [expr {25.75 + 0.16}] 0.3
+hwire metal1 $track_chg [expr {$mpf + 0.15 - 0.16}] [expr {$mtr + 0.7 + 0.16}] 0.3
+hwire metal1 $track_rdyb [expr {$mrst + 1.045 - 0.16}] [expr {$mrdyp + 0.16}] 0.3
 
-# Wire PD to the loads and the precharge switch
-via1 8.6 [expr {$ya + 0.53}]
-via1 8.6 [expr {$yb - 0.53}]
+# Wire PD to the precharge switch
 via1 8.6 $track_pd2
-link [expr {$mpfs + 2.32}] $ympfs $track_pd2
 
 # Wire PDB to the presets
-link $mchgr [expr {$ya + 0.53}] [expr {$yb - 0.53}]
-link $mchgr [expr {$yb + 0.53}] $track_pdb2
-via1 [expr {$minvn + 0.395}] $track_pdb2
-
-# Wire RDY to the load switches, the inverter and the pin
-link $mlds [expr {$ya + 0.53}] [expr {$yb - 0.53}]
-link $mlds [expr {$yb + 0.53}] $track_rdy
-link [expr {$mrdyp + 0.3}] [expr {$ymrdyp - 0.395}] $track_rdy
-link [expr {$mrdyn + 0.22}] [expr {$floor_c + 1.12}] $track_rdy
-via1 25.75 $track_rdy
-
-# Wire RDYB to the inverter and the ready detector
-# The inverter's NMOS gate leaves from its upper pad and turns right past the ring,
-# because its source and drain vias leave no room for a drop between them.
-link 2.85 $yb $track_rdyb
-link [expr {$mrdyp - 0.82}] $ymrdyp $track_rdyb
-link [expr {$mdet2 + 0.645}] [expr {$floor_c + 1.495 - 0.325}] $track_rdyb
-set corner [expr {$floor_c + 2.24 + 0.35}]
-rect metal1 [expr {$mrdyn - 0.145}] [expr {$floor_c + 1.12 + 0.41}] [expr {$mrdyn + 0.145}] [expr {$corner + 0.16}]
-rect metal1 [expr {$mrdyn - 0.145}] [expr {$corner - 0.16}] [expr {$mrdyn + 1.06}] [expr {$corner + 0.16}]
-link [expr {$mrdyn + 0.9}] $corner $track_rdyb
-
-# Wire CHG to the precharge detector and the follower gate
-link 1.9 $ya $track_chg
-link [expr {$mdet1 + 0.645}] [expr {$floor_c + 2.12 - 0.95}] $track_chg
-link $mpf [expr {$floor_c + 1.87 - 1.275}] $track_chg
-
-# Wire NB to the detectors and the follower source
-link $mdet1 [expr {$floor_c + 2.12 - 1.525}] $track_nb2
-link $mdet2 [expr {$floor_c + 1.495 - 0.9}] $track_nb2
-link [expr {$mpf + 0.395}] [expr {$floor_c + 1.87 - 0.7}] $track_nb2
-via1 [expr {$mnboff + 0.22}] $track_nb2
+hwire metal1 $pdb_bar [expr {$mchgr - 0.145}] [expr {5.595 + 0.16}] 0.23
+via1 5.595 $pdb_bar
 
 # Wire PFD from the precharge switch to the follower drain
-link [expr {$mpf - 0.395}] [expr {$floor_c + 1.87 - 0.7}] $track_pfd
-link 26.5 [expr {$ympfs + 0.395}] $track_pfd
+link [expr {$mpfs - 0.395}] [expr {$y_mpfs + 1.34}] [expr {$nmos_base + 1.03}]
+
+# Wire PL from the mirror gates to the follower drain
+hwire metal1 $gate_low [expr {$mlp - 0.98}] [expr {$mlp3 + 0.98}] 0.23
+link $mlp2 $gate_low $track_pl
+link [expr {$mll - 0.645}] [expr {$nmos_base + 1.03}] $track_pl
+
+# Wire NB to the followers and the detectors
+# MPF's source turns down beside its ring to reach the bar under MLL's gate.
+rect metal1 [expr {$mpf + 0.28}] [expr {$nmos_base + 1.085}] [expr {$mpf + 1.3}] [expr {$nmos_base + 1.315}]
+rect metal1 [expr {$mpf + 1.07}] [expr {$nb_bar - 0.115}] [expr {$mpf + 1.3}] [expr {$nmos_base + 1.315}]
+hwire metal1 $nb_bar [expr {$mpf + 1.07}] [expr {19.22 + 0.16}] 0.23
+via1 19.22 $nb_bar
+
+# Wire LS, LM and LE through the resistor
+hwire metal1 $y_rla [expr {$mll + 0.53}] [expr {$resx - 8.0}] 0.25
+vwire metal1 [expr {$resx + 8.4975}] [expr {$y_rla - 0.125}] [expr {$y_rlb + 0.125}] 0.25
+link [expr {$mle + 0.395}] [expr {$nmos_rail - 1.03}] $y_rlb
+
+# Wire CHG to the preset, the detector, the follower and the timer reset
+set chg_gate_mpf [expr {$nmos_base - 0.16}]
+rect metal1 [expr {$mpf - 0.145}] [expr {$chg_gate_mpf - 0.16}] [expr {$mpf + 0.145}] [expr {$nmos_base + 0.595}]
+link [expr {$mpf + 0.15}] $chg_gate_mpf $track_chg
+link [expr {$mchgr + 0.22}] $y_preset $track_chg
+link [expr {$mlp1 + 1.145}] [expr {$y_mlp1 + 0.26}] $track_chg
+link [expr {$mdet1 - 0.645}] [expr {$nmos_base + 1.03}] $track_chg
+set chg_gate_mtr [gate_drop $mtr [expr {$y_mtr - 0.485}] [expr {$nmos_rail - 2.16}] 0.7]
+link [expr {$mtr + 0.7}] $chg_gate_mtr $track_chg
+
+# Wire DX from the ready detector to its enable
+hwire metal1 $y_switch [expr {$men + 0.28}] [expr {$mdet2 - 0.53}] 0.23
+
+# Wire T to the timer devices and the ready enable
+link [expr {$mlp3 + 1.145}] [expr {$y_mlp3 + 0.09}] $track_t
+link [expr {$mth + 0.395}] $y_preset $track_t
+link [expr {$mtr - 0.395}] [expr {$y_mtr - 0.05}] $track_t
+link [expr {$mct - 2.775}] $y_mct $track_t
+set t_gate_men [gate_drop $men [expr {$y_switch - 0.775}] [expr {$nmos_rail - 2.74}] 0.7]
+link [expr {$men + 0.7}] $t_gate_men $track_t
+
+# Wire RDYB to its loads, the enable, the branch switch and both inverters
+rect metal1 [expr {$mrst + 0.105}] [expr {$y_preset - 0.115}] [expr {$mrst + 1.205}] [expr {$y_preset + 0.115}]
+link [expr {$mrst + 1.045}] $y_preset $track_rdyb
+link [expr {$mlp2 + 1.145}] [expr {$y_mlp2 + 0.34}] $track_rdyb
+link $mth $pdb_bar $track_rdyb
+link $mrdyp [expr {$y_mrdyp + 0.82}] $track_rdyb
+link [expr {$men - 0.395}] [expr {$nmos_rail - 1.71}] $track_rdyb
+set rdyb_gate_mle [gate_drop $mle [expr {$y_switch - 0.775}] [expr {$nmos_rail - 2.74}] 0.7]
+link [expr {$mle + 0.7}] $rdyb_gate_mle $track_rdyb
+set rdyb_gate_mrdyn [gate_drop $mrdyn [expr {$y_mrdyn - 0.525}] [expr {$nmos_rail - 2.24}] 0.7]
+link [expr {$mrdyn + 0.7}] $rdyb_gate_mrdyn $track_rdyb
+
+# Wire RDY from the inverter to the pin
+link 25.75 $y_mrdyp $track_rdy
+link [expr {$mrdyn - 0.22}] [expr {$y_mrdyn - 0.09}] $track_rdy
 
 # Widen the unused gate pads
-foreach {x y} [list $mrdyn [expr {$floor_c + 1.12 - 0.525}] $mchgr [expr {$ya - 0.53}]] {
+foreach {x y} [list $mchgr $gate_low $mrst $gate_low $mrdyn [expr {$y_mrdyn + 0.525}]] {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]
 }
 

@@ -10,14 +10,14 @@ xclamp VDD VSS PG PGO INV GN LOOP PD RDY DRV MIR REL NB abewake_clamp
 * wire loads of the drawn cell, each net's total from its extraction
 * Couplings to other signal nets are lumped to VSS, except COMP to OUT, which adds to Cc
 * and so stays between its own nets.
-CwNB NB VSS 89f
+CwNB NB VSS 91f
 CwPB PB VSS 22f
 CwVC VC VSS 16f
-CwPD PD VSS 60f
+CwPD PD VSS 43f
 CwPDB PDB VSS 16f
 CwRDY RDY VSS 43f
 CwREL REL VSS 57f
-CwIBIAS IBIAS VSS 26f
+CwIBIAS IBIAS VSS 27f
 CwPG PG VSS 60f
 CwPGO PGO VSS 18f
 CwDRV DRV VSS 65f

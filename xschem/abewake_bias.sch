@@ -12,13 +12,12 @@ C {devices/opin.sym} 320 -1160 0 0 {name=p5 lab=PDB}
 C {devices/opin.sym} 1180 -1160 0 0 {name=p6 lab=NB}
 C {devices/opin.sym} 580 -460 0 0 {name=p7 lab=PB}
 C {devices/opin.sym} 1100 -460 0 0 {name=p8 lab=VC}
-C {devices/opin.sym} 3200 -1100 0 0 {name=p9 lab=RDY}
 T {abewake_bias} 20 -1640 0 0 0.6 0.6 {}
 T {bias: PD inverter, reference diode gated onto NB, PB and VC diodes fed by NB units,
-NB precharge and ready detector} 20 -1580 0 0 0.3 0.3 {}
-L 2 -120 -1680 3300 -1680 {}
-L 2 3300 -1680 3300 -20 {}
-L 2 -120 -20 3300 -20 {}
+NB precharge, and ready detector against a resistor-referenced current} 20 -1580 0 0 0.3 0.3 {}
+L 2 -120 -1680 5700 -1680 {}
+L 2 5700 -1680 5700 -20 {}
+L 2 -120 -20 5700 -20 {}
 L 2 -120 -1680 -120 -20 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 -1340 0 0 {name=MINVP L=0.5 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {PD inverter, L 0.5 um: off, it
@@ -133,123 +132,210 @@ N 1020 -720 1020 -610 {lab=VDD}
 N 1020 -550 1020 -460 {lab=VC}
 N 780 -460 1020 -460 {lab=VC}
 N 1020 -460 1100 -460 {lab=VC}
-C {sky130_fd_pr/pfet3_01v8.sym} 1560 -1360 0 1 {name=MPFS L=0.5 W=4 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {enables the precharge after
-power-down; 0.5 um long,
-because it stands off the
-full supply in power-down
-and a 0.15 um pfet leaks
-about 200 nA at ff_hot} 1250 -1480 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620 -1360 0 1 {name=l9 sig_type=std_logic lab=PD}
-N 1580 -1360 1620 -1360 {lab=PD}
-N 1540 -1390 1540 -1480 {lab=VDD}
-N 1540 -1330 1540 -1230 {lab=PFD}
-C {sky130_fd_pr/nfet3_01v8.sym} 1560 -1200 0 1 {name=MPF L=0.5 W=2 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {precharge follower, about
-100 uA brings the 1.4 pF of NB
-to the detector level in about
-10 ns; stops NB a VGS below CHG} 1340 -1300 0 0 0.2 0.2 {}
-N 1540 -1170 1540 -1100 {lab=NB}
-N 1540 -1100 1500 -1100 {lab=NB}
-C {devices/lab_pin.sym} 1500 -1100 0 0 {name=l10 sig_type=std_logic lab=NB}
-N 1580 -1200 1820 -1200 {lab=CHG}
-C {sky130_fd_pr/pfet3_01v8.sym} 1800 -1360 0 0 {name=MCHGR L=0.15 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1400 -1360 0 0 {name=MLP L=2 W=2 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reference diode PL;
+2 um long, so the
+mirror copies hold
+their ratio at any VDD} 1440 -1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1400 -1250 0 0 {name=MLL L=1 W=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt follower on NB, about 5 uA
+at the final NB; its VGS stands
+below MD's, so the resistor
+sets the current and NB
+hardly moves it} 1560 -1285 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1340 -1250 0 0 {name=l41 sig_type=std_logic lab=NB}
+C {sky130_fd_pr/res_high_po.sym} 1420 -1170 0 0 {name=RLA W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1420 -1080 0 0 {name=RLB W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+T {degeneration, two halves of
+0.35 x 15 um, about 27 kohm:
+the resistor, not VDD, sets
+the detector currents} 1560 -1150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1360 -1170 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1360 -1080 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1400 -950 0 0 {name=MLE L=0.5 W=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {branch off once RDYB
+falls, so it draws
+nothing when active} 1560 -990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2100 -1360 0 0 {name=MLP1 L=2 W=0.84 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {precharge detector load,
+0.42 of PL} 2140 -1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2100 -1000 0 0 {name=MDET1 L=1 W=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {precharge detector, MD's
+size; with MLP1 it holds NB
+near 25 to 40 % of the
+diode current when no
+reference comes} 2150 -955 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2040 -1000 0 0 {name=l44 sig_type=std_logic lab=NB}
+C {sky130_fd_pr/pfet3_01v8.sym} 2560 -1360 0 0 {name=MCHGR L=0.15 W=0.42 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {presets CHG to VDD in
 power-down, so the follower
-starts at full drive; minimum
-size, it only holds a gate} 1850 -1290 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1740 -1360 0 0 {name=l11 sig_type=std_logic lab=PDB}
-N 1780 -1360 1740 -1360 {lab=PDB}
-N 1820 -1390 1820 -1480 {lab=VDD}
-N 1820 -1330 1820 -1200 {lab=CHG}
-N 1820 -1200 1820 -1100 {lab=CHG}
-N 1820 -1100 2120 -1100 {lab=CHG}
-C {sky130_fd_pr/pfet3_01v8.sym} 2100 -1360 0 0 {name=MLD1S L=0.5 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {switches the load off
-once ready, so the detector
-draws nothing when active} 2150 -1290 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2040 -1360 0 0 {name=l12 sig_type=std_logic lab=RDY}
-N 2080 -1360 2040 -1360 {lab=RDY}
-N 2120 -1390 2120 -1480 {lab=VDD}
-N 2120 -1330 2120 -1230 {lab=L1}
-C {sky130_fd_pr/pfet3_01v8.sym} 2100 -1200 0 0 {name=MLD1 L=16 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {detector load, about 0.7 uA
-at tt (0.38 to 1.1 uA over
-the corners); a long pfet,
-so the current is small} 2150 -1130 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2040 -1200 0 0 {name=l13 sig_type=std_logic lab=PD}
-N 2080 -1200 2040 -1200 {lab=PD}
-N 2120 -1170 2120 -1100 {lab=CHG}
-N 2120 -1100 2120 -1030 {lab=CHG}
-C {sky130_fd_pr/nfet3_01v8.sym} 2100 -1000 0 0 {name=MDET1 L=1 W=2.5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {precharge detector, MD's
-type and length; 2.5 um
-wide, so with its load the
-precharge ends near 25 % of
-the diode current at tt} 2150 -930 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2040 -1000 0 0 {name=l14 sig_type=std_logic lab=NB}
-N 2080 -1000 2040 -1000 {lab=NB}
-N 2120 -970 2120 -840 {lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} 2400 -1360 0 0 {name=MRST L=0.15 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+starts at full drive;
+minimum size, it only
+holds a gate} 2610 -1315 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2500 -1360 0 0 {name=l45 sig_type=std_logic lab=PDB}
+C {sky130_fd_pr/pfet3_01v8.sym} 3060 -1360 0 0 {name=MPFS L=0.5 W=3 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {enables the precharge;
+0.5 um long against its
+off leakage, 3 um wide
+for NB within 1 % in
+55 ns at ss} 3100 -1455 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3000 -1360 0 0 {name=l46 sig_type=std_logic lab=PD}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3060 -1200 0 0 {name=MPF L=0.5 W=2 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {precharge follower, lvt,
+so CHG regulates about
+0.4 V above NB and MLP1
+stays saturated at 1.62 V} 3110 -1155 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3120 -1100 0 1 {name=l47 sig_type=std_logic lab=NB}
+C {sky130_fd_pr/pfet3_01v8.sym} 3600 -1360 0 0 {name=MLP3 L=2 W=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {timer current, a quarter
+of PL} 3640 -1455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 3600 -960 0 0 {name=MTR L=0.5 W=0.42 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds T low while
+the precharge runs} 3650 -915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 4060 -1360 0 0 {name=MTH L=0.5 W=0.42 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {latches T high
+once RDYB falls} 4110 -1315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 4060 -1000 0 0 {name=MCT L=2 W=5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {timer capacitor, about 85 fF:
+ready waits about 25 ns after
+the precharge ends, longer
+than NB takes to fall from the
+precharge's overshoot when
+no reference comes} 4110 -955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 4560 -1360 0 0 {name=MRST L=0.15 W=0.42 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {resets RDYB to VDD in
-power-down; minimum size} 2450 -1290 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2340 -1360 0 0 {name=l15 sig_type=std_logic lab=PDB}
-N 2380 -1360 2340 -1360 {lab=PDB}
-N 2420 -1390 2420 -1480 {lab=VDD}
-N 2420 -1330 2420 -1100 {lab=RDYB}
-N 2420 -1100 2720 -1100 {lab=RDYB}
-C {sky130_fd_pr/pfet3_01v8.sym} 2700 -1360 0 0 {name=MLD2S L=0.5 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {switches the load off once
-ready, which also latches
-RDY until power-down} 2750 -1290 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2640 -1360 0 0 {name=l16 sig_type=std_logic lab=RDY}
-N 2680 -1360 2640 -1360 {lab=RDY}
-N 2720 -1390 2720 -1480 {lab=VDD}
-N 2720 -1330 2720 -1230 {lab=L2}
-C {sky130_fd_pr/pfet3_01v8.sym} 2700 -1200 0 0 {name=MLD2 L=16 W=0.42 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+power-down; minimum size} 4610 -1315 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4500 -1360 0 0 {name=l48 sig_type=std_logic lab=PDB}
+C {sky130_fd_pr/pfet3_01v8.sym} 5020 -1360 0 0 {name=MLP2 L=2 W=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {ready detector load,
-as MLD1} 2750 -1130 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2640 -1200 0 0 {name=l17 sig_type=std_logic lab=PD}
-N 2680 -1200 2640 -1200 {lab=PD}
-N 2720 -1170 2720 -1100 {lab=RDYB}
-N 2720 -1100 2720 -1030 {lab=RDYB}
-C {sky130_fd_pr/nfet3_01v8.sym} 2700 -1000 0 0 {name=MDET2 L=1 W=1.25 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {ready detector, half of
-MDET1, so it trips at twice
-the precharge detector's
-current; only IBIAS brings
-NB there, so a late reference
-holds the release back} 2750 -930 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2640 -1000 0 0 {name=l18 sig_type=std_logic lab=NB}
-N 2680 -1000 2640 -1000 {lab=NB}
-N 2720 -970 2720 -840 {lab=VSS}
-N 2720 -1100 2980 -1100 {lab=RDYB}
-C {sky130_fd_pr/pfet3_01v8.sym} 3000 -1200 0 0 {name=MRDYP L=0.5 W=1 nf=1 body=VDD mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+half of PL} 5060 -1455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 5020 -1100 0 0 {name=MEN L=0.5 W=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {enables the ready
+detector once the
+timer has run} 5070 -1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 5020 -960 0 0 {name=MDET2 L=1 W=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ready detector, MD's size:
+trips near 45 % of the
+diode current at tt
+(34 to 52 % over corners)} 5070 -915 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4960 -960 0 0 {name=l49 sig_type=std_logic lab=NB}
+C {sky130_fd_pr/pfet3_01v8.sym} 5500 -1200 0 0 {name=MRDYP L=0.5 W=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {inverter to RDY; 0.5 um
 long against its leakage
-in power-down} 3050 -1310 0 0 0.2 0.2 {}
-N 2980 -1200 2980 -1100 {lab=RDYB}
-N 2980 -1100 2980 -1000 {lab=RDYB}
-N 3020 -1230 3020 -1480 {lab=VDD}
-N 3020 -1170 3020 -1100 {lab=RDY}
-N 3020 -1100 3020 -1030 {lab=RDY}
-N 3020 -1100 3200 -1100 {lab=RDY}
-C {sky130_fd_pr/nfet3_01v8.sym} 3000 -1000 0 0 {name=MRDYN L=0.15 W=0.5 nf=1 body=VSS mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {inverter to RDY} 3050 -945 0 0 0.2 0.2 {}
-N 3020 -970 3020 -840 {lab=VSS}
-C {devices/lab_pin.sym} 1500 -1480 0 0 {name=l19 sig_type=std_logic lab=VDD}
-N 1500 -1480 1540 -1480 {lab=VDD}
-N 1540 -1480 1820 -1480 {lab=VDD}
-N 1820 -1480 2120 -1480 {lab=VDD}
-N 2120 -1480 2420 -1480 {lab=VDD}
-N 2420 -1480 2720 -1480 {lab=VDD}
-N 2720 -1480 3020 -1480 {lab=VDD}
-C {devices/lab_pin.sym} 2060 -840 0 0 {name=l20 sig_type=std_logic lab=VSS}
-N 2060 -840 2120 -840 {lab=VSS}
-N 2120 -840 2720 -840 {lab=VSS}
-N 2720 -840 3020 -840 {lab=VSS}
-C {devices/lab_wire.sym} 1540 -1280 3 0 {name=l25 sig_type=std_logic lab=PFD}
-C {devices/lab_wire.sym} 1960 -1100 0 0 {name=l26 sig_type=std_logic lab=CHG}
-C {devices/lab_wire.sym} 2120 -1280 3 0 {name=l27 sig_type=std_logic lab=L1}
-C {devices/lab_wire.sym} 2560 -1100 0 0 {name=l28 sig_type=std_logic lab=RDYB}
-C {devices/lab_wire.sym} 2720 -1280 3 0 {name=l29 sig_type=std_logic lab=L2}
+in power-down} 5540 -1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 5500 -1000 0 0 {name=MRDYN L=0.15 W=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {inverter to RDY} 5550 -955 0 0 0.2 0.2 {}
+C {devices/opin.sym} 5620 -1100 0 0 {name=p9 lab=RDY}
+C {devices/lab_wire.sym} 2700 -1420 0 0 {name=l70 sig_type=std_logic lab=PL}
+C {devices/lab_wire.sym} 1420 -1210 3 0 {name=l71 sig_type=std_logic lab=LS}
+C {devices/lab_wire.sym} 1420 -1125 3 0 {name=l72 sig_type=std_logic lab=LM}
+C {devices/lab_wire.sym} 1420 -1015 3 0 {name=l73 sig_type=std_logic lab=LE}
+C {devices/lab_wire.sym} 2250 -1200 0 0 {name=l74 sig_type=std_logic lab=CHG}
+C {devices/lab_wire.sym} 3080 -1280 3 0 {name=l75 sig_type=std_logic lab=PFD}
+C {devices/lab_wire.sym} 3620 -1150 3 0 {name=l76 sig_type=std_logic lab=T}
+C {devices/lab_wire.sym} 4700 -1230 0 0 {name=l77 sig_type=std_logic lab=RDYB}
+C {devices/lab_wire.sym} 5040 -1030 3 0 {name=l78 sig_type=std_logic lab=DX}
+C {devices/lab_pin.sym} 1340 -1480 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1340 -840 0 0 {name=l51 sig_type=std_logic lab=VSS}
+N 1420 -1390 1420 -1480 {lab=VDD}
+N 1380 -1360 1380 -1300 {lab=PL}
+N 1380 -1300 1420 -1300 {lab=PL}
+N 1420 -1330 1420 -1300 {lab=PL}
+N 1420 -1300 1420 -1280 {lab=PL}
+N 1340 -1250 1380 -1250 {lab=NB}
+N 1420 -1220 1420 -1200 {lab=LS}
+N 1420 -1140 1420 -1110 {lab=LM}
+N 1360 -1170 1400 -1170 {lab=VSS}
+N 1360 -1080 1400 -1080 {lab=VSS}
+N 1420 -1050 1420 -980 {lab=LE}
+N 1420 -920 1420 -840 {lab=VSS}
+N 2120 -1390 2120 -1480 {lab=VDD}
+N 1420 -1300 2000 -1300 {lab=PL}
+N 2000 -1300 2000 -1360 {lab=PL}
+N 2000 -1360 2080 -1360 {lab=PL}
+N 2120 -1330 2120 -1200 {lab=CHG}
+N 2120 -1200 2120 -1030 {lab=CHG}
+N 2040 -1000 2080 -1000 {lab=NB}
+N 2120 -970 2120 -840 {lab=VSS}
+N 2580 -1390 2580 -1480 {lab=VDD}
+N 2500 -1360 2540 -1360 {lab=PDB}
+N 2580 -1330 2580 -1200 {lab=CHG}
+N 2120 -1200 2580 -1200 {lab=CHG}
+N 3080 -1390 3080 -1480 {lab=VDD}
+N 3000 -1360 3040 -1360 {lab=PD}
+N 3080 -1330 3080 -1230 {lab=PFD}
+N 2580 -1330 2580 -1200 {lab=CHG}
+N 2580 -1200 3040 -1200 {lab=CHG}
+N 3080 -1170 3080 -1100 {lab=NB}
+N 3080 -1100 3120 -1100 {lab=NB}
+N 3620 -1390 3620 -1480 {lab=VDD}
+N 2000 -1300 2000 -1360 {lab=PL}
+N 2000 -1360 2000 -1420 {lab=PL}
+N 2000 -1420 3560 -1420 {lab=PL}
+N 3560 -1420 3560 -1360 {lab=PL}
+N 3560 -1360 3580 -1360 {lab=PL}
+N 3620 -1330 3620 -1200 {lab=T}
+N 3620 -1200 3620 -1100 {lab=T}
+N 3620 -1100 3620 -1080 {lab=T}
+N 3620 -1080 3620 -990 {lab=T}
+N 3620 -930 3620 -840 {lab=VSS}
+N 2580 -1200 2580 -900 {lab=CHG}
+N 2580 -900 3540 -900 {lab=CHG}
+N 3540 -900 3540 -960 {lab=CHG}
+N 3540 -960 3580 -960 {lab=CHG}
+N 4080 -1390 4080 -1480 {lab=VDD}
+N 4080 -1330 4080 -1200 {lab=T}
+N 4080 -1200 3620 -1200 {lab=T}
+N 4080 -1030 4110 -1030 {lab=VSS}
+N 4110 -1030 4110 -970 {lab=VSS}
+N 4110 -970 4080 -970 {lab=VSS}
+N 4080 -970 4080 -840 {lab=VSS}
+N 4040 -1000 4040 -1080 {lab=T}
+N 4040 -1080 3620 -1080 {lab=T}
+N 4580 -1390 4580 -1480 {lab=VDD}
+N 4500 -1360 4540 -1360 {lab=PDB}
+N 5040 -1390 5040 -1480 {lab=VDD}
+N 3560 -1420 4980 -1420 {lab=PL}
+N 4980 -1420 4980 -1360 {lab=PL}
+N 4980 -1360 5000 -1360 {lab=PL}
+N 4580 -1330 4580 -1230 {lab=RDYB}
+N 4580 -1230 5040 -1230 {lab=RDYB}
+N 5040 -1330 5040 -1230 {lab=RDYB}
+N 5040 -1230 5040 -1130 {lab=RDYB}
+N 3620 -1080 3620 -1100 {lab=T}
+N 3620 -1100 5000 -1100 {lab=T}
+N 5040 -1070 5040 -990 {lab=DX}
+N 4960 -960 5000 -960 {lab=NB}
+N 5040 -930 5040 -840 {lab=VSS}
+N 5520 -1230 5520 -1480 {lab=VDD}
+N 5520 -970 5520 -840 {lab=VSS}
+N 5520 -1170 5520 -1100 {lab=RDY}
+N 5520 -1100 5520 -1030 {lab=RDY}
+N 5040 -1230 5460 -1230 {lab=RDYB}
+N 5460 -1230 5460 -1100 {lab=RDYB}
+N 5480 -1200 5480 -1100 {lab=RDYB}
+N 5480 -1100 5480 -1000 {lab=RDYB}
+N 5460 -1100 5480 -1100 {lab=RDYB}
+N 5520 -1100 5620 -1100 {lab=RDY}
+N 5460 -1100 5460 -870 {lab=RDYB}
+N 5460 -870 4020 -870 {lab=RDYB}
+N 4020 -870 1360 -870 {lab=RDYB}
+N 1360 -870 1360 -950 {lab=RDYB}
+N 1360 -950 1380 -950 {lab=RDYB}
+N 4020 -870 4020 -1360 {lab=RDYB}
+N 4020 -1360 4040 -1360 {lab=RDYB}
+N 1340 -1480 1420 -1480 {lab=VDD}
+N 1420 -1480 2120 -1480 {lab=VDD}
+N 2120 -1480 2580 -1480 {lab=VDD}
+N 2580 -1480 3080 -1480 {lab=VDD}
+N 3080 -1480 3620 -1480 {lab=VDD}
+N 3620 -1480 4080 -1480 {lab=VDD}
+N 4080 -1480 4580 -1480 {lab=VDD}
+N 4580 -1480 5040 -1480 {lab=VDD}
+N 5040 -1480 5520 -1480 {lab=VDD}
+N 1340 -840 1420 -840 {lab=VSS}
+N 1420 -840 2120 -840 {lab=VSS}
+N 2120 -840 3620 -840 {lab=VSS}
+N 3620 -840 4080 -840 {lab=VSS}
+N 4080 -840 5040 -840 {lab=VSS}
+N 5040 -840 5520 -840 {lab=VSS}

@@ -34,8 +34,8 @@ Xnb11 vddl nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 Xnb12 vddl nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 
 * Load the lines with their wiring, as in the top-level netlist
-CwNB nb 0 89f
-CwIBIAS ib 0 26f
+CwNB nb 0 91f
+CwIBIAS ib 0 27f
 CwRDY rdy 0 43f
 
 * Load PB with the two replica source devices

@@ -64,20 +64,20 @@ from the schematic, so those figures are schematic figures.
      - ss_rc_low
      - ff_rc_high
    * - NB restart after release (ns), bias
-     - 35.2
-     - 74.6
-     - 92.7
-     - 8.74
+     - 28.5
+     - 27.9
+     - 51
+     - 44.8
    * - release to ready (ns), bias
-     - 51.7
-     - 36.8
-     - 52.8
-     - 28
+     - 49.3
+     - 47.8
+     - 57.8
+     - 42.8
    * - RDY trip, % of the nominal diode current, bias_trip
-     - 77.3
-     - 34.2
-     - 29.4
-     - 82.3
+     - 37.8
+     - 44.1
+     - 40.6
+     - 39.5
    * - tail current (uA), input
      - 20.1
      - 21.1
@@ -96,7 +96,7 @@ from the schematic, so those figures are schematic figures.
    * - F1 loop margin (deg)
      - 71.8
      - 68.2
-     - 67.4
+     - 67.3
      - 72.4
    * - follower margin (deg), loop
      - 73.3
@@ -131,7 +131,7 @@ from the schematic, so those figures are schematic figures.
    * - slew rate falling (V/us)
      - 7.18
      - 9.79
-     - 9.77
+     - 9.78
      - 7.16
    * - gain error (%)
      - 0.88
@@ -139,19 +139,19 @@ from the schematic, so those figures are schematic figures.
      - 1.07
      - 0.785
    * - first wake-up after power-on (us), startup
-     - 0.863
-     - 0.581
-     - 0.752
-     - 0.632
+     - 0.853
+     - 0.594
+     - 0.765
+     - 0.649
    * - wake-up (us), wake
-     - 0.194
-     - 0.151
-     - 0.188
+     - 0.205
      - 0.172
+     - 0.207
+     - 0.199
    * - overshoot (mV), wake
-     - 185
-     - 226
-     - 239
+     - 186
+     - 231
+     - 243
      - 179
    * - follower error (mV), wake
      - 0.112
@@ -164,50 +164,47 @@ from the schematic, so those figures are schematic figures.
      - 150
      - 190
    * - power-down current (nA), wake
-     - 0.221
-     - 0.432
-     - 0.352
-     - 0.217
+     - 0.237
+     - 0.599
+     - 0.42
+     - 0.233
    * - reference 1 us late: return to settled (us), wake
-     - 0.251
-     - 0.176
-     - 0.205
-     - 0.251
+     - 0.215
+     - 0.179
+     - 0.21
+     - 0.212
    * - reference 1 us late: OUT before it (mV), wake
      - 1.63
      - 1.52
      - 1.49
      - 1.46
    * - held load: largest move of OUT (mV), held_wake
-     - 94.5
-     - 68
-     - 66.7
-     - 88.1
+     - 95.7
+     - 69.2
+     - 65.9
+     - 89
    * - load held 2 ms to 2 s: longest wake-up (us), held_wake
-     - 0.828
-     - 0.583
-     - 0.753
-     - 0.621
+     - 0.808
+     - 0.594
+     - 0.766
+     - 0.62
    * - PD asserted again 45 to 75 ns in: longest wake-up (us), rewake
-     - 0.79
-     - 0.498
-     - 0.65
-     - 0.583
+     - 0.207
+     - 0.493
+     - 0.204
+     - 0.577
    * - PD from logic inverters: wake-up (us), logic_wake
-     - 0.19
-     - 0.147
-     - 0.186
-     - 0.166
+     - 0.203
+     - 0.169
+     - 0.205
+     - 0.198
 
 Every row of signoff/abewake.toml that these testbenches print is met at every
-crossing except the following, which the target lists at its end. The rows
-nb_restart, step_settle and held_wake_excursion are missed at the five corners
-too and stand in signoff/pending. late_bias_settle, met at the five corners
-(0.220 us at worst), reads 0.251 us at ss_hv_cold and at ff_rc_high, 1 ns over
-its 0.25 us, and stands in signoff/pending as a line of the project's own,
-because the crossings are not among the corners of the row. The ready trip at
-ss_hv_cold and ff_rc_high, 77.3 and 82.3 % with nominal devices, is the
-high-supply figure that ready_trip_mismatch misses at ff_cold.
+crossing except the following, which the target lists at its end. Both rows are
+missed at the five corners too and stand in signoff/pending. nb_restart and
+late_bias_settle are met at every crossing (51.0 ns and 0.215 us at worst), and
+the ready trip with nominal devices lies between 37.8 and 44.1 % of the
+diode current.
 
 .. list-table:: Rows missed at a crossing
    :header-rows: 1
@@ -215,18 +212,12 @@ high-supply figure that ready_trip_mismatch misses at ff_cold.
    * - row
      - limit
      - worst crossing
-   * - nb_restart
-     - at most 60 ns
-     - 92.7 ns, ss_rc_low
    * - step_settle
      - at most 60 ns
      - 83.4 ns, ff_rc_high (68.1 ns at best, ff_lv_hot)
-   * - late_bias_settle
-     - at most 0.25 us
-     - 0.251 us, ss_hv_cold and ff_rc_high
    * - held_wake_excursion
      - at most 20 mV
-     - 94.5 mV, ss_hv_cold
+     - 95.7 mV, ss_hv_cold
 
 The thinnest figure that is met is the follower's margin with slow devices and
 low passives, 55.7 deg at ss_rc_low.

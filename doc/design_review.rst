@@ -8,7 +8,7 @@ findings 11 to 14 from a reading of the first circuit after it landed. Findings
 15 to 29 come from the review of the drawn amplifier and its model, which read
 the drawn cell and the model with runs on the extraction, and then the plan's
 sections on the wake-up, the inner loops, the model, the second bias range and
-the load range. Findings 30 to 32 come from readings of the drawn restart
+the load range. Findings 30 to 33 come from readings of the drawn restart
 with long power-downs, PD driven from logic and mismatch at the high supply. Each finding is a case that failed, with the fix that the
 design now carries and the testbench or row that covers it. Findings 25 to 27
 concern the second bias range, which is not built.
@@ -18,7 +18,7 @@ run`` on signoff/abewake.toml and signoff/abewake_drawn.toml), made before
 CMIR2 was added to MIR, on the extracted layout at the five corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot, unless the row names another run.
 
-The results of findings 15 to 32 are from runs on the extracted layout at this
+The results of findings 15 to 33 are from runs on the extracted layout at this
 revision, one for each testbench, with
 ``signoff sim -j 8 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``,
 for the 30 mismatch samples at tt,
@@ -130,10 +130,10 @@ build/abewake.spice and carry its wire loads (Cw).
        (bias testbench, ``make blocks``).
      - rows wake_settle_fast, startup, model_wake
      - at this revision (wake, startup and model runs at the five corners):
-       wake_settle_fast met, 0.212 us at worst (ss_cold); startup met,
-       0.857 us at worst (ss_cold); model_wake met, 14.3 % at worst
-       (ff_hot), with the model's restart from the bias block's ready time
-       (20.7 to 69.5 ns)
+       wake_settle_fast met, 0.223 us at worst (ss_hot); startup met,
+       0.868 us at worst (ss_cold); model_wake met, 9.16 % at worst
+       (ff_cold), with the model's restart from the bias block's ready time
+       (38.8 to 62.3 ns)
    * - 9
      - The held charge moves with leakage over a long power-down at ff_hot.
      - costs wake margin
@@ -141,9 +141,9 @@ build/abewake.spice and carry its wire loads (Cw).
        after a 5 ms power-down at ff_hot.
      - ``make long-sleep`` (outside CI)
      - recorded on the extraction at this revision, with the load
-       discharged in power-down: wake-up 0.146 us after 5 ms, against
-       0.121 us after 5 us at ff_hot (wake run), with an overshoot of
-       294 mV against 229 mV, follower error 0.140 mV. With the load held,
+       discharged in power-down: wake-up 0.176 us after 5 ms, against
+       0.152 us after 5 us at ff_hot (wake run), with an overshoot of
+       291 mV against 227 mV, follower error 0.140 mV. With the load held,
        row held_sleep_settle (finding 30)
    * - 10
      - With the bias diode kept conducting in power-down, the reference
@@ -194,10 +194,10 @@ build/abewake.spice and carry its wire loads (Cw).
        margins over 30 fixed-seed mismatch samples at tt, every sample.
      - rows active_power_mismatch, wake_settle_mismatch,
        phase_margin_mismatch, replica_phase_margin_mismatch
-     - met, worst of the 30 samples at this revision: 179.1 uW and
-       0.176 us on the extraction (``signoff sim -j 8
-       signoff/abewake.toml wake --corner tt``), 63.8 deg on the
-       extraction (the same with ``loop``) and 76.3 deg on the schematic
+     - met, worst of the 30 samples at this revision: 187.0 uW and
+       0.191 us on the extraction (``signoff sim -j 8
+       signoff/abewake.toml wake --corner tt``), 65.5 deg on the
+       extraction (the same with ``loop``) and 76.2 deg on the schematic
        (the same with ``replica``)
    * - 14
      - ``make long-sleep`` stopped with "the deck of bench wake never uses
@@ -227,11 +227,11 @@ build/abewake.spice and carry its wire loads (Cw).
        detector fires, as at the first release after power-on.
      - row held_wake_excursion (at most 20 mV) and row startup at every
        corner, overshoot_mv printed by the wake testbench
-     - held_wake_excursion missed: 72.9 to 85.7 mV, worst at tt (held_wake
+     - held_wake_excursion missed: 72.0 to 86.0 mV, worst at tt (held_wake
        run), in signoff/pending after three attempts. The first stage's
        start at REL and a few ns of M2 sinking before PGO returns still move
-       the held OUT. startup met, 0.86 us at worst (ss_cold, startup run).
-       Wake overshoot 200 to 229 mV at VIN 1.0 V (wake run)
+       the held OUT. startup met, 0.87 us at worst (ss_cold, startup run).
+       Wake overshoot 202 to 227 mV at VIN 1.0 V (wake run)
    * - 16
      - A 10 mV step in the active follower settled to 1 % in about 100 ns at
        tt, against about 36 ns for the follower's own fu and margin, with a
@@ -252,19 +252,18 @@ build/abewake.spice and carry its wire loads (Cw).
        0.86 pC from 4.65 uA, so NB came within 1 % at 207 ns at tt and
        0.23 us at ss_cold, which alone breaks a 0.25 us wake-up.
      - misses the 0.25 us wake-up
-     - After release the follower MPF precharges NB from VDD until the
-       detector MDET1 (2.5/1, MD's type) pulls its node below a long pfet
-       load, and the ready detector MDET2 (1.25/1) trips against an equal
-       load. With nominal devices a late reference holds RDY back at the
-       five corners, but not in every mismatch sample (finding 31).
+     - After release the lvt follower MPF precharges NB from VDD until the
+       detector MDET1 (MD's size) pulls its gate below a copy of a
+       resistor-referenced current, and the ready detector MDET2 trips at
+       half that current once a timer has run for about 25 ns after the
+       precharge. A late reference holds RDY back (finding 31).
      - rows nb_restart (at most 60 ns), wake_settle_tight (at most 0.25 us),
        and late_bias_settle and late_bias_early (reference back 1 us after
        release) at every corner
-     - nb_restart missed at ss, 92.7 ns at ss_hot and 91.1 ns at ss_cold,
-       met at tt (56.7 ns), ff_cold (8.7 ns) and ff_hot (9.4 ns) (bias
-       run), in signoff/pending. wake_settle_tight met, 0.212 us at worst
-       (ss_cold), late_bias_settle met, 0.220 us at worst (ff_cold), and
-       late_bias_early met, 1.77 mV at worst (ff_hot) (wake run)
+     - nb_restart met, 55.8 ns at worst (ss_cold) and 10.3 ns at tt (bias
+       run). wake_settle_tight met, 0.223 us at worst (ss_hot),
+       late_bias_settle met, 0.225 us at worst (ss_hot), and late_bias_early
+       met, 1.77 mV at worst (ff_hot) (wake run)
    * - 18
      - With VIN - OUT beyond the pair's linear range the tail moved COMP at
        Itail / Cc = 12.7 V/us for the 20 ns of the rise, about 0.28 V, so an
@@ -289,8 +288,8 @@ build/abewake.spice and carry its wire loads (Cw).
        (doc/model.rst).
      - rows model_wake (within 15 %) and model_waveform (at most 10 mV) at
        every corner, and the planted tail fault
-     - model_wake met, 14.3 % at worst (ff_hot). model_waveform missed,
-       186.8 mV at worst (tt), in signoff/pending (model run). The
+     - model_wake met, 9.16 % at worst (ff_cold). model_waveform missed,
+       213.4 mV at worst (ff_cold), in signoff/pending (model run). The
        planted fault was not among these runs
    * - 20
      - The model's parameters came mostly from testbenches of the whole
@@ -345,7 +344,7 @@ build/abewake.spice and carry its wire loads (Cw).
      - costs offset
      - The SA and SB tracks are swapped in one row, and RDB is turned.
      - LVS of the drawn cell and the row offset, 30 samples at tt
-     - offset met, 6.29 mV as abs(mean) + 3 sigma on the extraction (offset
+     - offset met, 6.91 mV as abs(mean) + 3 sigma on the extraction (offset
        run). LVS was not among these runs
    * - 25
      - In the second bias range at a fixed degeneration, fu cannot reach
@@ -382,7 +381,7 @@ build/abewake.spice and carry its wire loads (Cw).
      - The ordered restart of finding 15 releases GN first and PGO once GN
        is active or the first stage asks for source current.
      - row held_wake_excursion (at most 20 mV) at every corner
-     - missed: 72.9 to 85.7 mV, worst at tt (held_wake run), in
+     - missed: 72.0 to 86.0 mV, worst at tt (held_wake run), in
        signoff/pending after three attempts (finding 15)
    * - 29
      - A waveform row sampled at fixed delays stops biting once the wake-up
@@ -392,7 +391,7 @@ build/abewake.spice and carry its wire loads (Cw).
      - model_waveform samples at 0.7, 0.85 and 1.0 times the transistors'
        own wake-up time, with the load emptied and with it held.
      - row model_waveform at every corner
-     - missed: 137.4 to 186.8 mV, worst at tt (model run), in
+     - missed: 113.9 to 213.4 mV, worst at ff_cold (model run), in
        signoff/pending
    * - 30
      - Load held 4 to 7 ms at ff_hot, or PD asserted again mid-wake:
@@ -400,14 +399,15 @@ build/abewake.spice and carry its wire loads (Cw).
      - misses the wake-up
      - MSD acts on K through a gate (doc/failures.rst).
      - rows held_sleep_settle, rewake_settle
-     - met, 0.80 and 0.66 us
+     - met, 0.81 and 0.56 us
    * - 31
-     - At 1.98 V and 0 C the ready trip needs 83 % of the diode current, and
+     - At 1.98 V and 0 C the ready trip needed 83 % of the diode current, and
        sample 238 at ff_cold never woke.
      - misses the wake-up in production
-     - not mended (doc/failures.rst)
+     - resistor-referenced detectors and a timer after the precharge
+       (finding 33, doc/failures.rst)
      - rows ready_trip_mismatch, logic_wake
-     - trip missed, 100.1 %; logic_wake met, 0.165 us
+     - met, see finding 33
    * - 32
      - The datasheet's sampling advice, held output and late-reference rule
        held only after the testbenches' 5 us power-down.
@@ -415,3 +415,11 @@ build/abewake.spice and carry its wire loads (Cw).
      - narrowed to what the runs show
      - README, datasheet
      - corrected at this revision
+   * - 33
+     - Sample 360 of 720 at ff_cold never woke, its trip above the nominal
+       diode current.
+     - misses the wake-up
+     - resistor-referenced detector loads, lvt precharge follower, 25 ns
+       timer
+     - rows ready_trip_mismatch, logic_wake
+     - met, 58.6 % and 0.197 us

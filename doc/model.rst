@@ -246,71 +246,71 @@ run, about 40 s a corner on two cores.
      - ff_cold
      - ff_hot
    * - model_wake_us
-     - 0.168
-     - 0.213
+     - 0.176
      - 0.205
-     - 0.137
-     - 0.138
+     - 0.214
+     - 0.148
+     - 0.157
    * - transistor_wake_us
-     - 0.165
-     - 0.212
-     - 0.198
-     - 0.14
-     - 0.121
+     - 0.185
+     - 0.221
+     - 0.223
+     - 0.163
+     - 0.152
    * - wake_error_pct (at most 15)
-     - 2.36
-     - 0.326
-     - 3.26
-     - 2.03
-     - 14.3
+     - 5.18
+     - 7.36
+     - 4.05
+     - 9.15
+     - 3.09
    * - held_model_wake_us
-     - 0.144
-     - 0.195
-     - 0.168
-     - 0.119
-     - 0.105
+     - 0.152
+     - 0.188
+     - 0.178
+     - 0.131
+     - 0.124
    * - held_transistor_wake_us
-     - 0.184
-     - 0.242
+     - 0.189
+     - 0.232
      - 0.234
-     - 0.154
-     - 0.139
+     - 0.169
+     - 0.159
    * - emptied_waveform_error_mv
-     - 186.8
-     - 150.3
-     - 183.9
-     - 174.2
-     - 137.4
+     - 193.2
+     - 190.6
+     - 193.1
+     - 213.4
+     - 113.9
    * - held_waveform_error_mv
-     - 29.9
-     - 16.4
-     - 24.2
-     - 23.8
-     - 48.0
+     - 32.4
+     - 13.8
+     - 26.6
+     - 34
+     - 57.1
    * - waveform_error_mv (at most 10)
-     - 186.8
-     - 150.3
-     - 183.9
-     - 174.2
-     - 137.4
+     - 193.2
+     - 190.6
+     - 193.1
+     - 213.4
+     - 113.9
    * - model_energy_pj
-     - 35.8
-     - 34.9
-     - 36.6
-     - 35.5
-     - 37.8
+     - 36.4
+     - 34.4
+     - 37.3
+     - 36.5
+     - 39.7
    * - transistor_energy_pj
-     - 33.7
-     - 31.4
-     - 31.7
      - 37
-     - 34.6
+     - 33.5
+     - 35
+     - 40.7
+     - 39
    * - energy_error_pct
-     - 6.08
-     - 11.2
-     - 15.3
-     - -4.01
-     - 9.44
+     - -1.67
+     - 2.71
+     - 6.54
+     - -10.2
+     - 1.85
 
 .. list-table:: The model's equations against the amplifier's loop and slew testbenches
    :header-rows: 1
@@ -374,11 +374,11 @@ run, about 40 s a corner on two cores.
      - ff_cold
      - ff_hot
    * - restart_ns
-     - 40.8
-     - 69.5
-     - 52.8
-     - 28
-     - 20.7
+     - 48.1
+     - 61.7
+     - 62.3
+     - 38.8
+     - 39.5
    * - rel_held_ns
      - 54.5
      - 67.7
@@ -411,7 +411,7 @@ run, about 40 s a corner on two cores.
      - 21.1
    * - gm1_us
      - 92.4
-     - 89.0
+     - 89
      - 81.1
      - 103.0
      - 93.2
@@ -464,35 +464,35 @@ run, about 40 s a corner on two cores.
      - 96.2
      - 101.4
    * - idd_pd_na
-     - 0.25
-     - 0.23
-     - 0.402
-     - 0.251
-     - 0.522
+     - 0.268
+     - 0.244
+     - 0.472
+     - 0.269
+     - 0.693
    * - out_leak_na
      - 0.0239
      - 0.0203
-     - 0.073
+     - 0.0731
      - 0.0231
      - 0.144
    * - hold_leak_mv_per_ms
-     - -8.25
-     - -6.05
-     - -15.1
+     - -8.26
+     - -6.09
+     - -15.2
      - -9.82
      - -33.7
    * - pd_out_step_mv
-     - 10.4
-     - 11.3
-     - 12.2
-     - 9.23
-     - 9.85
+     - 10.3
+     - 10.7
+     - 11.5
+     - 9.21
+     - 9.65
    * - pd_hold_step_mv
-     - -6.86
-     - -12.1
-     - -10.1
-     - -4.12
-     - -1.84
+     - -7.94
+     - -13.4
+     - -11.3
+     - -5.02
+     - -2.73
 
 out_min_v and out_max_v are 0 V and VDD at every corner.
 
@@ -504,31 +504,28 @@ Where the model holds
 ---------------------
 
 With the load emptied, the model has the transistors' shape: a rise driven by
-M3 alone, the wind-up, an overshoot to 1.194 V at tt against 1.204 V, and the
-fall when the sinking half returns. It gets the wake-up time within 3.3 % at
-four corners and within 14.3 % at ff_hot, and the supply energy of a wake-up
-within 15.3 %. At ff_hot the transistors settle onto a tail of about 0.95 mV,
-just inside the 1 mV band, while the model undershoots further after its
-sinking half returns and settles 17 ns later. It gets the held state (the step
+M3 alone, the wind-up, an overshoot to 1.194 V at tt against 1.206 V, and the
+fall when the sinking half returns. It gets the wake-up time within 9.2 % at
+every corner, and the supply energy of a wake-up within 10.3 %. It gets the held state (the step
 that PD injects, the droop, the share of an emptied load) and the final level.
 
 It departs from the extraction in three ways that you must allow for.
 
-- Timing of the edges. At tt and the slow corners the model's rise, overshoot
-  and fall come 10 to 20 ns ahead of the transistors'. At 0.7 times the
-  transistors' wake-up they stand at their overshoot (1.19 to 1.20 V) while the
-  model is back near 1.02 V, so the samples differ by up to 0.18 V (0.04 V at
-  ff_hot). The release testbench drives RDY with a 2 ns edge and DRV through
+- Timing of the edges. The model's rise, overshoot and fall come 20 to 28 ns
+  ahead of the transistors' (OUT through 1.0 V on the rise, model run). At 0.7
+  times the transistors' wake-up they stand at their overshoot (1.20 to 1.23 V)
+  while the model is back near 1.02 V, so the samples differ by up to 0.21 V
+  (0.11 V at ff_hot). The release testbench drives RDY with a 2 ns edge and DRV through
   1 kohm, while in the cell RDY rises over about 10 ns and DRV floats on Cc,
   which slows the source-demand detector.
 - The first stage's start with the load held. On the extraction OUT dips by
-  73 to 86 mV (held_wake testbench) when REL starts the
+  72 to 86 mV (held_wake testbench) when REL starts the
   tail and the PG pull-down, and M2 sinks alone for a few ns before PGO comes.
   The model starts both halves together and moves a held OUT only by the charge
-  that PD left (about 15 mV), so its held wake-up is 19 to 28 % short.
+  that PD left (about 15 mV), so its held wake-up is 19 to 24 % short.
 - The release after a long power-down. Over milliseconds DRV and MIR drift
   apart until neither of the clamp's detectors fires, and the clamp then waits
-  for its weak sinks. The transistors settle up to 0.80 us after release
+  for its weak sinks. The transistors settle up to 0.81 us after release
   (held_sleep_settle row), while the model releases as after a short
   power-down.
 - The inner loops. The model settles as the two-pole loop of the block figures
@@ -537,8 +534,8 @@ It departs from the extraction in three ways that you must allow for.
 Use the model for the timing and energy of the duty cycle, the held state, and
 any sample taken once both lie within 1 mV. After the testbenches' 5 us
 power-down that is from 0.25 us after release at every corner (the longest
-held_transistor_wake_us is 0.242 us), and after a power-down of milliseconds
-or longer from 0.80 us. Use the transistor testbenches for the shape of the
+held_transistor_wake_us is 0.234 us), and after a power-down of milliseconds
+or longer from 0.85 us. Use the transistor testbenches for the shape of the
 first 0.25 us.
 
 Missed rows
@@ -608,53 +605,54 @@ run above.
      - 89.0
      - 72.4
    * - model_wake_us
-     - 0.168
-     - 0.178
+     - 0.176
+     - 0.186
+     - 0.205
      - 0.213
-     - 0.221
    * - transistor_wake_us
-     - 0.165
-     - 0.219
-     - 0.212
-     - 0.252
+     - 0.185
+     - 0.240
+     - 0.221
+     - 0.260
    * - held_model_wake_us
-     - 0.144
-     - 0.145
-     - 0.195
-     - 0.199
+     - 0.152
+     - 0.153
+     - 0.188
+     - 0.192
    * - held_transistor_wake_us
-     - 0.184
-     - 0.235
-     - 0.242
-     - 0.290
+     - 0.189
+     - 0.240
+     - 0.232
+     - 0.280
    * - model overshoot, load emptied (V)
      - 1.194
      - 1.162
-     - 1.196
+     - 1.195
      - 1.162
    * - transistor overshoot, load emptied (V)
-     - 1.204
-     - 1.161
-     - 1.200
-     - 1.155
+     - 1.206
+     - 1.163
+     - 1.202
+     - 1.157
    * - waveform_error_mv
-     - 186.8
-     - 29.6
-     - 150.3
-     - 87.2
+     - 193.2
+     - 25.6
+     - 190.6
+     - 130.2
    * - wake_error_pct
-     - 2.4
-     - 18.7
-     - 0.3
-     - 12.5
+     - 5.2
+     - 22.7
+     - 7.4
+     - 18.3
 
 The overshoots are the highest OUT after release, read from the traces that the
 bench writes (model_emptied.dat, wake_out.dat). With the smaller tail both
 wake-ups become slower and both overshoots smaller, so the model moves with the
-fault in the same direction as the transistors. The transistors slow by 40 to
-54 ns and the model by 8 to 10 ns, because the transistors' linear settling,
+fault in the same direction as the transistors. The transistors slow by 39 to
+55 ns and the model by 8 to 10 ns, because the transistors' linear settling,
 which slows with gm1 and the tail, is longer than the model's two-pole loop, so
-the fault also takes model_wake out of its 15 % at tt (18.7 %). With the load
+the fault also takes model_wake out of its 15 % (22.7 % at tt, 18.3 % at
+ss_cold). With the load
 held the transistors slow by 48 to 51 ns while the model stays within 4 ns,
 because its held wake-up leaves out the first stage's start. The patched copy
 was run at this revision.
@@ -724,15 +722,15 @@ at this revision:
      - ff_cold
      - ff_hot
    * - 0.2 us
-     - 0.148 mV
-     - 0.452 mV
-     - 0.381 mV
-     - 0.148 mV
-     - 0.158 mV
+     - 0.136 mV
+     - 0.540 mV
+     - 0.443 mV
+     - 0.165 mV
+     - 0.219 mV
    * - 0.3 us
      - 0.151 mV
-     - 0.177 mV
-     - 0.160 mV
+     - 0.176 mV
+     - 0.162 mV
      - 0.141 mV
      - 0.140 mV
    * - 0.4 us to 2.0 us
@@ -744,5 +742,5 @@ at this revision:
 
 From 0.3 us on the error is the offset. The record charges the load once and
 then keeps it near the input, so each wake-up is the held case, for which the
-model leaves out the 73 to 86 mV move of the transistors at the first stage's
+model leaves out the 72 to 86 mV move of the transistors at the first stage's
 start (Where the model holds). Read its figures below 0.25 us as optimistic.

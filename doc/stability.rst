@@ -297,8 +297,8 @@ testbench, which the advance had lifted, so its wake-up rose from 0.370 to
 0.423 us at tt while the transistors' fell from 0.376 to 0.298 us, and
 model_wake read 33.8 to 46.3 % against its 15 %. The model has since been
 fitted to the ordered restart (doc/model.rst). At this revision the wake
-testbench gives 0.121 to 0.212 us on the extraction, and model_wake reads 0.3
-to 14.3 % (wake and model runs).
+testbench gives 0.152 to 0.223 us on the extraction, and model_wake reads 3.1
+to 9.2 % (wake and model runs).
 
 Bounds of the step rows
 -----------------------

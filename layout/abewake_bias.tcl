@@ -253,7 +253,7 @@ set y_switch [nfet_under $nmos_rail 1]
 set y_mtr [nfet_under $nmos_rail 0.42]
 set y_mrdyn [nfet_under $nmos_rail 0.5]
 set y_mct [expr {$nmos_rail - 1.8}]
-device sky130_fd_pr__nfet_01v8_lvt XMPF $mpf $y_mpf w 2 l 0.5 nf 1      ;# precharge follower, lvt so CHG regulates about 0.4 V above NB
+device sky130_fd_pr__nfet_01v8_lvt XMPF $mpf $y_mpf w 2 l 0.5 nf 1      ;# precharge follower, lvt so CHG regulates near 1.3 V and MLP1 stays saturated
 device sky130_fd_pr__nfet_01v8_lvt XMLL $mll $y_mll w 8 l 1 nf 1        ;# lvt follower on NB, about 5 uA at the final NB
 device sky130_fd_pr__nfet_01v8 XMLE $mle $y_switch w 1 l 0.5 nf 1       ;# branch off once RDYB falls
 device sky130_fd_pr__nfet_01v8 XMEN $men $y_switch w 1 l 0.5 nf 1       ;# enables the ready detector once the timer has run

@@ -182,9 +182,9 @@ for NB within 1 % in
 C {devices/lab_pin.sym} 3000 -1360 0 0 {name=l46 sig_type=std_logic lab=PD}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3060 -1200 0 0 {name=MPF L=0.5 W=2 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {precharge follower, lvt,
-so CHG regulates about
-0.4 V above NB and MLP1
-stays saturated at 1.62 V} 3110 -1155 0 0 0.2 0.2 {}
+so CHG regulates near
+1.3 V and MLP1 stays
+saturated at 1.62 V} 3110 -1155 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3120 -1100 0 1 {name=l47 sig_type=std_logic lab=NB}
 C {sky130_fd_pr/pfet3_01v8.sym} 3600 -1360 0 0 {name=MLP3 L=2 W=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {timer current, a quarter

@@ -62,7 +62,7 @@ The overshoot with the load emptied is the first stage's wind-up during the rise
 
 ## Schematics
 
-Each leaf is a hand-drawn xschem sheet, laid out for review with the inputs on the left, the outputs on the right, VDD at the top and VSS at the bottom. Matched devices stand side by side, and a short note beside each device or matched group gives the reason for its size. Every internal net is a wire. Labels are used only for the rails, for port nets that reach distant gates (PD and PDB at the power-down switches of the bias sheet, NB in its lower half and at the F2 sinks), and RDY, REL, MIR and GN at distant gates of the clamp sheet, and to name wired internal nets that the testbenches and the netlist comparison address by name (SA, SB, TAIL, TAILN, X, SRC, CHG, PFD, L1, L2, RDYB, and the clamp's K, RELB, Q, Q2 and their neighbours). The transistors use the kit's three-terminal symbols, whose body attribute (VDD or VSS) is printed beside the device.
+Each leaf is an xschem sheet, laid out for review with the inputs on the left, the outputs on the right, VDD at the top and VSS at the bottom. Matched devices stand side by side, and a short note beside each device or matched group gives the reason for its size. Every internal net is a wire. Labels are used only for the rails, for port nets that reach distant gates (PD and PDB at the power-down switches of the bias sheet, NB in its lower half and at the F2 sinks), and RDY, REL, MIR and GN at distant gates of the clamp sheet, and to name wired internal nets that the testbenches and the netlist comparison address by name (SA, SB, TAIL, TAILN, X, SRC, CHG, PFD, L1, L2, RDYB, and the clamp's K, RELB, Q, Q2 and their neighbours). The transistors use the kit's three-terminal symbols, whose body attribute (VDD or VSS) is printed beside the device. The restart section of the bias sheet (precharge, timer and ready detector) is typed out by xschem/bias_restart_sheet.py (`python3 xschem/bias_restart_sheet.py` from the project's root), which keeps the rest of that sheet as drawn.
 
 | leaf | picture |
 |---|---|
@@ -271,7 +271,7 @@ The model meets model_wake at every corner with the ordered release of the clamp
 
 | folder | contents |
 |---|---|
-| xschem/ | hand-drawn leaf schematics, the xschem set-up and the style filter of the schematic plots |
+| xschem/ | leaf schematics, drawn by hand except the restart section of the bias sheet, which bias_restart_sheet.py types out, the xschem set-up and the style filter of the schematic plots |
 | netlist/ | hand-written top level with the estimated wire loads (Cw), which the layout's extraction replaces |
 | layout/ | Magic Tcl scripts of the five leaves and the top cell, their painting procedures, and the plot script |
 | benches/ | ngspice testbenches, block testbenches under benches/blocks/, the crossing corners, the plot testbenches and scripts under benches/plots/, and the class-A comparison circuit under benches/classa/ (not part of the IP) |

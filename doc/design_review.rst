@@ -8,8 +8,9 @@ findings 11 to 14 from a reading of the first circuit after it landed. Findings
 15 to 29 come from the review of the drawn amplifier and its model, which read
 the drawn cell and the model with runs on the extraction, and then the plan's
 sections on the wake-up, the inner loops, the model, the second bias range and
-the load range. Findings 30 to 33 come from readings of the drawn restart
-with long power-downs, PD driven from logic and mismatch at the high supply. Each finding is a case that failed, with the fix that the
+the load range. Findings 30 to 34 come from readings of the drawn restart
+with long power-downs, PD driven from logic, mismatch at the high supply and
+the low end of the input range. Each finding is a case that failed, with the fix that the
 design now carries and the testbench or row that covers it. Findings 25 to 27
 concern the second bias range, which is not built.
 
@@ -18,7 +19,7 @@ run`` on signoff/abewake.toml and signoff/abewake_drawn.toml), made before
 CMIR2 was added to MIR, on the extracted layout at the five corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot, unless the row names another run.
 
-The results of findings 15 to 33 are from runs on the extracted layout at this
+The results of findings 15 to 34 are from runs on the extracted layout at this
 revision, one for each testbench, with
 ``signoff sim -j 8 signoff/abewake.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``,
 for the 30 mismatch samples at tt,
@@ -27,7 +28,9 @@ samples of the bias_trip and logic_wake rows at their own corners,
 ``signoff sim -j 8 signoff/abewake.toml BENCH``. A result names
 the testbench of its run. The held_wake run, for example, is the first command
 with BENCH set to held_wake, and the offset run is the second with BENCH set
-to offset.
+to offset. Finding 34 adds ``--at vin=0.8,0.85,0.9`` to the first command with
+BENCH set to wake, and the same run of benches/crossings.toml at the four
+crossings (README, Wake-up).
 
 The block testbenches (bias, input and output) and the replica and F1
 testbenches include netlists made from the schematic, so their figures are
@@ -423,3 +426,10 @@ build/abewake.spice and carry its wire loads (Cw).
        timer
      - rows ready_trip_mismatch, logic_wake
      - met, 58.6 % and 0.197 us
+   * - 34
+     - Emptied below 0.95 V, the load waited for the weak sinks: settled
+       after 0.758 us, not 0.3 us.
+     - misstates the datasheet
+     - advice bounded to 0.95 V and above
+     - wake testbench, VIN 0.8 to 1.1 V
+     - corrected at this revision

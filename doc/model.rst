@@ -523,19 +523,23 @@ It departs from the extraction in three ways that you must allow for.
   tail and the PG pull-down, and M2 sinks alone for a few ns before PGO comes.
   The model starts both halves together and moves a held OUT only by the charge
   that PD left (about 15 mV), so its held wake-up is 19 to 24 % short.
-- The release after a long power-down. Over milliseconds DRV and MIR drift
-  apart until neither of the clamp's detectors fires, and the clamp then waits
+- The release after a long power-down, or onto a load emptied at a low
+  input. Over milliseconds DRV and MIR drift apart until neither of the
+  clamp's detectors fires, and with the load emptied at an input below 0.95 V
+  Cc can leave DRV too little below MIR for them to fire. The clamp then waits
   for its weak sinks. The transistors settle up to 0.81 us after release
-  (held_sleep_settle row), while the model releases as after a short
-  power-down.
+  (held_sleep_settle row, and the wake testbench at VIN 0.8 to 0.9 V in the
+  README's Wake-up section), while the model releases as after a short
+  power-down at VIN 1.0 V.
 - The inner loops. The model settles as the two-pole loop of the block figures
   and leaves out the F1 and replica loops.
 
 Use the model for the timing and energy of the duty cycle, the held state, and
 any sample taken once both lie within 1 mV. After the testbenches' 5 us
-power-down that is from 0.25 us after release at every corner (the longest
-held_transistor_wake_us is 0.234 us), and after a power-down of milliseconds
-or longer from 0.85 us. Use the transistor testbenches for the shape of the
+power-down, with the input at 0.95 V or above, that is from 0.25 us after
+release at every corner (the longest held_transistor_wake_us is 0.234 us),
+and after a power-down of milliseconds or longer, or at a lower input, from
+0.85 us. Use the transistor testbenches for the shape of the
 first 0.25 us.
 
 Missed rows

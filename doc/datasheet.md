@@ -1,6 +1,6 @@
 # abewake datasheet
 
-abewake is a duty-cycled class-AB buffer for SKY130. You place it as a unity-gain follower between the analog front end of a biopotential channel and the 5 pF sampling capacitor of its ADC. Between conversions you assert PD and switch off the bias reference, and the buffer draws well under a nanoampere while its output floats and the charge on the load slowly leaks away. When you release PD, the buffer restarts its bias, slews the load to the input and settles to within 1 mV, so the channel can sleep for almost all of each sample period. After the 5 us power-down of the testbenches, with the load discharged, the wake-up takes about 0.19 us (0.22 us at worst). A load that kept part of its charge through a power-down of milliseconds or longer takes up to 0.81 us (When to sample).
+abewake is a duty-cycled class-AB buffer for SKY130. You place it as a unity-gain follower between the analog front end of a biopotential channel and the 5 pF sampling capacitor of its ADC. Between conversions you assert PD and switch off the bias reference, and the buffer draws well under a nanoampere while its output floats and the charge on the load slowly leaks away. When you release PD, the buffer restarts its bias, slews the load to the input and settles to within 1 mV, so the channel can sleep for almost all of each sample period. After the 5 us power-down of the testbenches, with the load discharged and the input at 0.95 V or above, the wake-up takes about 0.19 us (0.22 us at worst). A discharged load with the input below 0.95 V, and a load that kept part of its charge through a power-down of milliseconds or longer, take up to 0.81 us (When to sample).
 
 The amplifier is a two-stage Miller design with a push-pull common-source output stage. Both output devices source or sink many times their quiescent current, so the load is charged and discharged at similar rates at a quiescent supply current of 94 uA at tt. The leaf schematics are in xschem/, the top level in netlist/abewake.spice, and the layout scripts in layout/.
 
@@ -77,6 +77,8 @@ Further figures from the runs that the last column names:
 | supply energy of one wake-up | release to settled within 1 mV, VIN 1.0 V | 33.5 to 40.7 pJ (37.0 pJ at tt) | extraction | `signoff sim -j 8 signoff/abewake.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, transistor_energy_pj |
 | wake-up after 5 ms of power-down | VIN 1.0 V, ff_hot, load discharged in power-down | 0.176 us | extraction | `make long-sleep` |
 | wake-up with the load held through 2 ms to 2 s of power-down | VIN 1.0 V, longest over the sleeps at each corner | 0.569 (ff_cold) to 0.812 us (ss_cold, after 1 s), 0.664 us at tt | extraction | `signoff sim -j 8 signoff/abewake.toml held_wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, row held_sleep_settle |
+| wake-up from a load discharged at a low input | VIN 0.8, 0.85 and 0.9 V, 5 us power-down, five corners and four crossings | 0.599 us at tt and 0.8 V, up to 0.758 us (ss_hv_cold, 0.9 V) | extraction | `signoff sim -j 8 signoff/abewake.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --at vin=0.8,0.85,0.9` and `signoff sim -j 8 benches/crossings.toml wake --corner ss_hv_cold,ff_lv_hot,ss_rc_low,ff_rc_high --samples 0 --at vin=0.8,0.85,0.9` |
+| wake-up with the load held through 2 ms to 2 s of power-down at a low input | VIN 0.8 V, longest over the sleeps at each corner | 0.529 (ff_cold) to 0.795 us (ss_cold, after 1 s), 0.645 us at tt | extraction | `signoff sim -j 8 signoff/abewake.toml held_wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --at vin=0.8`, row held_sleep_settle |
 | wake-up after PD asserted again 45 to 75 ns into a wake-up | VIN 1.0 V, load discharged in power-down | up to 0.559 us (ff_hot) | extraction | `signoff sim -j 8 signoff/abewake.toml rewake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` |
 | load capacitance for 55 deg of margin | the five corners and the four crossings | up to 5 pF (6 pF at the five corners alone) | extraction | `make plots` |
 | power-down current at 85 C | ff_hot | 0.646 nA | extraction | `make plots` |
@@ -114,7 +116,7 @@ model/abewake.sv is a real-number model of the follower for Icarus Verilog 13 (`
 
 The parameters are measured at each corner by the model bench of signoff/abewake.toml from decks on the extracted cell and written to a file that you name with `+params=FILE`. A missing file, a missing key or a value that does not parse stops the simulation with `$fatal`. To get the file of a corner, run `signoff sim signoff/abewake.toml model --corner ss_cold --samples 0` and take abewake.params from its run folder under build/signoff/abewake.sim.model/. doc/model.rst lists the keys, the decks behind them and the figures of each corner.
 
-The model's wake-up time from an emptied load lies within 9.2 % of the transistors' at every corner (0.148 to 0.214 us against 0.152 to 0.223 us on the extraction), and it overshoots as they do (1.194 V against 1.206 V at tt for VIN of 1.0 V). Its waveform misses the project's 10 mV row. Its release comes 20 to 28 ns early, so a sample near the fall that ends the overshoot can differ by up to 0.21 V. With a held load the transistors' OUT dips by 72 to 86 mV when the first stage starts, which the model leaves out, and after a power-down of milliseconds the transistors' release waits for the clamp's weak sinks, which the model also leaves out. Use the model for the timing and energy of the duty cycle and for samples taken once the transistors have settled (0.25 us after the testbenches' 5 us power-down, 0.85 us after a power-down of milliseconds or longer), and the transistor testbenches for the shape of the first microsecond. The planted fault with two tail units open makes both the transistors' and the model's wake-up slower (doc/model.rst).
+The model's wake-up time from an emptied load lies within 9.2 % of the transistors' at every corner (0.148 to 0.214 us against 0.152 to 0.223 us on the extraction), and it overshoots as they do (1.194 V against 1.206 V at tt for VIN of 1.0 V). Its waveform misses the project's 10 mV row. Its release comes 20 to 28 ns early, so a sample near the fall that ends the overshoot can differ by up to 0.21 V. With a held load the transistors' OUT dips by 72 to 86 mV when the first stage starts, which the model leaves out, and after a power-down of milliseconds, or from a load emptied at an input below 0.95 V, the transistors' release can wait for the clamp's weak sinks, which the model also leaves out. Use the model for the timing and energy of the duty cycle and for samples taken once the transistors have settled (0.25 us after the testbenches' 5 us power-down with the input at 0.95 V or above, 0.85 us after a power-down of milliseconds or longer or at a lower input), and the transistor testbenches for the shape of the first microsecond. The planted fault with two tail units open makes both the transistors' and the model's wake-up slower (doc/model.rst).
 
 ## Integration notes
 
@@ -126,7 +128,7 @@ After you release PD, the bias block precharges its mirror line and releases the
 
 ### Input range
 
-Keep the follower's input between 0.8 and 1.1 V, the common-mode range that the specification sets at the worst corner. The follower error after wake-up is checked at VIN of 0.8, 1.0 and 1.1 V at every corner and stays below 0.2 mV. Outside this range nothing was simulated.
+Keep the follower's input between 0.8 and 1.1 V, the common-mode range that the specification sets at the worst corner. The follower error after wake-up is checked at VIN of 0.8, 1.0 and 1.1 V at every corner and stays below 0.2 mV. Below 0.95 V the wake-up from a discharged load can take up to 0.76 us (When to sample). Outside this range nothing was simulated.
 
 ### Load
 
@@ -134,9 +136,11 @@ The follower keeps at least 55 deg of phase margin up to 5 pF at the five corner
 
 ### When to sample
 
-After the 5 us power-down of the testbenches, sample no earlier than 0.3 us after you release PD. There the transistor wake-up from a discharged load takes 0.152 to 0.223 us over the five corners and at most 0.191 us over the 30 mismatch samples at tt, and with the load held through the 5 us power-down the output moves by 72 to 86 mV after release and is back within 1 mV of its final value 0.159 to 0.234 us after release (held_wake testbench, extraction). With the load discharged, a 5 ms power-down at ff_hot gives 0.176 us (`make long-sleep`).
+After the 5 us power-down of the testbenches, with the input at 0.95 V or above, sample no earlier than 0.3 us after you release PD. There the transistor wake-up from a discharged load takes 0.152 to 0.223 us over the five corners at VIN 1.0 V and at most 0.191 us over the 30 mismatch samples at tt, and 0.150 to 0.225 us over the five corners and the four crossings at VIN 0.95, 1.0, 1.05 and 1.1 V (wake testbench, extraction, `signoff sim -j 8 signoff/abewake.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --at vin=0.95,1.05,1.1` and `signoff sim -j 8 benches/crossings.toml wake --corner ss_hv_cold,ff_lv_hot,ss_rc_low,ff_rc_high --samples 0 --at vin=0.95,1.0,1.05,1.1`). With the load held through the 5 us power-down the output moves by 72 to 86 mV after release and is back within 1 mV of its final value 0.159 to 0.234 us after release at VIN 1.0 V, and 0.159 to 0.237 us at 0.8 V (held_wake testbench, extraction, five corners). With the load discharged, a 5 ms power-down at ff_hot gives 0.176 us at VIN 1.0 V (`make long-sleep`).
 
-The wake-up is not within 0.3 us when the load kept its charge through a power-down of milliseconds, nor after a power-down long enough for that charge to leak away. DRV and MIR drift over the sleep, and the clamp then waits for its weak sinks before it releases the output stage. With the load held through power-downs of 2 ms to 2 s, the output is back within 1 mV at most 0.664 us after release at tt, 0.812 us at ss_cold, 0.796 us at ss_hot, 0.569 us at ff_cold and 0.625 us at ff_hot (held_sleep_settle row, held_wake testbench, extraction). If your channel sleeps that long between conversions, wait 0.85 us after release before you sample. The same holds after PD was asserted again during a wake-up (up to 0.559 us, rewake testbench).
+At the low end of the input range a discharged load is not always settled within 0.3 us. When the load was emptied and the input lies below 0.95 V, Cc can leave DRV too little below MIR for either of the clamp's detectors to fire, and the clamp then waits for its weak sinks, as after a long power-down. The output is then back within 1 mV at most 0.749 us after release at VIN 0.8 V (ss_cold, 0.599 us at tt), 0.553 us at 0.85 V (ff_hot) and 0.758 us at 0.9 V (the crossing ss_hv_cold) (the same two commands with `--at vin=0.8,0.85,0.9`). If the input can lie below 0.95 V when you release PD, wait 0.85 us after release before you sample, as after long power-downs.
+
+The wake-up is not within 0.3 us when the load kept its charge through a power-down of milliseconds, nor after a power-down long enough for that charge to leak away. DRV and MIR drift over the sleep, and the clamp then waits for its weak sinks before it releases the output stage. With the load held through power-downs of 2 ms to 2 s, the output is back within 1 mV at most 0.664 us after release at tt, 0.812 us at ss_cold, 0.796 us at ss_hot, 0.569 us at ff_cold and 0.625 us at ff_hot (held_sleep_settle row, held_wake testbench, extraction, VIN 1.0 V), and at most 0.795 us at VIN 0.8 V (ss_cold, after 1 s, `signoff sim -j 8 signoff/abewake.toml held_wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --at vin=0.8`). If your channel sleeps that long between conversions, wait 0.85 us after release before you sample. The same holds after PD was asserted again during a wake-up (up to 0.559 us, rewake testbench).
 
 `make model-record` runs a 10 s synthetic ECG record through the model at each corner: PD is released 500 times a second and OUT is sampled a set delay after each release. The sampled error, OUT - VIN, from one run of `make model-record` is:
 
@@ -148,11 +152,11 @@ The wake-up is not within 0.3 us when the load kept its charge through a power-d
 
 ![Sampled error against the delay after release](abewake_record.png)
 
-The figures are the largest error over the record, from the model. From 0.3 us on, the error is the offset. Each wake-up of the record starts from a load that is still near the input, and the model leaves out the 72 to 86 mV that the transistors move the output by at release in that case, so read its figures below 0.25 us as optimistic. At 500 wake-ups a second each power-down lasts about 2 ms, after which the transistors, with the load held, settle 0.181 to 0.257 us after release (held_wake testbench at tsleep of 2 ms); for longer power-downs see above.
+The figures are the largest error over the record, from the model. From 0.3 us on, the error is the offset. Each wake-up of the record starts from a load that is still near the input, and the model leaves out the 72 to 86 mV that the transistors move the output by at release in that case, so read its figures below 0.25 us as optimistic. At 500 wake-ups a second each power-down lasts about 2 ms, after which the transistors, with the load held, settle 0.181 to 0.257 us after release at VIN 1.0 V and 0.169 to 0.258 us at 0.8 V (held_wake testbench at tsleep of 2 ms); for longer power-downs see above.
 
 ### Energy per conversion
 
-One wake-up takes 33.5 to 40.7 pJ from the supply, including the charge of the 5 pF load. Each further microsecond that you keep the buffer active costs 141 to 201 pJ, and the power-down current is below 0.7 nA. At tt, 500 samples per second with PD released for 0.3 us per sample come to about 37.0 pJ + 0.12 us x 168 uW = 57 pJ per sample, or 29 nW on average.
+One wake-up from a discharged load at VIN 1.0 V takes 33.5 to 40.7 pJ from the supply, including the charge of the 5 pF load. Each further microsecond that you keep the buffer active costs 141 to 201 pJ, and the power-down current is below 0.7 nA. At tt and VIN 1.0 V, 500 samples per second with PD released for 0.3 us per sample come to about 37.0 pJ + 0.12 us x 168 uW = 57 pJ per sample, or 29 nW on average. A wake-up that waits for the clamp's weak sinks, from a load discharged at an input below 0.95 V or after a long power-down, costs more than the figure above, because the amplifier is biased through the wait, and it needs PD released for 0.85 us. No energy figure was run for that case.
 
 ## Class AB against class A
 

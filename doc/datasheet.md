@@ -140,7 +140,7 @@ After the 5 us power-down of the testbenches, with the input at 0.95 V or above,
 
 At the low end of the input range a discharged load is not always settled within 0.3 us. When the load was emptied and the input lies below 0.95 V, Cc can leave DRV too little below MIR for either of the clamp's detectors to fire, and the clamp then waits for its weak sinks, as after a long power-down. The output is then back within 1 mV at most 0.749 us after release at VIN 0.8 V (ss_cold, 0.599 us at tt), 0.553 us at 0.85 V (ff_hot) and 0.758 us at 0.9 V (the crossing ss_hv_cold) (the same two commands with `--at vin=0.8,0.85,0.9`). If the input can lie below 0.95 V when you release PD, wait 0.85 us after release before you sample, as after long power-downs.
 
-The wake-up is not within 0.3 us when the load kept its charge through a power-down of milliseconds, nor after a power-down long enough for that charge to leak away. DRV and MIR drift over the sleep, and the clamp then waits for its weak sinks before it releases the output stage. With the load held through power-downs of 2 ms to 2 s, the output is back within 1 mV at most 0.664 us after release at tt, 0.812 us at ss_cold, 0.796 us at ss_hot, 0.569 us at ff_cold and 0.625 us at ff_hot (held_sleep_settle row, held_wake testbench, extraction, VIN 1.0 V), and at most 0.795 us at VIN 0.8 V (ss_cold, after 1 s, `signoff sim -j 8 signoff/abewake.toml held_wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --at vin=0.8`). If your channel sleeps that long between conversions, wait 0.85 us after release before you sample. The same holds after PD was asserted again during a wake-up (up to 0.559 us, rewake testbench).
+The wake-up is not within 0.3 us when the load kept its charge through a power-down of milliseconds, nor after a power-down long enough for that charge to leak away. DRV and MIR drift over the sleep, and the clamp then waits for its weak sinks before it releases the output stage. With the load held through power-downs of 2 ms to 2 s, the output is back within 1 mV at most 0.664 us after release at tt, 0.812 us at ss_cold, 0.796 us at ss_hot, 0.569 us at ff_cold and 0.625 us at ff_hot (held_sleep_settle row, held_wake testbench, extraction, VIN 1.0 V), and at most 0.795 us at VIN 0.8 V (ss_cold, after 1 s, the same testbench, Further figures). If your channel sleeps that long between conversions, wait 0.85 us after release before you sample. The same holds after PD was asserted again during a wake-up (up to 0.559 us, rewake testbench).
 
 `make model-record` runs a 10 s synthetic ECG record through the model at each corner: PD is released 500 times a second and OUT is sampled a set delay after each release. The sampled error, OUT - VIN, from one run of `make model-record` is:
 
